@@ -1,0 +1,64 @@
+"""Build the views of a signed-off cell.
+
+    python -m capsa.build CELL [--out build]
+
+Writes one GDS file per drawn cell under OUT/gds/cells/, the list of those
+files in OUT/gds/CELL.parts for the merge step, and the SPICE and LEF views
+under OUT/spice/ and OUT/lef/.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from capsa.cells.bitcell import Bitcell
+from capsa.sizing import load_table
+
+GENERATOR = "capsa.build"
+
+CELLS = ("bitcell_sym", "bitcell_asym")
+
+
+def make_cell(name: str):
+    if name not in CELLS:
+        raise SystemExit(f"capsa.build: no generator for cell {name!r}; cells are {', '.join(CELLS)}")
+    return Bitcell(load_table()[name])
+
+
+def build(name: str, out: Path) -> None:
+    cell = make_cell(name)
+
+    # Write each drawn cell alone
+    parts = []
+    for part in cell.parts():
+        path = out / "gds" / "cells" / f"{part.name}.gds"
+        part.draw().write_gds(path)
+        parts.append(path)
+    drawing = cell.draw()
+    top = out / "gds" / "cells" / f"{name}.gds"
+    drawing.write_gds(top)
+    parts.append(top)
+    (out / "gds" / f"{name}.parts").write_text("".join(f"{path}\n" for path in parts))
+    print(f"capsa.build: {name}: {len(parts)} cell files")
+
+    # Write the schematic and the abstract
+    spice = out / "spice" / f"{name}.spice"
+    spice.parent.mkdir(parents=True, exist_ok=True)
+    spice.write_text(cell.spice())
+    lef = out / "lef" / f"{name}.lef"
+    lef.parent.mkdir(parents=True, exist_ok=True)
+    lef.write_text(drawing.lef(GENERATOR))
+    print(f"capsa.build: {name}: {spice} and {lef}")
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("cell")
+    parser.add_argument("--out", type=Path, default=Path("build"))
+    arguments = parser.parse_args(argv)
+    build(arguments.cell, arguments.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,97 @@
+"""Cell area: hand calculation against signoff's figure.
+
+    python scripts/area_check.py REPORT CELL [CELL ...]
+
+Signoff reports CELL.area_um2 as the box of the drawn layout. This check
+works the same box out by hand from the core's array pitch, the strap's pitch
+and the two well overhangs that the rules force past them, and fails when the
+two differ by more than the tolerance, or when the report or a figure is
+missing or can't be read.
+"""
+
+import json
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from capsa.cells.bitcell import Bitcell  # noqa: E402
+from capsa.sizing import load_table  # noqa: E402
+
+# Relative tolerance: a few grid steps on a cell of about 3 um by 3 um
+TOLERANCE = 0.005
+
+
+def hand_area_um2(cell: str) -> float:
+    """Width times the stacked height of overhang, core pitch, strap pitch and overhang."""
+    bitcell = Bitcell(load_table()[cell])
+    core, strap = bitcell.core, bitcell.strap
+    plan = core.plan()
+    rule = core.tech.value
+
+    # NWell reaches NW.c below the PMOS strip's foot, which may lie inside the pitch
+    pmos_foot = plan.starts["PUL"]
+    below = max(0, rule("NW.c") - pmos_foot)
+
+    # The well tie's own NWell reaches NW.e past its pad, centred in the strap
+    pad = rule("Cnt.a") + 2 * rule("Cnt.c")
+    above = max(0, strap.height // 2 + pad // 2 + rule("NW.e") - strap.height)
+
+    height = below + plan.height + strap.height + above
+    return plan.width * height / 1e6
+
+
+def read_figures(report: Path) -> dict:
+    if not report.is_file():
+        raise ValueError(f"report {report} is missing")
+    try:
+        data = json.loads(report.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"report {report} can't be read: {error}") from error
+    figures = data.get("figures") if isinstance(data, dict) else None
+    if not isinstance(figures, dict):
+        raise ValueError(f"report {report} has no figures section")
+    return figures
+
+
+def compare(measured: float, expected: float, tolerance: float = TOLERANCE) -> bool:
+    """True when measured lies within the relative tolerance of expected."""
+    if expected <= 0:
+        raise ValueError(f"expected area {expected} is not positive")
+    return abs(measured - expected) <= tolerance * expected
+
+
+def check(report: Path, cells: list[str], hand=hand_area_um2) -> list[str]:
+    """Return one failure line per cell that does not agree, or can't be judged."""
+    figures = read_figures(report)
+    failures = []
+    for cell in cells:
+        key = f"{cell}.area_um2"
+        value = figures.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            failures.append(f"{key}: no number in the report ({value!r})")
+            continue
+        expected = hand(cell)
+        verdict = "agrees" if compare(value, expected) else "DIFFERS"
+        print(f"area_check: {cell}: signoff {value:.4f} um2, hand {expected:.4f} um2, {verdict}")
+        if verdict != "agrees":
+            failures.append(f"{key}: signoff {value:.4f} against hand {expected:.4f}")
+    return failures
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) < 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        failures = check(Path(argv[0]), argv[1:])
+    except ValueError as error:
+        print(f"area_check: FAIL: {error}", file=sys.stderr)
+        return 1
+    for line in failures:
+        print(f"area_check: FAIL: {line}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
