@@ -13,6 +13,9 @@ LEF := $(CELLS:%=build/lef/%.lef)
 
 .PHONY: all test unit signoff pending views clean
 
+# Keep the part lists that the merge reads
+.SECONDARY:
+
 all: $(GDS) $(SPICE) $(LEF)
 
 # Draw every cell of a block, one GDS file per cell, with its SPICE and LEF views
