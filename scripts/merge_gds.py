@@ -24,6 +24,10 @@ def main(argv: list[str]) -> int:
     if not files:
         print(f"merge_gds: {listing} lists no file", file=sys.stderr)
         return 1
+    repeated = sorted({name for name in files if files.count(name) > 1})
+    if repeated:
+        print(f"merge_gds: {listing} lists {', '.join(repeated)} more than once", file=sys.stderr)
+        return 1
     for name in files:
         layout.read(name)
 

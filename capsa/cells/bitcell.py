@@ -39,7 +39,7 @@ from capsa.views import Drawing, spice_subckt
 
 GENERATOR = "capsa.cells.bitcell"
 
-# Port order of every bit cell: word line, bit lines, supplies
+# Port order of every bit cell: bit lines, word line, supplies
 PORTS = ["BL", "BLB", "WL", "VDD", "VSS"]
 
 # Terminals of each device: drain, gate, source, bulk
@@ -640,12 +640,17 @@ class Bitcell:
         drawing.port("BL", "Metal2", kdb.Box(plan.bitline - half, base, plan.bitline + half, top))
         bar = plan.mirror_x(plan.bitline)
         drawing.port("BLB", "Metal2", kdb.Box(bar - half, base, bar + half, top))
+        # Word line on both of its Metal3 segments
         half = rule("M3.a") // 2
-        wordline = base + plan.wl_left
-        drawing.port("WL", "Metal3", kdb.Box(0, wordline - half, plan.centre, wordline + half), direction="INPUT")
+        left, right = base + plan.wl_left, base + plan.wl_right
+        drawing.port("WL", "Metal3", kdb.Box(0, left - half, plan.centre, left + half), direction="INPUT")
+        drawing.port("WL", "Metal3", kdb.Box(plan.centre, right - half, plan.width, right + half), direction="INPUT")
+
+        # Supplies: VDD down the middle, VSS on the bottom rail and the strap's rail
         half = rule("M2.a") // 2
         drawing.port("VDD", "Metal2", kdb.Box(plan.centre - half, base, plan.centre + half, top), use="POWER")
         drawing.port("VSS", "Metal3", kdb.Box(0, base, plan.width, base + plan.rail), use="GROUND")
+        drawing.port("VSS", "Metal3", kdb.Box(0, base + plan.height, plan.width, top), use="GROUND")
 
     def spice(self) -> str:
         return spice_subckt(self.name, PORTS, self.core.spice_devices(), GENERATOR)

@@ -43,7 +43,7 @@ class MosArray:
             if value % (2 * tech.grid):
                 raise RuleError(f"{name} = {value / 1000} um: a centred finger needs a multiple of 10 nm on the {tech.grid} nm grid")
         if self.contact_rows < 1:
-            raise RuleError(f"contact_rows = {self.contact_rows}: each diffusion column needs a contact (Cnt.g)")
+            raise RuleError(f"contact_rows = {self.contact_rows}: each diffusion column needs a contact, or its source or drain is left open")
         if self.contact_rows > self.contact_rows_fitting:
             raise RuleError(
                 f"contact_rows = {self.contact_rows}: only {self.contact_rows_fitting} fit in width = {self.width} um "

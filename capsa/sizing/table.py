@@ -5,6 +5,7 @@ device, a width and a length. A missing file, a garbled file, a missing device
 or a value of the wrong type is an error, never a default.
 """
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -94,6 +95,6 @@ def read_device(path: Path, cell: str, name: str, entry) -> DeviceSize:
     if device != DEVICE_KIND[name]:
         raise SizingError(f"{where} must be a {DEVICE_KIND[name]}, not {device}")
     for key, value in (("w", width), ("l", length)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise SizingError(f"{where} {key} must be a positive number of um, not {value!r}")
     return DeviceSize(device=device, width=float(width), length=float(length))

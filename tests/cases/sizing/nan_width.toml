@@ -1,0 +1,35 @@
+# PGL gives its width as nan, which TOML reads as a float.
+
+[bitcell_sym]
+status = "provisional"
+reason = "test case"
+
+[bitcell_sym.PUL]
+device = "sg13_lv_pmos"
+w = 0.15
+l = 0.13
+
+[bitcell_sym.PUR]
+device = "sg13_lv_pmos"
+w = 0.15
+l = 0.13
+
+[bitcell_sym.PDL]
+device = "sg13_lv_nmos"
+w = 0.3
+l = 0.13
+
+[bitcell_sym.PDR]
+device = "sg13_lv_nmos"
+w = 0.3
+l = 0.13
+
+[bitcell_sym.PGL]
+device = "sg13_lv_nmos"
+w = nan
+l = 0.13
+
+[bitcell_sym.PGR]
+device = "sg13_lv_nmos"
+w = 0.15
+l = 0.13
