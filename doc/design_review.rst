@@ -142,7 +142,8 @@ Row N is Design review of the plan, finding N.
        dropped by Second review of the plan, case 5, which also finds that
        20 ns can't hold the pattern.
      - ``signoff run`` timed under taskset on two cores, recorded in doc/ as
-       each step lands. No timing is recorded yet, not even for step 1.
+       each step lands. Step 1 took 10.9 to 13.9 s, with no bench simulated
+       (the run in the Sign-off guide, section Run time).
      - every step, mainly 8 and 9
    * - 9
      - The weak_pulldown_narrow fault can raise read SNM with a one stored,

@@ -55,4 +55,5 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 |---|---|
 | Bit cells | doc/bitcell.rst |
 | Design review | doc/design_review.rst |
+| Sign-off | doc/signoff.rst |
 | The sram16 tile (planned) | doc/tile_plan.rst |
