@@ -654,8 +654,3 @@ class Bitcell:
 
     def spice(self) -> str:
         return spice_subckt(self.name, PORTS, self.core.spice_devices(), GENERATOR)
-
-    def area_um2(self) -> float:
-        """Area of the core's array pitch, which the tile steps."""
-        plan = self.core.plan()
-        return plan.width * plan.height / 1e6
