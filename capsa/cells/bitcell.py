@@ -486,13 +486,20 @@ class BitcellCore:
 
     def add_ports(self, drawing: Drawing, plan: CorePlan) -> None:
         """Record the array ports; the signed-off cell labels them."""
-        half = self.rule("M2.a") // 2
-        for name, x in (("BL", plan.bitline), ("VDD", plan.centre), ("BLB", plan.mirror_x(plan.bitline))):
-            use = "POWER" if name == "VDD" else "SIGNAL"
-            drawing.port(name, "Metal2", kdb.Box(x - half, 0, x + half, plan.height), use=use, label=False)
+        # Bit lines down the cell on Metal2
+        line = self.rule("M2.a") // 2
+        for name, x in (("BL", plan.bitline), ("BLB", plan.mirror_x(plan.bitline))):
+            drawing.port(name, "Metal2", kdb.Box(x - line, 0, x + line, plan.height), label=False)
+
+        # Word line on both of its Metal3 segments
         half = self.rule("M3.a") // 2
         drawing.port("WL", "Metal3", kdb.Box(0, plan.wl_left - half, plan.centre, plan.wl_left + half), direction="INPUT", label=False)
+        drawing.port("WL", "Metal3", kdb.Box(plan.centre, plan.wl_right - half, plan.width, plan.wl_right + half), direction="INPUT", label=False)
+
+        # Supplies: VDD down the middle, VSS on both rails
+        drawing.port("VDD", "Metal2", kdb.Box(plan.centre - line, 0, plan.centre + line, plan.height), use="POWER", label=False)
         drawing.port("VSS", "Metal3", kdb.Box(0, 0, plan.width, plan.rail), use="GROUND", label=False)
+        drawing.port("VSS", "Metal3", kdb.Box(0, plan.height - plan.rail, plan.width, plan.height), use="GROUND", label=False)
 
     # Schematic
 
@@ -620,37 +627,30 @@ class Bitcell:
         core, strap = self.core, self.strap
         plan = core.plan()
         drawing = Drawing(self.name, core.tech)
-        base = self.place_core_and_strap(drawing, plan)
-        self.add_ports(drawing, plan, strap.height, base)
+        core_drawing = self.core.draw()
+        base = self.place_core_and_strap(drawing, core_drawing, plan)
+        self.add_ports(drawing, core_drawing, plan, strap.height, base)
         return drawing
 
-    def place_core_and_strap(self, drawing: Drawing, plan: CorePlan) -> int:
+    def place_core_and_strap(self, drawing: Drawing, core: Drawing, plan: CorePlan) -> int:
         """Stack core and strap, raised so the drawn box starts at the origin; return the core's base."""
-        core = self.core.draw()
         base = max(0, -core.bbox().bottom)
         drawing.place(core, kdb.Trans(0, base))
         drawing.place(self.strap.draw(), kdb.Trans(0, base + plan.height))
         return base
 
-    def add_ports(self, drawing: Drawing, plan: CorePlan, strap_height: int, base: int) -> None:
-        """Label every port on metal in this top cell."""
-        rule = self.core.tech.value
-        top = base + plan.height + strap_height
-        half = rule("M2.a") // 2
-        drawing.port("BL", "Metal2", kdb.Box(plan.bitline - half, base, plan.bitline + half, top))
-        bar = plan.mirror_x(plan.bitline)
-        drawing.port("BLB", "Metal2", kdb.Box(bar - half, base, bar + half, top))
-        # Word line on both of its Metal3 segments
-        half = rule("M3.a") // 2
-        left, right = base + plan.wl_left, base + plan.wl_right
-        drawing.port("WL", "Metal3", kdb.Box(0, left - half, plan.centre, left + half), direction="INPUT")
-        drawing.port("WL", "Metal3", kdb.Box(plan.centre, right - half, plan.width, right + half), direction="INPUT")
+    def add_ports(self, drawing: Drawing, core: Drawing, plan: CorePlan, strap_height: int, base: int) -> None:
+        """Label the core's ports in this top cell.
 
-        # Supplies: VDD down the middle, VSS on the bottom rail and the strap's rail
-        half = rule("M2.a") // 2
-        drawing.port("VDD", "Metal2", kdb.Box(plan.centre - half, base, plan.centre + half, top), use="POWER")
-        drawing.port("VSS", "Metal3", kdb.Box(0, base, plan.width, base + plan.rail), use="GROUND")
-        drawing.port("VSS", "Metal3", kdb.Box(0, base + plan.height, plan.width, top), use="GROUND")
+        Each piece is raised with the core. The strap carries the Metal2 lines
+        and the top VSS rail on, so those pieces reach the strap's top.
+        """
+        top = base + plan.height + strap_height
+        for port in core.ports:
+            box = port.box.moved(0, base)
+            if box.top == base + plan.height:
+                box = kdb.Box(box.left, box.bottom, box.right, top)
+            drawing.port(port.name, port.layer, box, direction=port.direction, use=port.use)
 
     def spice(self) -> str:
         return spice_subckt(self.name, PORTS, self.core.spice_devices(), GENERATOR)
