@@ -1,7 +1,8 @@
 # Capsa build
 #
-#   make        every GDS, SPICE and LEF view into build/
-#   make test   unit tests, then signoff, then the open items
+#   make         every GDS, SPICE and LEF view into build/
+#   make test    unit tests, then signoff and the own checks, then the open items
+#   make sizing  refit the hand-sizing models and rewrite their tables in doc/
 
 PYTHON ?= $(firstword $(wildcard .venv/bin/python) python3)
 CELLS := bitcell_sym bitcell_asym
@@ -11,7 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all test unit signoff pending views clean
+.PHONY: all test unit signoff pending views sizing clean
 
 # Keep the part lists that the merge reads
 .SECONDARY:
@@ -38,6 +39,12 @@ unit: all
 signoff: all
 	signoff run signoff/sram.toml
 	$(PYTHON) scripts/area_check.py build/signoff/sram/report.json $(CELLS)
+	$(PYTHON) scripts/leakage_proof.py build/signoff/sram/report.json build/signoff/sram/netlists
+
+# Fit the device models from ngspice DC points, then compare every estimate with ngspice
+sizing:
+	$(PYTHON) -m capsa.sizing.fit
+	$(PYTHON) -m capsa.sizing.report
 
 pending:
 	@echo "Open items (signoff/pending):"

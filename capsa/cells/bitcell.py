@@ -34,6 +34,7 @@ import klayout.db as kdb
 
 from capsa.primitives import MosArray, TapStrap
 from capsa.sizing import CellSizing
+from capsa.sizing.cell import CONNECTIONS
 from capsa.tech import RuleError, load_kit
 from capsa.views import Drawing, spice_subckt
 
@@ -41,16 +42,6 @@ GENERATOR = "capsa.cells.bitcell"
 
 # Port order of every bit cell: bit lines, word line, supplies
 PORTS = ["BL", "BLB", "WL", "VDD", "VSS"]
-
-# Terminals of each device: drain, gate, source, bulk
-CONNECTIONS = {
-    "PUL": ("Q", "QB", "VDD", "VDD"),
-    "PUR": ("QB", "Q", "VDD", "VDD"),
-    "PDL": ("Q", "QB", "VSS", "VSS"),
-    "PDR": ("QB", "Q", "VSS", "VSS"),
-    "PGL": ("BL", "WL", "Q", "VSS"),
-    "PGR": ("BLB", "WL", "QB", "VSS"),
-}
 
 # Quarter turn that stands a MosArray upright: its channel then runs along y
 TURN = 1

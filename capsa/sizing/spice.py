@@ -1,0 +1,99 @@
+"""Batch ngspice runs for the hand sizing."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+# Corner library of the lv devices, relative to the kit
+MOS_LIBRARY = Path("libs.tech/ngspice/models/cornerMOSlv.lib")
+SPICEINIT = Path("libs.tech/ngspice/.spiceinit")
+
+# Every run is bounded; a run that passes this is a failure, never a partial result
+TIMEOUT_SECONDS = 300
+
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed, or printed less than it was asked for."""
+
+
+def kit_root() -> Path:
+    """The kit folder under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's models can't be found")
+    kit = Path(root) / KIT
+    if not (kit / MOS_LIBRARY).is_file():
+        raise SimulationError(f"{kit / MOS_LIBRARY} is missing")
+    return kit
+
+
+def model_lines(process: str = "tt") -> list[str]:
+    """The .lib line of the lv MOS models at a process corner."""
+    return [f".lib {kit_root() / MOS_LIBRARY} mos_{process}"]
+
+
+def run(deck: str, folder: Path, name: str = "run") -> str:
+    """Run one deck in batch mode on one thread and return what it printed."""
+    kit = kit_root()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Load the kit's compiled models from its own start-up file
+    shutil.copy(kit / SPICEINIT, folder / ".spiceinit")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+
+    environment = {**os.environ, "PDK": KIT, "OMP_NUM_THREADS": "1"}
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name],
+            cwd=folder,
+            env=environment,
+            capture_output=True,
+            text=True,
+            timeout=TIMEOUT_SECONDS,
+        )
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{path} ran past {TIMEOUT_SECONDS} s") from error
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"{path} failed with exit code {result.returncode}; see {folder / name}.log")
+    errors = [line for line in output.splitlines() if ERROR_LINE.match(line)]
+    if errors:
+        raise SimulationError(f"{path}: {errors[0].strip()}")
+    return output
+
+
+def values(output: str, names: list[str]) -> dict:
+    """Read 'name = number' lines; each name asked for must be printed once, as a finite number."""
+    printed = {}
+    for line in output.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            printed.setdefault(match.group(1).lower(), []).append(match.group(2))
+    result = {}
+    for name in names:
+        texts = printed.get(name.lower(), [])
+        if not texts:
+            raise SimulationError(f"{name} was not printed")
+        if len(texts) > 1:
+            raise SimulationError(f"{name} is printed {len(texts)} times")
+        try:
+            number = float(texts[0])
+        except ValueError as error:
+            raise SimulationError(f"{name} = {texts[0]!r} is not a number") from error
+        if not math.isfinite(number):
+            raise SimulationError(f"{name} = {texts[0]} is not finite")
+        result[name] = number
+    return result

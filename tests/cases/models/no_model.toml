@@ -1,0 +1,2 @@
+# A models file that holds no [[model]]
+comment = "empty"

@@ -1,0 +1,81 @@
+"""Leakage bench on the schematic cells."""
+
+import re
+
+import pytest
+
+from conftest import REPO
+from capsa.sizing import leakage_bench, spice
+
+DECK = REPO / "benches" / "leakage.sp"
+NETLISTS = [REPO / "views" / "bitcell_asym.spice", REPO / "views" / "bitcell_sym.spice"]
+CORNER = leakage_bench.read_corner("tt_hot", REPO / "signoff" / "sram.limits.toml")
+
+
+def edited(folder, pattern: str, replacement: str, count: int):
+    """A copy of the bench with one kind of line changed, exactly count times."""
+    text, changed = re.subn(pattern, replacement, DECK.read_text(), flags=re.MULTILINE)
+    assert changed == count, f"{pattern} matched {changed} lines, not {count}"
+    path = folder / "leakage.sp"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def standby(tmp_path_factory):
+    print("leakage bench: schematic cells at tt_hot")
+    return leakage_bench.run(NETLISTS, CORNER, tmp_path_factory.mktemp("standby"), DECK)
+
+
+def test_ratios_are_the_quotients_of_the_printed_leakage(standby):
+    assert standby["ratio0"] == pytest.approx(standby["leak0_asym_pa"] / standby["leak0_sym_pa"], rel=1e-5)
+    assert standby["ratio1"] == pytest.approx(standby["leak1_asym_pa"] / standby["leak1_sym_pa"], rel=1e-5)
+    assert standby["ratio0_bllow"] == pytest.approx(standby["leak0_bllow_asym_pa"] / standby["leak0_bllow_sym_pa"], rel=1e-5)
+
+
+def test_every_figure_is_a_leakage_of_picoamperes(standby):
+    for name in leakage_bench.LEAKAGE_FIGURES:
+        assert 1 < standby[name] < 10000, name
+
+
+def test_grounded_bit_line_raises_the_zero_state_ratio(standby, tmp_path):
+    # Ground BLB of the standby instances, so that PGR carries the supply in the zero state
+    bench = edited(tmp_path, r"^(v(asym|sym)_(zero|one)_blb \S+ 0) \{vdd\}$", r"\1 0", 4)
+    print("leakage bench: BLB grounded on the standby instances")
+    grounded = leakage_bench.run(NETLISTS, CORNER, tmp_path / "run", bench)
+    assert grounded["ratio0"] > 1.5 * standby["ratio0"]
+    assert grounded["leak0_asym_pa"] > standby["leak0_asym_pa"]
+
+
+def test_bl_low_figure_is_apart_from_the_standby_ratio(standby):
+    assert standby["ratio0_bllow"] != pytest.approx(standby["ratio0"], rel=0.01)
+    for cell in ("asym", "sym"):
+        assert standby[f"leak0_bllow_{cell}_pa"] < standby[f"leak0_{cell}_pa"]
+        assert standby[f"leak1_bllow_{cell}_pa"] > standby[f"leak1_{cell}_pa"]
+
+
+def test_bl_low_instances_do_not_feed_the_standby_ratio(standby, tmp_path):
+    # Raise BL of the BL-low instances back to VDD; the standby figures must not move
+    bench = edited(tmp_path, r"^(v(asym|sym)_(zero|one)_bllow_bl \S+ 0) 0$", r"\1 {vdd}", 4)
+    raised = leakage_bench.run(NETLISTS, CORNER, tmp_path / "run", bench)
+    assert raised["ratio0"] == pytest.approx(standby["ratio0"], rel=1e-6)
+    assert raised["ratio0_bllow"] == pytest.approx(standby["ratio0"], rel=1e-3)
+
+
+def test_cell_that_loses_its_state_prints_no_figure(tmp_path):
+    # Guide the zero-state asymmetric instance into the one state
+    bench = edited(tmp_path, r"^(\.(nodeset|ic)) v\(xasym_zero\.q\)=0 v\(xasym_zero\.qb\)=\{vdd\}", r"\1 v(xasym_zero.q)={vdd} v(xasym_zero.qb)=0", 2)
+    with pytest.raises(spice.SimulationError, match="not printed"):
+        leakage_bench.run(NETLISTS, CORNER, tmp_path / "run", bench)
+
+
+def test_missing_netlist_or_bench_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing"):
+        leakage_bench.run([tmp_path / "absent.spice"], CORNER, tmp_path / "run", DECK)
+    with pytest.raises(spice.SimulationError, match="missing"):
+        leakage_bench.run(NETLISTS, CORNER, tmp_path / "run", tmp_path / "absent.sp")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(spice.SimulationError, match="no corner"):
+        leakage_bench.read_corner("nokit_hot", REPO / "signoff" / "sram.limits.toml")
