@@ -1,13 +1,9 @@
 Leakage of the bit cells in standby
-* Standby bias of the locked rows: word line at VSS, both bit lines at VDD.
-* One instance per cell and stored state, each with its own VDD, BL and BLB
-* sources, so that the power each source delivers can be summed per cell.
-* Figures are in pA of power over VDD. The instances with BL at VSS give the
-* separate BL-low figure, which never enters ratio0 or ratio1.
 
+* Resolve currents of a few pA
 .option abstol=1e-15
 
-* Symmetric peer at the sizes of the kit's own bit cell, simulated as a schematic
+* Peer at the kit bit cell's sizes
 .subckt kit_size_peer BL BLB WL VDD VSS
 xpul Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 xpur QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
@@ -20,7 +16,7 @@ xpgr BLB WL QB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 vss vss 0 0
 vwl wl 0 0
 
-* Asymmetric cell at the standby bias
+* Asymmetric cell in standby
 vasym_zero_vdd asym_zero_vdd 0 {vdd}
 vasym_zero_bl asym_zero_bl 0 {vdd}
 vasym_zero_blb asym_zero_blb 0 {vdd}
@@ -30,7 +26,7 @@ vasym_one_bl asym_one_bl 0 {vdd}
 vasym_one_blb asym_one_blb 0 {vdd}
 xasym_one asym_one_bl asym_one_blb wl asym_one_vdd vss bitcell_asym
 
-* Symmetric reference cell at the standby bias
+* Symmetric reference in standby
 vsym_zero_vdd sym_zero_vdd 0 {vdd}
 vsym_zero_bl sym_zero_bl 0 {vdd}
 vsym_zero_blb sym_zero_blb 0 {vdd}
@@ -40,7 +36,7 @@ vsym_one_bl sym_one_bl 0 {vdd}
 vsym_one_blb sym_one_blb 0 {vdd}
 xsym_one sym_one_bl sym_one_blb wl sym_one_vdd vss bitcell_sym
 
-* Peer at the standby bias
+* Peer in standby
 vpeer_zero_vdd peer_zero_vdd 0 {vdd}
 vpeer_zero_bl peer_zero_bl 0 {vdd}
 vpeer_zero_blb peer_zero_blb 0 {vdd}
@@ -50,7 +46,7 @@ vpeer_one_bl peer_one_bl 0 {vdd}
 vpeer_one_blb peer_one_blb 0 {vdd}
 xpeer_one peer_one_bl peer_one_blb wl peer_one_vdd vss kit_size_peer
 
-* Both cells with BL at VSS and BLB at VDD
+* Both cells with BL low
 vasym_zero_bllow_vdd asym_zero_bllow_vdd 0 {vdd}
 vasym_zero_bllow_bl asym_zero_bllow_bl 0 0
 vasym_zero_bllow_blb asym_zero_bllow_blb 0 {vdd}
@@ -68,7 +64,7 @@ vsym_one_bllow_bl sym_one_bllow_bl 0 0
 vsym_one_bllow_blb sym_one_bllow_blb 0 {vdd}
 xsym_one_bllow sym_one_bllow_bl sym_one_bllow_blb wl sym_one_bllow_vdd vss bitcell_sym
 
-* Guide each operating point to its state, and start the transient in it
+* Set each stored state
 .nodeset v(xasym_zero.q)=0 v(xasym_zero.qb)={vdd} v(xasym_one.q)={vdd} v(xasym_one.qb)=0
 .nodeset v(xsym_zero.q)=0 v(xsym_zero.qb)={vdd} v(xsym_one.q)={vdd} v(xsym_one.qb)=0
 .nodeset v(xpeer_zero.q)=0 v(xpeer_zero.qb)={vdd} v(xpeer_one.q)={vdd} v(xpeer_one.qb)=0
@@ -84,7 +80,7 @@ xsym_one_bllow sym_one_bllow_bl sym_one_bllow_blb wl sym_one_bllow_vdd vss bitce
 set noaskquit
 op
 
-* Check that every instance holds its state
+* Check every stored state
 let supply = v(asym_zero_vdd)
 let half = supply/2
 let lost = 0
@@ -95,7 +91,7 @@ foreach instance asym_one sym_one peer_one asym_one_bllow sym_one_bllow
   let lost = lost + (v(x{$instance}.q) lt half) + (v(x{$instance}.qb) gt half)
 end
 
-* Sum the power each instance's sources deliver, over VDD
+* Sum source power over VDD
 foreach instance asym_zero asym_one sym_zero sym_one peer_zero peer_one asym_zero_bllow asym_one_bllow sym_zero_bllow sym_one_bllow
   let power_{$instance} = v({$instance}_vdd)*(-i(v{$instance}_vdd)) + v({$instance}_bl)*(-i(v{$instance}_bl)) + v({$instance}_blb)*(-i(v{$instance}_blb))
   let pa_{$instance} = power_{$instance}/supply*1e12
@@ -127,7 +123,7 @@ else
   print ratio0_bllow ratio1_bllow
 end
 
-* Average the same power over a long transient that starts from .ic
+* Average over a long transient
 tran 10n 2u
 let supply = v(asym_zero_vdd)
 foreach instance asym_zero asym_one sym_zero sym_one peer_zero peer_one asym_zero_bllow asym_one_bllow sym_zero_bllow sym_one_bllow

@@ -41,6 +41,20 @@ lengthens PUL and narrows PDR to cut that leakage, and lengthens PGR to keep
 the read SNM with a one stored. It doesn't lengthen an NMOS to cut leakage,
 because the kit's lv NMOS leaks more at longer gate length.
 
+.. list-table:: Metal layers of the core
+   :header-rows: 1
+
+   * - Layer
+     - Carries
+   * - Metal1
+     - Cell nodes and contact pads
+   * - Metal2
+     - BL, VDD and BLB down the cell, and via pads at the edges
+   * - Metal3
+     - WL across the cell, and VSS rails at the top and bottom edges
+   * - Metal4
+     - A VSS strap down the left edge that joins both rails
+
 The signed-off cell is the core with one tap strap above it, so that each cell
 can be signed off on its own. The strap holds substrate ties under both NMOS
 strips and a well tie in the NWell column. The tile will place the same core.
@@ -131,9 +145,10 @@ Filled from the run named below.
 
 The figures come from ``signoff run signoff/sram.toml`` (signoff 1.6c), run
 on the tree of the commit that added this table, and from
-``scripts/area_check.py`` on the report of that run. The specification's rows
-for these cells are not judged yet, because their benches are not written.
-They stand open in signoff/pending.
+``scripts/area_check.py`` on the report of that run. Of the specification's
+rows for these cells, only the leakage rows are judged so far (Leakage bench,
+section Results). The stability rows wait for their benches, and all of them
+stand open in signoff/pending.
 
 .. list-table:: Sign-off of the bit cells
    :header-rows: 1

@@ -39,10 +39,9 @@ Build steps follow the section Build order of Capsa architecture.
    * - 10
      - LEF, behavioural Verilog, Liberty and the datasheet
 
-Only step 1 is built. None of the ten findings of the first review is covered
-by anything built in step 1. The bit-cell layouts exist, but every covering
-test or run below is still to be built, and the bit-cell sizes are
-provisional.
+Steps 1 and 2 are built. Findings 5 and 6 of the first review have their
+covering runs from step 2. Every other covering test or run below is still to
+be built, and the bit-cell sizes are provisional.
 
 Findings of the design review
 =============================
@@ -111,9 +110,10 @@ Row N is Design review of the plan, finding N.
        and counts leakage as power over VDD from every source. Three recorded
        attempts decide whether it stays printed as out of reach with its best
        figure.
-     - Leakage bench at tt_hot, and the record of the three attempts. Not
-       built yet.
-     - 2
+     - Leakage bench at tt_hot, judged by leak0_ratio in signoff: 0.725 on
+       the provisional sizes, open in signoff/pending. The record of the three
+       attempts comes with the final sizing.
+     - 2, and the final sizing
    * - 6
      - Holding both bit lines low in standby looks like a fix only through a
        signed sum of source currents. PGR then carries the full supply and the
@@ -121,8 +121,11 @@ Row N is Design review of the plan, finding N.
      - high
      - Both-low standby is dropped. Standby with BL low is reported only as a
        separate figure, measured on both cells at that bias.
-     - A leakage case with a grounded bit line, which must raise the ratio and
-       must not feed leak0_ratio. Not built yet.
+     - The grounded-BLB case of the leakage bench's tests, which raises ratio0
+       from 0.727 to 1.86 on the schematic cells while the ratio of signed
+       source currents stays at 0.726. The BL-low figure is printed apart and
+       its instances don't feed ratio0 (Leakage bench, sections Figures and
+       BL low and a grounded bit line).
      - 2
    * - 7
      - The decap's figure had the wrong sense. The voltage across the supply

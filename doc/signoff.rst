@@ -23,9 +23,12 @@ Configuration
        subcircuit and its LEF from build/, extracted with RC parasitics
    * - Rebuilt views
      - The SPICE and LEF views under views/, compared with the fresh build
-   * - Benches and faults
-     - None yet. The stability and leakage benches and the cell faults come
-       with later build steps.
+   * - Benches
+     - The leakage bench, which signoff runs at tt_hot on the extracted cells
+       for the rows leak0_ratio and leak1_ratio. The stability benches come
+       with the next build step.
+   * - Faults
+     - None yet. The cell faults come with the final sizing.
 
 Open items
 ==========
@@ -36,6 +39,36 @@ dropped the rows of MosArray, TapStrap, bitcell_sym, bitcell_asym and the goal
 cell_area_ratio, which are built or computed now, and the three rows of
 planted faults, under which nothing fails while no fault is planted. The
 faults themselves stay open as rows of the project's own.
+
+Step 2 dropped the rows of the hand sizing, the leakage proof and the leakage
+bench, which are built now. The row leak0_ratio stays open with its measured
+figure. The locked list had gained rows since step 1. The project's list
+took those that are still unmet: the trial array timing, the RC artifacts,
+the primitive samples, the array and control cells, the droop, decoder and
+setup-and-hold benches, and the four own checks. It left out
+sram:spec:slice_access, because the specification has no such row yet and
+signoff refuses a pending row under which nothing fails. The slice's access
+row comes with the slice, and until then the slice stands open as
+capsa:cell:sram16_slice.
+
+Own checks after signoff
+========================
+
+``make test`` runs two checks of the project's own on the results of
+``signoff run``. Each fails when its input is missing or can't be read.
+
+.. list-table:: Own checks
+   :header-rows: 1
+
+   * - Check
+     - What it compares
+   * - ``scripts/area_check.py``
+     - Each cell's area_um2 against a hand calculation from the core and
+       strap pitches
+   * - ``scripts/leakage_proof.py``
+     - Each .op leakage figure of the leakage bench on the extracted cells
+       against the average of a long .tran at the same bias, and the run's
+       ratios against signoff's (Leakage bench, section Leakage proof)
 
 Run time
 ========

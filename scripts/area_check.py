@@ -9,13 +9,13 @@ two differ by more than the tolerance, or when the report or a figure is
 missing or can't be read.
 """
 
-import json
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from capsa.cells.bitcell import Bitcell  # noqa: E402
+from capsa.report_figures import read_figures  # noqa: E402
 from capsa.sizing import load_table  # noqa: E402
 
 # Relative tolerance: a few grid steps on a cell of about 3 um by 3 um
@@ -39,19 +39,6 @@ def hand_area_um2(cell: str) -> float:
 
     height = below + plan.height + strap.height + above
     return plan.width * height / 1e6
-
-
-def read_figures(report: Path) -> dict:
-    if not report.is_file():
-        raise ValueError(f"report {report} is missing")
-    try:
-        data = json.loads(report.read_text())
-    except json.JSONDecodeError as error:
-        raise ValueError(f"report {report} can't be read: {error}") from error
-    figures = data.get("figures") if isinstance(data, dict) else None
-    if not isinstance(figures, dict):
-        raise ValueError(f"report {report} has no figures section")
-    return figures
 
 
 def compare(measured: float, expected: float, tolerance: float = TOLERANCE) -> bool:

@@ -1,21 +1,13 @@
-"""Leakage proof: operating point against a long transient.
-
-    python scripts/leakage_proof.py REPORT NETLISTS [--corner tt_hot] [--folder build/proof/leakage]
-
-Runs the leakage bench on the extracted cells in NETLISTS at the corner of
-the leakage rows, and fails unless every operating-point figure agrees with
-its transient average, and the run's ratios agree with those that signoff
-judged in REPORT.
-"""
+"""Leakage proof against a long transient."""
 
 import argparse
-import json
 import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from capsa.report_figures import ReportError, read_figures  # noqa: E402
 from capsa.sizing import leakage_bench, spice  # noqa: E402
 
 # Relative agreement of an operating point with its transient average
@@ -60,20 +52,6 @@ def judge(figures: dict, tolerance: float = TOLERANCE) -> tuple[list, list, tupl
     return rows, misses, worst
 
 
-def read_report(path: Path) -> dict:
-    path = Path(path)
-    if not path.is_file():
-        raise ProofError(f"report {path} is missing")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ProofError(f"report {path} can't be read: {error}") from error
-    figures = data.get("figures") if isinstance(data, dict) else None
-    if not isinstance(figures, dict):
-        raise ProofError(f"report {path} has no figures section")
-    return figures
-
-
 def report_misses(figures: dict, report: dict, tolerance: float = REPORT_TOLERANCE) -> list[str]:
     """Ratios of this run that differ from signoff's figures of the same rows."""
     misses = []
@@ -95,14 +73,14 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--folder", type=Path, default=Path("build/proof/leakage"))
     arguments = parser.parse_args(argv)
     try:
-        report = read_report(arguments.report)
+        report = read_figures(arguments.report)
         corner = leakage_bench.read_corner(arguments.corner)
         netlists = [arguments.netlists / f"{cell}.spice" for cell in CELLS]
         print(f"leakage_proof: leakage bench at {corner.name} on {', '.join(str(path) for path in netlists)}")
         figures = leakage_bench.run(netlists, corner, arguments.folder)
         rows, misses, worst = judge(figures)
         failures = report_misses(figures, report)
-    except (ProofError, spice.SimulationError) as error:
+    except (ProofError, ReportError, spice.SimulationError) as error:
         print(f"leakage_proof: FAIL: {error}", file=sys.stderr)
         return 1
 

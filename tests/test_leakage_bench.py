@@ -41,10 +41,25 @@ def test_every_figure_is_a_leakage_of_picoamperes(standby):
 def test_grounded_bit_line_raises_the_zero_state_ratio(standby, tmp_path):
     # Ground BLB of the standby instances, so that PGR carries the supply in the zero state
     bench = edited(tmp_path, r"^(v(asym|sym)_(zero|one)_blb \S+ 0) \{vdd\}$", r"\1 0", 4)
+
+    # Print beside it the ratio of signed source currents, which the grounded source cancels
+    text = bench.read_text()
+    signed = [
+        "  let signed_asym = -i(vasym_zero_vdd) - i(vasym_zero_bl) - i(vasym_zero_blb)",
+        "  let signed_sym = -i(vsym_zero_vdd) - i(vsym_zero_bl) - i(vsym_zero_blb)",
+        "  let signed_ratio0 = signed_asym/signed_sym",
+        "  print signed_ratio0",
+    ]
+    assert text.count("  print ratio0 ratio1\n") == 1
+    bench.write_text(text.replace("  print ratio0 ratio1\n", "  print ratio0 ratio1\n" + "\n".join(signed) + "\n"))
+
     print("leakage bench: BLB grounded on the standby instances")
-    grounded = leakage_bench.run(NETLISTS, CORNER, tmp_path / "run", bench)
+    output = spice.run(leakage_bench.deck(NETLISTS, CORNER, bench), tmp_path / "run", "leakage")
+    grounded = spice.values(output, ["ratio0", "leak0_asym_pa", "signed_ratio0"])
+    print(f"leakage bench: ratio0 {standby['ratio0']:.4g} in standby, {grounded['ratio0']:.4g} with BLB grounded, {grounded['signed_ratio0']:.4g} from signed currents")
     assert grounded["ratio0"] > 1.5 * standby["ratio0"]
     assert grounded["leak0_asym_pa"] > standby["leak0_asym_pa"]
+    assert grounded["signed_ratio0"] == pytest.approx(standby["ratio0"], rel=0.02)
 
 
 def test_bl_low_figure_is_apart_from_the_standby_ratio(standby):

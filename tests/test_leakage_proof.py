@@ -5,6 +5,7 @@ import json
 import pytest
 
 from conftest import CASES, REPO, load_script
+from capsa.report_figures import ReportError, read_figures
 from capsa.sizing import leakage_bench
 
 proof = load_script("leakage_proof")
@@ -72,7 +73,7 @@ def test_missing_or_garbled_figure_fails(value):
 def report(tmp_path, leak0: float, leak1: float):
     path = tmp_path / "report.json"
     path.write_text(json.dumps({"figures": {"spec.leak0_ratio": leak0, "spec.leak1_ratio": leak1}}))
-    return proof.read_report(path)
+    return read_figures(path)
 
 
 def test_ratio_that_signoff_judged_alike_passes(tmp_path):
@@ -87,21 +88,21 @@ def test_ratio_just_past_the_report_tolerance_fails(tmp_path, scale):
 
 
 def test_missing_report_fails(tmp_path):
-    with pytest.raises(proof.ProofError, match="missing"):
-        proof.read_report(tmp_path / "absent.json")
+    with pytest.raises(ReportError, match="missing"):
+        read_figures(tmp_path / "absent.json")
 
 
 @pytest.mark.parametrize("name, phrase", [("garbled_report", "can't be read"), ("no_figures_report", "no figures")])
 def test_garbled_report_fails(name, phrase):
-    with pytest.raises(proof.ProofError, match=phrase):
-        proof.read_report(PROOF / f"{name}.json")
+    with pytest.raises(ReportError, match=phrase):
+        read_figures(PROOF / f"{name}.json")
 
 
 def test_report_without_the_row_fails(tmp_path):
     path = tmp_path / "report.json"
     path.write_text(json.dumps({"figures": {"spec.leak1_ratio": 2.4}}))
     with pytest.raises(proof.ProofError, match="spec.leak0_ratio"):
-        proof.report_misses(figures(), proof.read_report(path))
+        proof.report_misses(figures(), read_figures(path))
 
 
 def test_proof_passes_on_the_schematic_cells(tmp_path, monkeypatch):

@@ -1,32 +1,4 @@
-"""6T bit cells: the core, its tap strap and the signed-off cell.
-
-The core is a thin cell with the NWell in a column down its middle, so that an
-array stacks cores in columns and a tap strap between rows ties both wells.
-
-    x:   edge | left NMOS strip | NWell column with the PMOS strip | right NMOS strip | edge
-    left strip, bottom to top:    VSS  PDL  Q   PGL  BL
-    PMOS strip, bottom to top:    Q    PUL  VDD PUR  QB
-    right strip, bottom to top:   BLB  PGR  QB  PDR  VSS
-
-Every strip is a column of one-finger MosArrays turned by 90 degrees, so gates
-run horizontally. PDL and PUL share one gate line (QB), and PDR and PUR the
-other (Q); each line ends in a poly contact in the gap across the PMOS strip,
-where the Metal1 of the other node picks it up. The two access gates end in
-poly contacts at the cell's left and right edges.
-
-Metal layers:
-
-| Layer  | Carries |
-|--------|---------|
-| Metal1 | cell nodes, contact pads |
-| Metal2 | BL, VDD and BLB down the cell, via pads at the edges |
-| Metal3 | WL across the cell, VSS rails at the top and bottom edges |
-| Metal4 | a VSS strap down the left edge that joins both rails |
-
-WL on Metal3 steps between the two access gates, so an array mirrors every
-other column, which also lets neighbours share merged edge pads. Sizes come
-from the sizing table; the layout follows them without hand edits.
-"""
+"""6T bit cells."""
 
 from dataclasses import dataclass, field
 

@@ -96,11 +96,9 @@ def leakage_paths(sizing: CellSizing, models: dict, temperature: float, state: s
 
 
 def leakage(sizing: CellSizing, models: dict, temperature: float, state: str, bias: str = "standby") -> float:
-    """Leakage power over vdd of a 6T cell in one state, A.
+    """Leakage power over vdd of a 6T cell in one state, A."""
 
-    Every path runs from a node at vdd to one at the ground rail, so the
-    power that the sources at vdd deliver, over vdd, is the sum of the paths.
-    """
+    # Every path runs from a node at vdd to one at ground, so the power over vdd is their sum
     return sum(path.current for path in leakage_paths(sizing, models, temperature, state, bias))
 
 

@@ -44,11 +44,7 @@ def thermal_voltage(temperature: float) -> float:
 
 @dataclass(frozen=True)
 class DeviceModel:
-    """Subthreshold law with DIBL and alpha-power law of one device type at one temperature.
-
-    Every parameter is fitted at each width and length of the grid and
-    interpolated bilinearly in ln W and ln L between them.
-    """
+    """Subthreshold and alpha-power laws of one device type at one temperature."""
 
     device: str
     temperature: float

@@ -1,7 +1,4 @@
-"""Fit of the hand-sizing device models.
-
-    python -m capsa.sizing.fit [--out capsa/sizing/models.toml] [--folder build/sizing/fit]
-"""
+"""Fit of the hand-sizing device models."""
 
 import argparse
 import math

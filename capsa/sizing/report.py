@@ -1,7 +1,4 @@
-"""Hand estimates against ngspice.
-
-    python -m capsa.sizing.report [--out doc/hand_sizing_tables.rst] [--folder build/sizing/report]
-"""
+"""Hand estimates against ngspice."""
 
 import argparse
 import math
