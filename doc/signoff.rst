@@ -74,25 +74,39 @@ Run time
 ========
 
 The whole ``signoff run signoff/sram.toml`` was timed pinned to two cores with
-``taskset -c 0,1``, on the tree of commit 78fbf53, twice in a row.
+``taskset -c 0,1``, twice in a row at each step.
 
 .. list-table:: Sign-off run time on two cores
    :header-rows: 1
 
-   * - Run
+   * - Step and tree
+     - Run
      - Wall
      - User
      - Verdict
-   * - First
+   * - 1, commit 78fbf53
+     - First
      - 13.9 s
      - 16.7 s
      - SIGNOFF OPEN
-   * - Second
+   * - 1, commit 78fbf53
+     - Second
      - 10.9 s
      - 15.0 s
      - SIGNOFF OPEN
+   * - 2, commit 139af81
+     - First
+     - 9.4 s
+     - 13.0 s
+     - SIGNOFF OPEN
+   * - 2, commit 139af81
+     - Second
+     - 9.4 s
+     - 12.8 s
+     - SIGNOFF OPEN
 
-The run holds DRC, LVS, extraction and LEF of the two bit cells. No bench is
-simulated yet, so the figure says nothing about the budget of the benches of
-later steps. The whole of ``.ci/run`` on a clean clone, with the package
-install, took 18 s of wall time on this machine without pinning.
+The run of step 2 holds DRC, LVS, extraction and LEF of the two bit cells and
+one leakage bench at tt_hot, which takes about 1 s. No stability or tile
+bench is simulated yet, so the figure says little about the budget of later
+steps. The leakage proof and the hand-sizing tests, which ``make test`` runs
+besides signoff, were not timed apart.
