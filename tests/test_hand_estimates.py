@@ -16,6 +16,9 @@ NETLISTS = [REPO / path for path in report.NETLISTS]
 LIMITS = REPO / "signoff" / "sram.limits.toml"
 TABLES = REPO / "doc" / "hand_sizing_tables.rst"
 
+# Estimates that miss their tolerance, kept as cases that don't fail the run; none so far
+LISTED_MISSES = frozenset()
+
 
 @pytest.fixture(scope="module")
 def models():
@@ -68,16 +71,18 @@ def test_unknown_kind_fails():
 
 def test_every_device_estimate_agrees_with_ngspice(checked):
     devices, _ = checked
-    misses = [f"{entry.what} {entry.kind} {entry.error:+.3f}" for entry in devices if not entry.agrees]
+    misses = {f"{entry.what} {entry.kind}" for entry in devices if not entry.agrees}
     assert len(devices) == 2 * 2 * 2 * len(report.CHECK_SIZES)
-    assert not misses
+    print(f"hand estimates: device misses {sorted(misses)}, listed {sorted(LISTED_MISSES)}")
+    assert misses <= LISTED_MISSES
 
 
 def test_every_cell_estimate_agrees_with_ngspice(checked):
     _, cells = checked
-    misses = [f"{entry.what} {entry.error:+.3f}" for entry in cells if not entry.agrees]
+    misses = {f"{entry.what} {entry.kind}" for entry in cells if not entry.agrees}
     assert any("off-grid candidate" in entry.what for entry in cells)
-    assert not misses
+    print(f"hand estimates: cell misses {sorted(misses)}, listed {sorted(LISTED_MISSES)}")
+    assert misses <= LISTED_MISSES
 
 
 def test_doubled_estimate_of_the_zero_state_fails(checked, models, table):
