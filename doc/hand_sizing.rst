@@ -185,7 +185,8 @@ value within the tolerance of its kind.
 In the run that wrote the tables below, the 100 estimates agree, and the worst
 is the off-grid candidate's ratio0 at tt_hot, 3.7% over ngspice. The test
 ``tests/test_hand_estimates.py`` repeats every ngspice run of the report in
-each ``make test``, fails on any estimate beyond its tolerance, and compares
+each ``make test``, fails on any estimate beyond its tolerance that its list
+of known misses doesn't hold (the list is empty), and compares
 the committed tables with a fresh render. It also shows that a doubled
 zero-state estimate and a one-state estimate put in place of the zero-state
 one both fail.
