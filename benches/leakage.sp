@@ -131,18 +131,34 @@ foreach instance asym_zero asym_one sym_zero sym_one peer_zero peer_one asym_zer
   let current_{$instance} = power_{$instance}/supply
   meas tran average_{$instance} avg current_{$instance} from=1u to=2u
 end
-let leak0_asym_tran_pa = average_asym_zero*1e12
-let leak1_asym_tran_pa = average_asym_one*1e12
-let leak0_sym_tran_pa = average_sym_zero*1e12
-let leak1_sym_tran_pa = average_sym_one*1e12
-let leak0_peer_tran_pa = average_peer_zero*1e12
-let leak1_peer_tran_pa = average_peer_one*1e12
-let leak0_bllow_asym_tran_pa = average_asym_zero_bllow*1e12
-let leak1_bllow_asym_tran_pa = average_asym_one_bllow*1e12
-let leak0_bllow_sym_tran_pa = average_sym_zero_bllow*1e12
-let leak1_bllow_sym_tran_pa = average_sym_one_bllow*1e12
-print leak0_asym_tran_pa leak1_asym_tran_pa leak0_sym_tran_pa leak1_sym_tran_pa
-print leak0_peer_tran_pa leak1_peer_tran_pa
-print leak0_bllow_asym_tran_pa leak1_bllow_asym_tran_pa leak0_bllow_sym_tran_pa leak1_bllow_sym_tran_pa
+
+* Check every stored state at the end of the transient
+let last = length(time) - 1
+let half = supply[0]/2
+let lost = 0
+foreach instance asym_zero sym_zero peer_zero asym_zero_bllow sym_zero_bllow
+  let lost = lost + (v(x{$instance}.q)[last] gt half) + (v(x{$instance}.qb)[last] lt half)
+end
+foreach instance asym_one sym_one peer_one asym_one_bllow sym_one_bllow
+  let lost = lost + (v(x{$instance}.q)[last] lt half) + (v(x{$instance}.qb)[last] gt half)
+end
+
+if lost gt 0
+  echo "leakage: $&lost storage nodes left their state in the transient, so no average is printed"
+else
+  let leak0_asym_tran_pa = average_asym_zero*1e12
+  let leak1_asym_tran_pa = average_asym_one*1e12
+  let leak0_sym_tran_pa = average_sym_zero*1e12
+  let leak1_sym_tran_pa = average_sym_one*1e12
+  let leak0_peer_tran_pa = average_peer_zero*1e12
+  let leak1_peer_tran_pa = average_peer_one*1e12
+  let leak0_bllow_asym_tran_pa = average_asym_zero_bllow*1e12
+  let leak1_bllow_asym_tran_pa = average_asym_one_bllow*1e12
+  let leak0_bllow_sym_tran_pa = average_sym_zero_bllow*1e12
+  let leak1_bllow_sym_tran_pa = average_sym_one_bllow*1e12
+  print leak0_asym_tran_pa leak1_asym_tran_pa leak0_sym_tran_pa leak1_sym_tran_pa
+  print leak0_peer_tran_pa leak1_peer_tran_pa
+  print leak0_bllow_asym_tran_pa leak1_bllow_asym_tran_pa leak0_bllow_sym_tran_pa leak1_bllow_sym_tran_pa
+end
 .endc
 .end

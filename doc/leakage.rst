@@ -147,7 +147,10 @@ signoff. In the run of the results above, every pair agreed to better than
 0.001%.
 
 The transient runs for 2 us from the initial conditions of the stored
-states and is averaged over its second half. It starts without uic, because
+states and is averaged over its second half. The bench checks every stored
+state again at its end and prints no average if one has flipped, since a
+flipped symmetric cell leaks as much as before and the averages alone would
+not show it. It starts without uic, because
 with uic the pieces of an extracted node that the initial condition doesn't
 name start at ground, and a cell started that way can flip or hang at its
 metastable point.

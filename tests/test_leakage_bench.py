@@ -84,6 +84,20 @@ def test_cell_that_loses_its_state_prints_no_figure(tmp_path):
         leakage_bench.run(NETLISTS, CORNER, tmp_path / "run", bench)
 
 
+def test_cell_that_flips_in_the_transient_prints_no_average(tmp_path):
+    # Start the transient from uic, where every node that .ic doesn't set starts at ground
+    bench = edited(tmp_path, r"^tran 10n 2u$", "tran 10n 2u uic", 1)
+    extracted_like = tmp_path / "bitcell_sym.spice"
+
+    # Split Q and QB of the symmetric cell into two pieces, as an extracted netlist does
+    text = NETLISTS[1].read_text()
+    text = text.replace("XPUL Q QB", "XPUL Q__piece QB__piece").replace(".ends", "RQ Q Q__piece 20\nRQB QB QB__piece 20\n.ends")
+    extracted_like.write_text(text)
+    print("leakage bench: transient from uic on split storage nodes")
+    with pytest.raises(spice.SimulationError, match="tran_pa was not printed"):
+        leakage_bench.run([NETLISTS[0], extracted_like], CORNER, tmp_path / "run", bench)
+
+
 def test_missing_netlist_or_bench_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="missing"):
         leakage_bench.run([tmp_path / "absent.spice"], CORNER, tmp_path / "run", DECK)

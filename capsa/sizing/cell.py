@@ -78,9 +78,9 @@ def device_paths(name: str, sizing: CellSizing, model, nodes: dict) -> list[Leak
             if terminal != gate:
                 paths.append(LeakagePath(name, "overlap", model.overlap_current(width, length)))
 
-    # Reverse leakage of each diffusion vdd away from the bulk
+    # Reverse leakage of each diffusion vdd away from the bulk, which sits at the rail
     for terminal in (drain, source):
-        if terminal != (0 if nmos else 1):
+        if terminal != rail:
             paths.append(LeakagePath(name, "junction", model.junction_current(width, length)))
     return paths
 

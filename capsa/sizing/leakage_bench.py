@@ -10,20 +10,30 @@ from capsa.sizing import spice
 DECK = Path("benches/leakage.sp")
 LIMITS = Path("signoff/sram.limits.toml")
 
-# Operating-point figures of the bench, each with the transient average printed beside it
-LEAKAGE_FIGURES = (
-    "leak0_asym_pa",
-    "leak1_asym_pa",
-    "leak0_sym_pa",
-    "leak1_sym_pa",
-    "leak0_peer_pa",
-    "leak1_peer_pa",
-    "leak0_bllow_asym_pa",
-    "leak1_bllow_asym_pa",
-    "leak0_bllow_sym_pa",
-    "leak1_bllow_sym_pa",
-)
-RATIO_FIGURES = ("ratio0", "ratio1", "ratio0_peer", "ratio1_peer", "ratio0_bllow", "ratio1_bllow")
+# Cell, state and bias of each operating-point figure, each with a transient average beside it
+CELL_FIGURES = {
+    "leak0_asym_pa": ("bitcell_asym", "zero", "standby"),
+    "leak1_asym_pa": ("bitcell_asym", "one", "standby"),
+    "leak0_sym_pa": ("bitcell_sym", "zero", "standby"),
+    "leak1_sym_pa": ("bitcell_sym", "one", "standby"),
+    "leak0_peer_pa": ("kit_size_peer", "zero", "standby"),
+    "leak1_peer_pa": ("kit_size_peer", "one", "standby"),
+    "leak0_bllow_asym_pa": ("bitcell_asym", "zero", "bl_low"),
+    "leak1_bllow_asym_pa": ("bitcell_asym", "one", "bl_low"),
+    "leak0_bllow_sym_pa": ("bitcell_sym", "zero", "bl_low"),
+    "leak1_bllow_sym_pa": ("bitcell_sym", "one", "bl_low"),
+}
+LEAKAGE_FIGURES = tuple(CELL_FIGURES)
+
+# Numerator and denominator figure of each ratio
+RATIOS = {
+    "ratio0": ("leak0_asym_pa", "leak0_sym_pa"),
+    "ratio1": ("leak1_asym_pa", "leak1_sym_pa"),
+    "ratio0_peer": ("leak0_asym_pa", "leak0_peer_pa"),
+    "ratio1_peer": ("leak1_asym_pa", "leak1_peer_pa"),
+    "ratio0_bllow": ("leak0_bllow_asym_pa", "leak0_bllow_sym_pa"),
+    "ratio1_bllow": ("leak1_bllow_asym_pa", "leak1_bllow_sym_pa"),
+}
 
 
 def transient_name(figure: str) -> str:
@@ -76,5 +86,5 @@ def deck(netlists: list[Path], corner: Corner, bench: Path = DECK) -> str:
 def run(netlists: list[Path], corner: Corner, folder: Path, bench: Path = DECK) -> dict:
     """Every figure of one run of the bench."""
     output = spice.run(deck(netlists, corner, bench), folder, "leakage")
-    names = [*LEAKAGE_FIGURES, *RATIO_FIGURES, *(transient_name(figure) for figure in LEAKAGE_FIGURES)]
+    names = [*LEAKAGE_FIGURES, *RATIOS, *(transient_name(figure) for figure in LEAKAGE_FIGURES)]
     return spice.values(output, names)

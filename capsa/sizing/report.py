@@ -8,7 +8,7 @@ from pathlib import Path
 
 from capsa.cells.bitcell import Bitcell
 from capsa.sizing import leakage_bench, spice
-from capsa.sizing.cell import leakage, leakage_paths, peer_sizing
+from capsa.sizing.cell import MECHANISMS, leakage, leakage_paths, peer_sizing
 from capsa.sizing.devices import ModelError, load_models, model_for
 from capsa.sizing.fit import LENGTHS, PROCESS, measure
 from capsa.sizing.ranking import ranking
@@ -39,31 +39,6 @@ TOLERANCES = {"off current": 0.10, "on current": 0.10, "cell leakage": 0.05, "le
 
 # Schematic views of the cells that the leakage bench instantiates
 NETLISTS = (Path("views/bitcell_asym.spice"), Path("views/bitcell_sym.spice"))
-
-# Cell, state and bias of each leakage figure of the bench
-CELL_FIGURES = {
-    "leak0_asym_pa": ("bitcell_asym", "zero", "standby"),
-    "leak1_asym_pa": ("bitcell_asym", "one", "standby"),
-    "leak0_sym_pa": ("bitcell_sym", "zero", "standby"),
-    "leak1_sym_pa": ("bitcell_sym", "one", "standby"),
-    "leak0_peer_pa": ("kit_size_peer", "zero", "standby"),
-    "leak1_peer_pa": ("kit_size_peer", "one", "standby"),
-    "leak0_bllow_asym_pa": ("bitcell_asym", "zero", "bl_low"),
-    "leak1_bllow_asym_pa": ("bitcell_asym", "one", "bl_low"),
-    "leak0_bllow_sym_pa": ("bitcell_sym", "zero", "bl_low"),
-    "leak1_bllow_sym_pa": ("bitcell_sym", "one", "bl_low"),
-}
-
-# Numerator and denominator figure of each ratio of the bench
-RATIO_FIGURES = {
-    "ratio0": ("leak0_asym_pa", "leak0_sym_pa"),
-    "ratio1": ("leak1_asym_pa", "leak1_sym_pa"),
-    "ratio0_peer": ("leak0_asym_pa", "leak0_peer_pa"),
-    "ratio1_peer": ("leak1_asym_pa", "leak1_peer_pa"),
-    "ratio0_bllow": ("leak0_bllow_asym_pa", "leak0_bllow_sym_pa"),
-    "ratio1_bllow": ("leak1_bllow_asym_pa", "leak1_bllow_sym_pa"),
-}
-
 
 class CheckError(ValueError):
     """A value that can't be compared."""
@@ -115,9 +90,9 @@ def cell_estimates(models: dict, table: dict, temperature: float) -> dict:
     """Every leakage figure of the bench as the hand model estimates it, in pA."""
     cells = {**table, "kit_size_peer": peer_sizing()}
     estimates = {
-        figure: leakage(cells[cell], models, temperature, state, bias) * 1e12 for figure, (cell, state, bias) in CELL_FIGURES.items()
+        figure: leakage(cells[cell], models, temperature, state, bias) * 1e12 for figure, (cell, state, bias) in leakage_bench.CELL_FIGURES.items()
     }
-    for figure, (numerator, denominator) in RATIO_FIGURES.items():
+    for figure, (numerator, denominator) in leakage_bench.RATIOS.items():
         estimates[figure] = estimates[numerator] / estimates[denominator]
     return estimates
 
@@ -135,15 +110,15 @@ def cell_comparisons(models: dict, table: dict, folder: Path, netlists=NETLISTS,
     candidate_netlist = folder / "candidate" / "bitcell_asym.spice"
     candidate_netlist.parent.mkdir(parents=True, exist_ok=True)
     candidate_netlist.write_text(Bitcell(candidate).spice())
-    candidate_figures = [figure for figure, (cell, _, _) in CELL_FIGURES.items() if cell == "bitcell_asym"]
+    candidate_figures = [figure for figure, (cell, _, _) in leakage_bench.CELL_FIGURES.items() if cell == "bitcell_asym"]
     for name in CELL_CORNERS:
         corner = leakage_bench.read_corner(name, limits)
         print(f"report: leakage bench at {name} ({corner.process}, {corner.vdd:g} V, {corner.temperature:g} C)")
         simulated = leakage_bench.run(list(netlists), corner, folder / name)
         estimates = cell_estimates(models, table, corner.temperature)
-        for figure in CELL_FIGURES:
+        for figure in leakage_bench.CELL_FIGURES:
             comparisons.append(compare(f"{figure} at {name}", "cell leakage", estimates[figure], simulated[figure]))
-        for figure in RATIO_FIGURES:
+        for figure in leakage_bench.RATIOS:
             comparisons.append(compare(f"{figure} at {name}", "leakage ratio", estimates[figure], simulated[figure]))
 
         # Place the candidate where the asymmetric cell stands
@@ -201,10 +176,10 @@ def breakdown_table(models: dict, table_entries: dict, temperature: float) -> li
                 by_device.setdefault(path.device, {}).setdefault(path.mechanism, 0.0)
                 by_device[path.device][path.mechanism] += path.current
             for device, mechanisms in by_device.items():
-                rows.append([cell, state, device, *(picoamperes(mechanisms.get(name, 0.0)) for name in ("channel", "gate", "overlap", "junction"))])
+                rows.append([cell, state, device, *(picoamperes(mechanisms.get(name, 0.0)) for name in MECHANISMS)])
     return table(
         f"Estimated leakage paths in pA at {temperature:g} C, standby bias",
-        ["Cell", "State", "Device", "Channel", "Gate", "Overlap", "Junction"],
+        ["Cell", "State", "Device", *(name.capitalize() for name in MECHANISMS)],
         rows,
     )
 
