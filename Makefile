@@ -3,6 +3,9 @@
 #   make         every GDS, SPICE and LEF view into build/
 #   make test    unit tests, then signoff and the own checks, then the open items
 #   make sizing  refit the hand-sizing models and rewrite their tables in doc/
+#   make crossings  stability benches at the three crossings, table into doc/
+#   make mc SAMPLES=N  stability benches with N mismatch samples at tt
+#   make plots   butterfly and N-curve plots into build/plots and doc/
 
 PYTHON ?= $(firstword $(wildcard .venv/bin/python) python3)
 CELLS := bitcell_sym bitcell_asym
@@ -12,7 +15,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all test unit signoff pending views sizing clean
+.PHONY: all test unit signoff pending views sizing crossings mc plots clean
 
 # Keep the part lists that the merge reads
 .SECONDARY:
@@ -40,11 +43,28 @@ signoff: all
 	signoff run signoff/sram.toml
 	$(PYTHON) scripts/area_check.py build/signoff/sram/report.json $(CELLS)
 	$(PYTHON) scripts/leakage_proof.py build/signoff/sram/report.json build/signoff/sram/netlists
+	$(PYTHON) scripts/snm_proof.py build/signoff/sram/spec/values.csv build/signoff/sram/netlists
 
 # Fit the device models from ngspice DC points, then compare every estimate with ngspice
 sizing:
 	$(PYTHON) -m capsa.sizing.fit
 	$(PYTHON) -m capsa.sizing.report
+
+# Run the butterfly and write-trip benches at the crossings of the datasheet range, outside CI
+crossings: all
+	signoff extract signoff/sram.toml bitcell_asym
+	$(PYTHON) scripts/crossings.py build/extracted --folder build/crossings --table doc/crossings_table.rst
+
+# Run the stability benches with more mismatch samples than the rows hold
+SAMPLES ?= 300
+mc: all
+	signoff sim signoff/sram.toml butterfly --corner tt --samples $(SAMPLES)
+	signoff sim signoff/sram.toml writetrip --corner tt --samples $(SAMPLES)
+
+# Draw the butterfly and N-curve plots, and the small butterfly of the datasheet
+plots: all
+	signoff extract signoff/sram.toml bitcell_asym
+	$(PYTHON) scripts/stability_plots.py build/extracted --folder build/plots --doc doc/butterfly.png
 
 pending:
 	@echo "Open items (signoff/pending):"

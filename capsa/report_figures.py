@@ -1,6 +1,7 @@
 """Figures of a signoff report."""
 
 import json
+import math
 from pathlib import Path
 
 
@@ -20,4 +21,27 @@ def read_figures(report: Path) -> dict:
     figures = data.get("figures") if isinstance(data, dict) else None
     if not isinstance(figures, dict):
         raise ReportError(f"report {report} has no figures section")
+    return figures
+
+
+def read_values(values: Path) -> dict:
+    """Each figure of spec/values.csv by row and place, such as ('hold_snm0', 'tt')."""
+    values = Path(values)
+    if not values.is_file():
+        raise ReportError(f"values file {values} is missing")
+    lines = values.read_text().splitlines()
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise ReportError(f"values file {values} has no header of row, where and value")
+    figures = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        if len(fields) < 3:
+            raise ReportError(f"{values}:{number} has fewer than three fields")
+        try:
+            figure = float(fields[2])
+        except ValueError as error:
+            raise ReportError(f"{values}:{number} has no number in its value field") from error
+        if not math.isfinite(figure):
+            raise ReportError(f"{values}:{number} has a value that is not finite")
+        figures[(fields[0], fields[1])] = figure
     return figures

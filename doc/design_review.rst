@@ -39,9 +39,10 @@ Build steps follow the section Build order of Capsa architecture.
    * - 10
      - LEF, behavioural Verilog, Liberty and the datasheet
 
-Steps 1 and 2 are built. Findings 5 and 6 of the first review have their
-covering runs from step 2. Every other covering test or run below is still to
-be built, and the bit-cell sizes are provisional.
+Steps 1 to 3 are built. Findings 5 and 6 of the first review have their
+covering runs from step 2, and findings 4 and 10 theirs from step 3. Every
+other covering test or run below is still to be built, and the bit-cell sizes
+are provisional.
 
 Findings of the design review
 =============================
@@ -97,8 +98,11 @@ Row N is Design review of the plan, finding N.
      - A candidate counts only if it meets every stability row at every corner
        and in the Monte Carlo. The ff corner and that crossing bound the
        length of PUL and the strength of PGR.
-     - Butterfly bench at every corner and in the 40-sample rows, and the
-       crossings run. Not built yet.
+     - Butterfly bench at every corner and in the 40-sample rows, judged by
+       signoff, and ``make crossings``. On the provisional sizes read_snm1 is
+       166.4 mV at ff and 134.7 mV at the ff, 1.08 V, 85 C crossing, both
+       above 120 mV (Stability benches, sections Results and Crossings). The
+       final sizing must run both again.
      - 2, 3
    * - 5
      - The zero-state leakage ratio has a floor near 0.6 at the locked bias
@@ -166,8 +170,11 @@ Row N is Design review of the plan, finding N.
      - medium
      - The N-curve is taken with the word line low and high, and each run is
        matched to its own butterfly.
-     - Short tests of the SNM proof, covering hold and read apart. Not built
-       yet.
+     - The SNM proof in ``make test``, which matches the hold butterfly to
+       the word-line-low N-curve and the read butterfly to the
+       word-line-high N-curve at every corner. Its tests cover hold and read
+       apart, and one swaps the word-line levels, which must fail (Stability
+       benches, section SNM proof).
      - 3
 
 Cases of the second review

@@ -25,8 +25,11 @@ Configuration
      - The SPICE and LEF views under views/, compared with the fresh build
    * - Benches
      - The leakage bench, which signoff runs at tt_hot on the extracted cells
-       for the rows leak0_ratio and leak1_ratio. The stability benches come
-       with the next build step.
+       for the rows leak0_ratio and leak1_ratio. The butterfly and write-trip
+       benches, which signoff runs on the extracted bitcell_asym at the
+       corners of the stability rows and over 40 mismatch samples at tt
+       (Stability benches). The N-curve bench is not listed, because no row
+       judges its figures. The SNM proof runs it.
    * - Faults
      - None yet. The cell faults come with the final sizing.
 
@@ -51,10 +54,16 @@ signoff refuses a pending row under which nothing fails. The slice's access
 row comes with the slice, and until then the slice stands open as
 capsa:cell:sram16_slice.
 
+Step 3 dropped the twelve stability rows of the specification, which are
+met now, and the rows of the SNM proof, the butterfly, N-curve and write-trip
+benches and the Monte Carlo make target, which are built. The crossings row
+stays open, narrowed to the periphery and the tile, because ``make
+crossings`` covers the bit cell only.
+
 Own checks after signoff
 ========================
 
-``make test`` runs two checks of the project's own on the results of
+``make test`` runs three checks of the project's own on the results of
 ``signoff run``. Each fails when its input is missing or can't be read.
 
 .. list-table:: Own checks
@@ -69,6 +78,11 @@ Own checks after signoff
      - Each .op leakage figure of the leakage bench on the extracted cells
        against the average of a long .tran at the same bias, and the run's
        ratios against signoff's (Leakage bench, section Leakage proof)
+   * - ``scripts/snm_proof.py``
+     - Each butterfly's stable and metastable points against the N-curve's
+       zero crossings at every corner of the butterfly rows, each lobe with
+       an SNM against its SVNM, and each SNM against signoff's figure
+       (Stability benches, section SNM proof)
 
 Run time
 ========

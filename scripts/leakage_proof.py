@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from capsa.report_figures import ReportError, read_figures  # noqa: E402
-from capsa.sizing import leakage_bench, spice  # noqa: E402
+from capsa.sizing import bench, leakage_bench, spice  # noqa: E402
 
 # Relative agreement of an operating point with its transient average
 TOLERANCE = 0.01
@@ -74,7 +74,7 @@ def main(argv: list[str]) -> int:
     arguments = parser.parse_args(argv)
     try:
         report = read_figures(arguments.report)
-        corner = leakage_bench.read_corner(arguments.corner)
+        corner = bench.read_corner(arguments.corner)
         netlists = [arguments.netlists / f"{cell}.spice" for cell in CELLS]
         print(f"leakage_proof: leakage bench at {corner.name} on {', '.join(str(path) for path in netlists)}")
         figures = leakage_bench.run(netlists, corner, arguments.folder)

@@ -2,6 +2,7 @@
 
 import importlib.util
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -25,6 +26,14 @@ def load_script(name: str):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def schematic_netlists(folder: Path) -> Path:
+    """A netlist folder holding the committed schematic view of bitcell_asym, as signoff's extraction folder would."""
+    netlists = folder / "netlists"
+    netlists.mkdir()
+    shutil.copy(REPO / "views" / "bitcell_asym.spice", netlists / "bitcell_asym.spice")
+    return netlists
 
 
 def edited_table(folder: Path, cell: str, device: str, key: str, value: str) -> Path:

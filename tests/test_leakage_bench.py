@@ -5,11 +5,11 @@ import re
 import pytest
 
 from conftest import REPO
-from capsa.sizing import leakage_bench, spice
+from capsa.sizing import bench, leakage_bench, spice
 
 DECK = REPO / "benches" / "leakage.sp"
 NETLISTS = [REPO / "views" / "bitcell_asym.spice", REPO / "views" / "bitcell_sym.spice"]
-CORNER = leakage_bench.read_corner("tt_hot", REPO / "signoff" / "sram.limits.toml")
+CORNER = bench.read_corner("tt_hot", REPO / "signoff" / "sram.limits.toml")
 
 
 def edited(folder, pattern: str, replacement: str, count: int):
@@ -107,4 +107,4 @@ def test_missing_netlist_or_bench_fails(tmp_path):
 
 def test_unknown_corner_fails():
     with pytest.raises(spice.SimulationError, match="no corner"):
-        leakage_bench.read_corner("nokit_hot", REPO / "signoff" / "sram.limits.toml")
+        bench.read_corner("nokit_hot", REPO / "signoff" / "sram.limits.toml")

@@ -6,7 +6,7 @@ import pytest
 
 from conftest import CASES, REPO, load_script
 from capsa.report_figures import ReportError, read_figures
-from capsa.sizing import leakage_bench
+from capsa.sizing import bench, leakage_bench
 
 proof = load_script("leakage_proof")
 PROOF = CASES / "proof"
@@ -108,7 +108,7 @@ def test_report_without_the_row_fails(tmp_path):
 def test_proof_passes_on_the_schematic_cells(tmp_path, monkeypatch):
     # Judge the schematic views against a report holding their own ratios
     monkeypatch.chdir(REPO)
-    corner = leakage_bench.read_corner("tt_hot")
+    corner = bench.read_corner("tt_hot")
     print("leakage proof: schematic cells at tt_hot")
     run = leakage_bench.run([REPO / "views" / f"{cell}.spice" for cell in proof.CELLS], corner, tmp_path / "first")
     path = tmp_path / "report.json"

@@ -1,14 +1,13 @@
 """Own runs of the leakage bench."""
 
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 from capsa.sizing import spice
+from capsa.sizing.bench import Corner
+from capsa.sizing.bench import deck as bench_deck
 
 # Paths from the project's root, where make and the scripts run
 DECK = Path("benches/leakage.sp")
-LIMITS = Path("signoff/sram.limits.toml")
 
 # Cell, state and bias of each operating-point figure, each with a transient average beside it
 CELL_FIGURES = {
@@ -41,46 +40,9 @@ def transient_name(figure: str) -> str:
     return figure.removesuffix("_pa") + "_tran_pa"
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temperature: float
-
-
-def read_corner(name: str, limits: Path = LIMITS) -> Corner:
-    """One corner of the locked specification."""
-    limits = Path(limits)
-    if not limits.is_file():
-        raise spice.SimulationError(f"limits file {limits} is missing")
-    try:
-        data = tomllib.loads(limits.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise spice.SimulationError(f"limits file {limits} can't be read: {error}") from error
-    for entry in data.get("corner", []):
-        if entry.get("name") == name:
-            return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
-    raise spice.SimulationError(f"limits file {limits} has no corner {name!r}")
-
-
 def deck(netlists: list[Path], corner: Corner, bench: Path = DECK) -> str:
-    """The bench with the models, corner and cells that signoff would supply."""
-    bench = Path(bench)
-    if not bench.is_file():
-        raise spice.SimulationError(f"bench {bench} is missing")
-    title, *body = bench.read_text().splitlines()
-    header = [
-        f"* {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temperature:g} C",
-        *spice.model_lines(corner.process),
-        f".temp {corner.temperature:g}",
-        f".param vdd={corner.vdd:g}",
-    ]
-    for netlist in netlists:
-        if not Path(netlist).is_file():
-            raise spice.SimulationError(f"netlist {netlist} is missing")
-        header.append(f".include {Path(netlist).resolve()}")
-    return "\n".join([title, *header, *body]) + "\n"
+    """The leakage bench with the models, corner and cells that signoff would supply."""
+    return bench_deck(netlists, corner, bench)
 
 
 def run(netlists: list[Path], corner: Corner, folder: Path, bench: Path = DECK) -> dict:

@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from capsa.cells.bitcell import Bitcell
-from capsa.sizing import leakage_bench, spice
+from capsa.sizing import bench, leakage_bench, spice
 from capsa.sizing.cell import MECHANISMS, leakage, leakage_paths, peer_sizing
 from capsa.sizing.devices import ModelError, load_models, model_for
 from capsa.sizing.fit import LENGTHS, PROCESS, measure
@@ -103,7 +103,7 @@ def candidate_sizing(table: dict) -> CellSizing:
     return replace(table["bitcell_asym"], devices=devices, status="provisional", reason="off-grid check candidate")
 
 
-def cell_comparisons(models: dict, table: dict, folder: Path, netlists=NETLISTS, limits: Path = leakage_bench.LIMITS) -> list[Comparison]:
+def cell_comparisons(models: dict, table: dict, folder: Path, netlists=NETLISTS, limits: Path = bench.LIMITS) -> list[Comparison]:
     """Each leakage figure and ratio of the bench on the schematic cells, and the asymmetric figures of the candidate."""
     comparisons = []
     candidate = candidate_sizing(table)
@@ -112,7 +112,7 @@ def cell_comparisons(models: dict, table: dict, folder: Path, netlists=NETLISTS,
     candidate_netlist.write_text(Bitcell(candidate).spice())
     candidate_figures = [figure for figure, (cell, _, _) in leakage_bench.CELL_FIGURES.items() if cell == "bitcell_asym"]
     for name in CELL_CORNERS:
-        corner = leakage_bench.read_corner(name, limits)
+        corner = bench.read_corner(name, limits)
         print(f"report: leakage bench at {name} ({corner.process}, {corner.vdd:g} V, {corner.temperature:g} C)")
         simulated = leakage_bench.run(list(netlists), corner, folder / name)
         estimates = cell_estimates(models, table, corner.temperature)

@@ -2,7 +2,7 @@
 
 Capsa is a Python library of typed layout primitives for the IHP SG13G2 kit and of the memory blocks built from them, for chips that put small SRAMs beside busy logic. Each primitive and cell is a dataclass that writes a SPICE subcircuit, a GDS cell drawn through klayout.db and a LEF abstract from one set of parameters. Every cell is written to its own GDS file, and make merges the files of a block into one hierarchy.
 
-The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read from a dummy bit line. Its bit cells, the hand sizing and the leakage bench are built so far.
+The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read from a dummy bit line. Its bit cells, the hand sizing, the leakage bench and the stability benches are built so far.
 
 ## What is built
 
@@ -15,18 +15,25 @@ The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read 
 | capsa.sizing | hand sizing | Device models fitted from ngspice, cell leakage estimates and the ranking of sizing moves, each estimate checked against ngspice |
 | leakage | bench | Judged by signoff at tt_hot on the extracted cells. leak0_ratio is 0.725 on the provisional sizes against at most 0.5, so the row stands open. |
 | leakage proof | own check | Each .op leakage of the bench agrees with a long .tran average |
+| butterfly | bench | Hold and read SNM of bitcell_asym, judged by signoff at every corner of their rows and over 40 mismatch samples. Every row is met on the provisional sizes. |
+| writetrip | bench | Write trip through BL and BLB, judged by signoff at every corner and over 40 mismatch samples. Both rows are met. |
+| ncurve | bench | Zero crossings and SVNM of each state, with the word line low and high, run by the SNM proof |
+| SNM proof | own check | Each butterfly's crossings match the N-curve's at every corner, and each SNM matches signoff's |
 
 The DRC that signoff runs leaves out the antenna rules, which it does not run, and the density rules, which it runs only on cells marked for them. Neither bit cell is marked.
 
-The stability and tile rows of the specification are still open, because their benches and the tile are not built, and so is leak0_ratio, which is measured and missed. Every open row stands in signoff/pending, so a full run ends in SIGNOFF OPEN. That is not a sign-off.
+The tile rows of the specification are still open, because the tile and its benches are not built, and so is leak0_ratio, which is measured and missed. Every open row stands in signoff/pending, so a full run ends in SIGNOFF OPEN. That is not a sign-off.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | Builds every GDS, SPICE and LEF view into build/ |
-| `make test` | Runs pytest, then `signoff run signoff/sram.toml`, the area hand check and the leakage proof, then prints signoff/pending |
+| `make test` | Runs pytest, then `signoff run signoff/sram.toml`, the area hand check, the leakage proof and the SNM proof, then prints signoff/pending |
 | `make sizing` | Refits the hand-sizing device models from ngspice and rewrites their tables in doc/ |
+| `make crossings` | Runs the butterfly and write-trip benches at three crossings of the datasheet range and rewrites their table in doc/. Not run in CI. |
+| `make mc SAMPLES=N` | Runs the butterfly and write-trip benches through `signoff sim` at tt with N mismatch samples |
+| `make plots` | Draws the butterfly and N-curve plots into build/plots, and the small butterfly of the stability guide into doc/ |
 
 `make test` stops at the first step that fails. A full run ends in SIGNOFF OPEN while rows of the specification stay open, and CI passes on that verdict only because every failure is on the pending list.
 
@@ -40,7 +47,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 | KLayout, Magic, Netgen | DRC, extraction and LVS, called by signoff |
 | ngspice | The benches, called by signoff, and the hand sizing and leakage proof, which run it themselves |
 | IHP SG13G2 kit | Installed under $PDK_ROOT |
-| Python 3.11 | Install the package with `pip install ".[test]"`, which brings klayout.db and pytest. PDK_ROOT must name the kit folder. |
+| Python 3.11 | Install the package with `pip install ".[test]"`, which brings klayout.db, pytest and matplotlib. PDK_ROOT must name the kit folder. `make plots` needs only the `plot` extra besides the package. |
 
 ## Folders
 
@@ -48,7 +55,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 |---|---|
 | capsa/ | The library. Rule values in tech.py, one module per primitive in primitives/, one per cell in cells/, the sizing table and the hand sizing in sizing/ |
 | benches/ | ngspice decks that signoff runs, one per bench |
-| scripts/ | The GDS merge, the area hand check and the leakage proof |
+| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the crossings run and the stability plots |
 | signoff/ | sram.toml, the locked sram.limits.toml and the pending list |
 | views/ | Generated SPICE and LEF views of the signed-off cells, committed with their generator |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for fault patches |
@@ -61,6 +68,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 | Bit cells | doc/bitcell.rst |
 | Hand sizing | doc/hand_sizing.rst |
 | Leakage bench | doc/leakage.rst |
+| Stability benches | doc/stability.rst |
 | Design review | doc/design_review.rst |
 | Sign-off | doc/signoff.rst |
 | The sram16 tile (planned) | doc/tile_plan.rst |
