@@ -149,8 +149,10 @@ Row N is Design review of the plan, finding N.
        dropped by Second review of the plan, case 5, which also finds that
        20 ns can't hold the pattern.
      - ``signoff run`` timed under taskset on two cores, recorded in doc/ as
-       each step lands. Step 1 took 10.9 to 13.9 s, with no bench simulated
-       (the run in the Sign-off guide, section Run time).
+       each step lands. Step 1 took 10.9 to 13.9 s, with no bench
+       simulated, and step 3 took 35.7 to 42.8 s with the leakage, butterfly
+       and write-trip benches (the runs in the Sign-off guide, section Run
+       time).
      - every step, mainly 8 and 9
    * - 9
      - The weak_pulldown_narrow fault can raise read SNM with a one stored,

@@ -118,9 +118,21 @@ The whole ``signoff run signoff/sram.toml`` was timed pinned to two cores with
      - 9.4 s
      - 12.8 s
      - SIGNOFF OPEN
+   * - 3, commit 66a14af
+     - First
+     - 42.8 s
+     - 77.8 s
+     - SIGNOFF OPEN
+   * - 3, commit 66a14af
+     - Second
+     - 35.7 s
+     - 64.1 s
+     - SIGNOFF OPEN
 
 The run of step 2 holds DRC, LVS, extraction and LEF of the two bit cells and
-one leakage bench at tt_hot, which takes about 1 s. No stability or tile
-bench is simulated yet, so the figure says little about the budget of later
-steps. The leakage proof and the hand-sizing tests, which ``make test`` runs
-besides signoff, were not timed apart.
+one leakage bench at tt_hot, which takes about 1 s. The run of step 3 adds the
+butterfly and write-trip benches at seven corners and 40 mismatch samples
+each, 94 ngspice runs of about half a second, which take most of the added
+26 to 33 s. No tile bench is simulated yet, so the figure says little about
+the budget of later steps. The leakage and SNM proofs and the unit tests,
+which ``make test`` runs besides signoff, were not timed apart.
