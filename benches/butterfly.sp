@@ -56,7 +56,13 @@ foreach condition hold read
   let q_on_q_side = {$q_side}.v(xcell.q)
   let qb_on_q_side = {$q_side}.v(xcell.qb)
   let side = (q_on_qb_side + qb_on_qb_side - q_on_q_side - qb_on_q_side)/2
-  let gap = abs(side)
+
+  * Keep only the diagonals whose ends lie within the rails
+  * Past each stable point the curves run on outside the rails, and a cell that keeps one
+  * state only has no crossing there to close its lobe.
+  let inside = (q_on_qb_side ge 0)*(q_on_qb_side le supply)*(qb_on_qb_side ge 0)*(qb_on_qb_side le supply)
+  let inside = inside*(q_on_q_side ge 0)*(q_on_q_side le supply)*(qb_on_q_side ge 0)*(qb_on_q_side le supply)
+  let gap = abs(side)*inside
   wrdata {$condition}_curves.txt q_on_qb_side qb_on_qb_side q_on_q_side qb_on_q_side side
 
   * Count where the curves cross

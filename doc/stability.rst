@@ -52,13 +52,16 @@ equal c on the two curves lie on one line of slope one, which is the diagonal
 of a square whose corners touch both curves. The side of that square is half
 the difference of Q + QB between the curves, and the bench prints the largest
 side in each lobe. Sweeping past the rails makes the crossings at the stable
-points of hold, which sit on the rails, clean sign changes.
+points of hold, which sit on the rails, clean sign changes. A diagonal counts
+only if both its ends lie within the rails, since past each stable point the
+curves run on outside them.
 
 The lobes lie between the three crossings of the curves. The zero lobe runs
 from the stable point with Q low to the metastable point, and the one lobe
 from there to the stable point with Q high. A cell whose curves cross once
-keeps one state only, and the lost state's SNM is printed as 0. Any other
-count prints no SNM, and the row fails as not measured.
+keeps one state only. The lost state's SNM is printed as 0, and the kept
+state's lobe runs from its crossing to the end of the sweep. Any other count
+prints no SNM, and the row fails as not measured.
 
 .. list-table:: Figures of the butterfly bench, for hold and for read
    :header-rows: 1
@@ -255,6 +258,11 @@ kind of figure a second way.
        rotation, from the two curves that the bench wrote
        (``capsa.sizing.stability.largest_square``), bar 1 mV
      - within 0.003 mV
+   * - The kept lobe of a cell that keeps one state
+     - The same search on a test cell with a weak PDR and a wide PGR, whose
+       read loses the one state. The bench must print 0 for the lost state,
+       in the butterfly and the N-curve, and no write trip.
+     - within 0.001 mV (231.0 mV)
    * - SVNM
      - The difference of the printed crossings
      - exact

@@ -150,3 +150,40 @@ def test_garbled_curve_file_fails(name):
 def test_missing_curve_file_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         stability.butterfly_curves(tmp_path / "hold_curves.txt")
+
+
+@pytest.fixture(scope="module")
+def upset(tmp_path_factory):
+    """Butterfly, N-curves and write trip of a cell whose read loses the one state."""
+    folder = tmp_path_factory.mktemp("upset")
+    netlists = [REPO / "tests" / "cases" / "stability" / "bitcell_asym_read_upset.spice"]
+    print("stability benches: cell with a read upset at tt")
+    runs = {}
+    for name, deck in (("butterfly", stability.BUTTERFLY), ("ncurve", stability.NCURVE), ("writetrip", stability.WRITETRIP)):
+        runs[name] = stability.run_bench(netlists, CORNER, folder / name, REPO / deck)
+    return folder, runs
+
+
+def test_lost_read_state_has_no_square_and_no_margin(upset):
+    folder, runs = upset
+    butterflies = stability.read_butterfly(runs["butterfly"])
+    curves = stability.read_ncurves(runs["ncurve"])
+    assert len(butterflies["hold"].crossings) == stability.BISTABLE
+    assert len(butterflies["read"].crossings) == stability.MONOSTABLE
+    assert butterflies["read"].snm[1] == 0
+    assert butterflies["read"].snm[0] > 0
+    assert curves[("read", 1)].svnm == 0
+    assert curves[("read", 0)].svnm > 0
+
+
+def test_lone_lobe_matches_the_search_without_rotation(upset):
+    folder, runs = upset
+    butterflies = stability.read_butterfly(runs["butterfly"])
+    qb_side, q_side = stability.butterfly_curves(folder / "butterfly" / "read_curves.txt")
+    square = stability.largest_square(qb_side, q_side, 0, CORNER.vdd)
+    assert square.side * 1000 == pytest.approx(butterflies["read"].snm[0], abs=SQUARE_TOLERANCE_MV)
+
+
+def test_cell_that_loses_its_state_prints_no_trip(upset):
+    _, runs = upset
+    assert stability.read_writetrip(runs["writetrip"]) == {"trip_bl_mv": None, "trip_blb_mv": None}

@@ -169,8 +169,9 @@ def largest_square(qb_side: list, q_side: list, state: int, supply: float, step:
     and the one lobe left of the first and above the second. A square in the zero lobe touches
     the Q-side curve at its lower left corner and the QB-side curve at its upper right, and the
     one lobe is the mirror image. Each lower left corner on the first curve is tried, and the
-    side is found by bisection. Squares are kept within the rails, because the same regions
-    also reach past each stable point outside them.
+    side is found by bisection. A square that reaches past the rails is dropped, because the
+    same regions also run on past each stable point outside them, and a cell that keeps one
+    state only has no crossing to close its lobe.
     """
     qb_of_q = interpolator(qb_side)
     q_of_qb = interpolator([(qb, q) for q, qb in q_side])
@@ -187,13 +188,11 @@ def largest_square(qb_side: list, q_side: list, state: int, supply: float, step:
         if not (0 <= left <= supply and 0 <= bottom <= supply):
             continue
 
-        # Grow the square until its upper right corner meets the second curve or a rail
+        # Grow the square until its upper right corner meets the second curve
         def room(side: float) -> float:
             if state == 0:
-                gap = qb_of_q(left + side) - bottom - side
-            else:
-                gap = q_of_qb(bottom + side) - left - side
-            return min(gap, supply - left - side, supply - bottom - side)
+                return qb_of_q(left + side) - bottom - side
+            return q_of_qb(bottom + side) - left - side
 
         if room(0.0) <= 0:
             continue
@@ -201,6 +200,10 @@ def largest_square(qb_side: list, q_side: list, state: int, supply: float, step:
         for _ in range(50):
             middle = (small + large) / 2
             small, large = (middle, large) if room(middle) > 0 else (small, middle)
+
+        # Drop a square whose upper right corner lies past the rails
+        if left + small > supply or bottom + small > supply:
+            continue
         if small > best.side:
             best = Square(left, bottom, small)
     return best
