@@ -15,7 +15,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all test unit signoff pending views sizing crossings mc plots clean
+.PHONY: all test unit signoff pending views sizing extracted crossings mc plots clean
 
 # Keep the part lists that the merge reads
 .SECONDARY:
@@ -50,9 +50,12 @@ sizing:
 	$(PYTHON) -m capsa.sizing.fit
 	$(PYTHON) -m capsa.sizing.report
 
-# Run the butterfly and write-trip benches at the crossings of the datasheet range, outside CI
-crossings: all
+# Extract the asymmetric cell as signoff does, for the own runs outside make test
+extracted: all
 	signoff extract signoff/sram.toml bitcell_asym
+
+# Run the butterfly and write-trip benches at the crossings of the datasheet range, outside CI
+crossings: extracted
 	$(PYTHON) scripts/crossings.py build/extracted --folder build/crossings --table doc/crossings_table.rst
 
 # Run the stability benches with more mismatch samples than the rows hold
@@ -62,8 +65,7 @@ mc: all
 	signoff sim signoff/sram.toml writetrip --corner tt --samples $(SAMPLES)
 
 # Draw the butterfly and N-curve plots, and the small butterfly of the datasheet
-plots: all
-	signoff extract signoff/sram.toml bitcell_asym
+plots: extracted
 	$(PYTHON) scripts/stability_plots.py build/extracted --folder build/plots --doc doc/butterfly.png
 
 pending:

@@ -71,12 +71,8 @@ def figure_limits(limits: dict) -> dict:
 
 def butterfly_figures(output: str) -> dict:
     """The four SNMs of one butterfly run."""
-    butterflies = stability.read_butterfly(output)
-    return {
-        f"butterfly.{condition}_snm{state}_mv": butterflies[condition].snm[state]
-        for condition in stability.CONDITIONS
-        for state in stability.STATES
-    }
+    snms = stability.snm_figures(stability.read_butterfly(output))
+    return {f"butterfly.{name}": value for name, value in snms.items()}
 
 
 def write_figures(output: str) -> dict:

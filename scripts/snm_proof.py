@@ -66,43 +66,33 @@ def judge(butterflies: dict, curves: dict, tolerance: float = TOLERANCE_MV) -> t
     return rows, findings, worst
 
 
-def row_corners(limits: dict, figure: str) -> list[str]:
-    """Corners at which the rows without samples judge a figure; a row without corners is judged at all."""
+def judged_corners(limits: dict) -> dict:
+    """Corners of each butterfly row without samples, by row name; a row without corners is judged at all."""
     every = [corner["name"] for corner in limits.get("corner", [])]
-    corners = []
-    for row in limits.get("spec", []):
-        if row.get("figure") == figure and not row.get("samples"):
-            corners += [name for name in row.get("corners", every) if name not in corners]
-    return corners
+    return {
+        row["name"]: list(row.get("corners", every))
+        for row in limits.get("spec", [])
+        if row.get("figure", "").startswith("butterfly.") and not row.get("samples")
+    }
 
 
 def report_misses(values: dict, limits: dict, figures: dict) -> list[str]:
     """SNMs of this run that differ from signoff's figures of the same row and corner."""
+    rows = {row["name"]: row for row in limits.get("spec", [])}
     misses = []
-    for row in limits.get("spec", []):
-        figure = row.get("figure", "")
-        if not figure.startswith("butterfly.") or row.get("samples"):
-            continue
-        for corner in row_corners({"corner": limits["corner"], "spec": [row]}, figure):
-            judged = values.get((row["name"], corner))
-            ours = figures.get(corner, {}).get(figure.removeprefix("butterfly."))
+    for name, corners in judged_corners(limits).items():
+        figure = rows[name]["figure"].removeprefix("butterfly.")
+        for corner in corners:
+            judged = values.get((name, corner))
+            ours = figures.get(corner, {}).get(figure)
             if judged is None or ours is None:
-                misses.append(f"{row['name']} at {corner}: signoff {judged}, this run {ours}")
+                misses.append(f"{name} at {corner}: signoff {judged}, this run {ours}")
                 continue
             verdict = "agrees" if abs(ours - judged) <= REPORT_TOLERANCE_MV else "DIFFERS"
-            print(f"snm_proof: {row['name']} at {corner}: signoff {judged:.4f} mV, this run {ours:.4f} mV, {verdict}")
+            print(f"snm_proof: {name} at {corner}: signoff {judged:.4f} mV, this run {ours:.4f} mV, {verdict}")
             if verdict != "agrees":
-                misses.append(f"{row['name']} at {corner}: signoff {judged:.4f} mV against {ours:.4f} mV in this run")
+                misses.append(f"{name} at {corner}: signoff {judged:.4f} mV against {ours:.4f} mV in this run")
     return misses
-
-
-def snm_figures(butterflies: dict) -> dict:
-    """The four SNM figures of one butterfly run, by the bench's names."""
-    return {
-        f"{condition}_snm{state}_mv": butterflies[condition].snm[state]
-        for condition in stability.CONDITIONS
-        for state in stability.STATES
-    }
 
 
 def main(argv: list[str]) -> int:
@@ -117,8 +107,9 @@ def main(argv: list[str]) -> int:
         values = read_values(arguments.values)
         limits = bench.read_limits(arguments.limits)
         netlist = arguments.netlists / f"{CELL}.spice"
-        corners = row_corners(limits, "butterfly.hold_snm0_mv")
-        corners += [name for name in row_corners(limits, "butterfly.read_snm0_mv") if name not in corners]
+        corners = []
+        for names in judged_corners(limits).values():
+            corners += [name for name in names if name not in corners]
         for name in corners:
             corner = bench.read_corner(name, arguments.limits)
             print(f"snm_proof: butterfly and N-curves at {name} on {netlist}")
@@ -126,7 +117,7 @@ def main(argv: list[str]) -> int:
             butterflies = stability.read_butterfly(stability.run_bench([netlist], corner, folder, stability.BUTTERFLY))
             curves = stability.read_ncurves(stability.run_bench([netlist], corner, folder, stability.NCURVE))
             rows, misses, worst = judge(butterflies, curves)
-            figures[name] = snm_figures(butterflies)
+            figures[name] = stability.snm_figures(butterflies)
             print(f"snm_proof: {name}: {len(rows)} crossings, worst {worst[0]} at {worst[3]:+.4f} mV against {TOLERANCE_MV:g} mV")
             findings += [f"{name}: {miss}" for miss in misses]
         findings += report_misses(values, limits, figures)

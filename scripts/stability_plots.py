@@ -52,7 +52,7 @@ class Lobe:
 
 
 @dataclass(frozen=True)
-class Butterfly:
+class ButterflyPlot:
     """Both transfer curves of one condition as (Q, QB) points in V, with the square of each lobe."""
 
     condition: str
@@ -62,7 +62,7 @@ class Butterfly:
 
 
 @dataclass(frozen=True)
-class NCurve:
+class NCurvePlot:
     """One N-curve as the swept node in V and the current into the cell in A, with its printed crossings."""
 
     node: list[float]
@@ -96,7 +96,7 @@ def lobe(butterfly: stability.Butterfly, qb_side: list, q_side: list, state: int
     return Lobe(state, square, snm)
 
 
-def run_butterflies(netlist: Path, corner: bench.Corner, folder: Path) -> dict[str, Butterfly]:
+def run_butterflies(netlist: Path, corner: bench.Corner, folder: Path) -> dict[str, ButterflyPlot]:
     """The butterfly of each condition, from one run of the butterfly bench."""
     print(f"stability_plots: butterfly at {corner.name} on {netlist}")
     output = fresh_run(netlist, corner, folder, stability.BUTTERFLY, BUTTERFLY_FILES)
@@ -105,11 +105,11 @@ def run_butterflies(netlist: Path, corner: bench.Corner, folder: Path) -> dict[s
     for condition in stability.CONDITIONS:
         qb_side, q_side = stability.butterfly_curves(folder / f"{condition}_curves.txt")
         lobes = tuple(lobe(printed[condition], qb_side, q_side, state, corner.vdd) for state in stability.STATES)
-        butterflies[condition] = Butterfly(condition, qb_side, q_side, lobes)
+        butterflies[condition] = ButterflyPlot(condition, qb_side, q_side, lobes)
     return butterflies
 
 
-def run_ncurves(netlist: Path, corner: bench.Corner, folder: Path) -> dict[tuple[str, int], NCurve]:
+def run_ncurves(netlist: Path, corner: bench.Corner, folder: Path) -> dict[tuple[str, int], NCurvePlot]:
     """The N-curve of each condition and state, from one run of the N-curve bench."""
     print(f"stability_plots: N-curves at {corner.name} on {netlist}")
     output = fresh_run(netlist, corner, folder, stability.NCURVE, NCURVE_FILES)
@@ -120,11 +120,11 @@ def run_ncurves(netlist: Path, corner: bench.Corner, folder: Path) -> dict[tuple
         columns = stability.read_curves(path)
         if len(columns) != 4:
             raise spice.SimulationError(f"{path} holds {len(columns)} columns, not the 4 of two vectors")
-        curves[(condition, state)] = NCurve(columns[1], columns[3], figures)
+        curves[(condition, state)] = NCurvePlot(columns[1], columns[3], figures)
     return curves
 
 
-def draw_butterfly(axes, butterfly: Butterfly, supply: float, font_size: float) -> None:
+def draw_butterfly(axes, butterfly: ButterflyPlot, supply: float, font_size: float) -> None:
     """Both transfer curves of one condition within the rails, with the square of each lobe."""
 
     # Draw both transfer curves

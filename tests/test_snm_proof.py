@@ -107,8 +107,10 @@ def test_missing_n_curve_fails():
 def test_rows_without_corners_are_judged_at_every_corner():
     limits = bench.read_limits(REPO / "signoff" / "sram.limits.toml")
     every = [corner["name"] for corner in limits["corner"]]
-    assert proof.row_corners(limits, "butterfly.read_snm1_mv") == every
-    assert "ss_slow" not in proof.row_corners(limits, "butterfly.hold_snm1_mv")
+    corners = proof.judged_corners(limits)
+    assert corners["read_snm1"] == every
+    assert "ss_slow" not in corners["hold_snm1"]
+    assert "read_snm1_mc" not in corners
 
 
 @pytest.mark.parametrize("name", ["garbled_values.csv", "no_header_values.csv", "short_values.csv", "nan_values.csv"])
@@ -168,7 +170,7 @@ def schematic_run(tmp_path_factory):
     limits = one_corner_limits(folder)
     print("snm proof: butterfly at tt on the schematic view")
     output = stability.run_bench([netlists / "bitcell_asym.spice"], bench.read_corner("tt", limits), folder / "own", REPO / stability.BUTTERFLY)
-    figures = proof.snm_figures(stability.read_butterfly(output))
+    figures = stability.snm_figures(stability.read_butterfly(output))
     return folder, netlists, limits, figures
 
 

@@ -75,16 +75,22 @@ def run(deck: str, folder: Path, name: str = "run") -> str:
     return output
 
 
-def values(output: str, names: list[str]) -> dict:
-    """Read 'name = number' lines; each name asked for must be printed once, as a finite number."""
-    printed = {}
+def printed(output: str) -> dict:
+    """Every 'name = value' line, by lower-case name, as text."""
+    lines = {}
     for line in output.splitlines():
         match = VALUE_LINE.match(line)
         if match:
-            printed.setdefault(match.group(1).lower(), []).append(match.group(2))
+            lines.setdefault(match.group(1).lower(), []).append(match.group(2))
+    return lines
+
+
+def values(output: str, names: list[str]) -> dict:
+    """Read 'name = number' lines; each name asked for must be printed once, as a finite number."""
+    lines = printed(output)
     result = {}
     for name in names:
-        texts = printed.get(name.lower(), [])
+        texts = lines.get(name.lower(), [])
         if not texts:
             raise SimulationError(f"{name} was not printed")
         if len(texts) > 1:

@@ -42,16 +42,6 @@ class NCurve:
     svnm: float
 
 
-def printed(output: str) -> dict:
-    """Every 'name = number' line, by lower-case name, as text."""
-    lines = {}
-    for line in output.splitlines():
-        match = spice.VALUE_LINE.match(line)
-        if match:
-            lines.setdefault(match.group(1).lower(), []).append(match.group(2))
-    return lines
-
-
 def count(output: str, name: str) -> int:
     """A crossing count, which must be a whole number."""
     number = spice.values(output, [name])[name]
@@ -79,6 +69,15 @@ def read_butterfly(output: str) -> dict:
     return butterflies
 
 
+def snm_figures(butterflies: dict) -> dict:
+    """The four SNMs of one butterfly run, by the bench's figure names."""
+    return {
+        f"{condition}_snm{state}_mv": butterflies[condition].snm[state]
+        for condition in CONDITIONS
+        for state in STATES
+    }
+
+
 def read_ncurves(output: str) -> dict:
     """The N-curve of each condition and state, from the bench's printout."""
     curves = {}
@@ -97,7 +96,7 @@ def read_ncurves(output: str) -> dict:
 
 def read_writetrip(output: str) -> dict:
     """Each write trip in mV, or None where the bench printed none because the cell was not written."""
-    lines = printed(output)
+    lines = spice.printed(output)
     trips = {}
     for name in WRITE_FIGURES:
         trips[name] = spice.values(output, [name])[name] if name in lines else None
