@@ -3,6 +3,7 @@
 #   make         every GDS, SPICE and LEF view into build/
 #   make test    unit tests, then signoff and the own checks, then the open items
 #   make sizing  refit the hand-sizing models and rewrite their tables in doc/
+#   make study   size both bit cells on the benches and rewrite the sizing table
 #   make crossings  stability benches at the three crossings, table into doc/
 #   make mc SAMPLES=N  stability benches with N mismatch samples at tt
 #   make plots   butterfly and N-curve plots into build/plots and doc/
@@ -15,7 +16,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all test unit signoff pending views sizing extracted crossings mc plots clean
+.PHONY: all test unit signoff pending views sizing study extracted crossings mc plots clean
 
 # Keep the part lists that the merge reads
 .SECONDARY:
@@ -49,6 +50,13 @@ signoff: all
 sizing:
 	$(PYTHON) -m capsa.sizing.fit
 	$(PYTHON) -m capsa.sizing.report
+
+# Size the reference, then the asymmetric cell, on the extracted candidates, outside CI
+# More than four workers slowed each ngspice run here more than they added.
+JOBS ?= 4
+study: all
+	$(PYTHON) scripts/sizing_study.py reference --jobs $(JOBS) --write
+	$(PYTHON) scripts/sizing_study.py asymmetric --jobs $(JOBS) --write
 
 # Extract the asymmetric cell as signoff does, for the own runs outside make test
 extracted: all

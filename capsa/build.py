@@ -1,11 +1,4 @@
-"""Build the views of a signed-off cell.
-
-    python -m capsa.build CELL [--out build]
-
-Writes one GDS file per drawn cell under OUT/gds/cells/, the list of those
-files in OUT/gds/CELL.parts for the merge step, and the SPICE and LEF views
-under OUT/spice/ and OUT/lef/.
-"""
+"""Build the views of a signed-off cell."""
 
 import argparse
 import sys
@@ -26,7 +19,12 @@ def make_cell(name: str):
 
 
 def build(name: str, out: Path) -> None:
-    cell = make_cell(name)
+    write_views(make_cell(name), out)
+
+
+def write_views(cell: Bitcell, out: Path) -> None:
+    """Write the per-cell GDS files, their list, and the SPICE and LEF views of one cell."""
+    name = cell.name
 
     # Write each drawn cell alone
     parts = []

@@ -102,11 +102,12 @@ Sizes
 =====
 
 The generators read every size from the sizing table in
-``capsa/sizing/table.toml``. All sizes below are **provisional**. The hand
-sizing will choose the final ones, and no figure measured on these sizes is a
-final one.
+``capsa/sizing/table.toml``, which the sizing study writes (Sizing study).
+bitcell_sym is the frozen reference, the smallest symmetric cell that meets
+the stability rows. bitcell_asym keeps its PDL, PUR and PGL, and has the
+final sizes that the study chose.
 
-.. list-table:: Device sizes, drawn W / L in um (provisional)
+.. list-table:: Device sizes, drawn W / L in um
    :header-rows: 1
 
    * - Device
@@ -116,19 +117,19 @@ final one.
    * - PUL
      - sg13_lv_pmos
      - 0.15 / 0.13
-     - 0.15 / 0.5
+     - 0.15 / 1
    * - PUR
      - sg13_lv_pmos
      - 0.15 / 0.13
      - 0.15 / 0.13
    * - PDL
      - sg13_lv_nmos
-     - 0.3 / 0.13
-     - 0.3 / 0.13
+     - 0.15 / 0.13
+     - 0.15 / 0.13
    * - PDR
      - sg13_lv_nmos
-     - 0.3 / 0.13
-     - 0.2 / 0.13
+     - 0.15 / 0.13
+     - 0.18 / 0.13
    * - PGL
      - sg13_lv_nmos
      - 0.15 / 0.13
@@ -136,19 +137,15 @@ final one.
    * - PGR
      - sg13_lv_nmos
      - 0.15 / 0.13
-     - 0.15 / 0.3
+     - 0.15 / 0.35
 
 Sign-off results
 ================
 
-Filled from the run named below.
-
-The figures come from ``signoff run signoff/sram.toml`` (signoff 1.6c), run
-on the tree of the commit that added this table, and from
-``scripts/area_check.py`` on the report of that run. Of the specification's
-rows for these cells, only the leakage rows are judged so far (Leakage bench,
-section Results). The stability rows wait for their benches, and all of them
-stand open in signoff/pending.
+The figures come from ``signoff run signoff/sram.toml`` (signoff 1.6c) in
+``make test`` on the final sizes, and from ``scripts/area_check.py`` on the
+report of that run. The rows of the specification that judge these cells are
+in the Leakage bench and Stability benches guides.
 
 .. list-table:: Sign-off of the bit cells
    :header-rows: 1
@@ -164,13 +161,13 @@ stand open in signoff/pending.
      - pass
    * - Extraction with RC parasitics
      - pass, 4.03 fF of wiring
-     - pass, 3.86 fF of wiring
+     - pass, 3.97 fF of wiring
    * - LEF abstract
      - pass
      - pass
    * - Drawn box, signoff's area_um2
      - 3.13 x 2.50 um, 7.825 um2
-     - 3.13 x 2.87 um, 8.983 um2
+     - 3.13 x 3.37 um, 10.548 um2
    * - Area hand check against the drawn box
      - agrees
      - agrees
@@ -189,24 +186,29 @@ in a tile.
      - 3.13 x 1.65
      - 5.16
    * - bitcell_asym
-     - 3.13 x 2.02
-     - 6.32
+     - 3.13 x 2.52
+     - 7.89
 
 The goal cell_area_ratio, which signoff computes from the drawn boxes, is
-1.148. On the core pitch the ratio is 1.224, because the long PUL and PGR
+1.348. On the core pitch the ratio is 1.527, because the long PUL and PGR
 stretch the asymmetric core while the strap is the same for both.
 
 Regenerating the cells
 ======================
 
 Run ``make`` to build the GDS, SPICE and LEF views of both cells into
-``build/``. Each cell is written to its own GDS file under ``build/gds/cells/``
-and merged into ``build/gds/bitcell_sym.gds`` and
-``build/gds/bitcell_asym.gds``.
+``build/``. Make calls ``python -m capsa.build CELL --out build``, which writes
+each drawn cell to its own GDS file under ``build/gds/cells/``, lists those
+files in ``build/gds/CELL.parts``, and writes the SPICE and LEF views under
+``build/spice/`` and ``build/lef/``. The merge step then joins the parts into
+``build/gds/bitcell_sym.gds`` and ``build/gds/bitcell_asym.gds``.
 
-You change a size only in the sizing table. The layout follows the table
-without hand edits, and the generator stops with a named rule when a size
-can't be drawn in this topology. Never edit a generated GDS, SPICE or LEF view.
+You change a size only in the sizing table, and the sizing study is what
+writes it. The table gives each of the six devices of each cell a kit device,
+a width and a length. A missing or garbled table, a missing device or a value
+of the wrong type stops the build with an error, never a default. The layout
+follows the table without hand edits, and the generator stops with a named
+rule when a size can't be drawn in this topology. Never edit a generated GDS, SPICE or LEF view.
 
 After a change of sizes, run ``make views`` to copy the fresh SPICE and LEF
 views into ``views/``, and then ``make test``. Signoff compares the committed

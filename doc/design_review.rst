@@ -39,10 +39,10 @@ Build steps follow the section Build order of Capsa architecture.
    * - 10
      - LEF, behavioural Verilog, Liberty and the datasheet
 
-Steps 1 to 3 are built. Findings 5 and 6 of the first review have their
-covering runs from step 2, and findings 4 and 10 theirs from step 3. Every
-other covering test or run below is still to be built, and the bit-cell sizes
-are provisional.
+Steps 1 to 3 are built, with the final bit-cell sizes of the sizing study.
+Findings 5 and 6 of the first review have their covering runs from step 2,
+findings 4 and 10 theirs from step 3, and finding 9 its fault run from the
+sizing study. Every other covering test or run below is still to be built.
 
 Findings of the design review
 =============================
@@ -99,10 +99,11 @@ Row N is Design review of the plan, finding N.
        and in the Monte Carlo. The ff corner and that crossing bound the
        length of PUL and the strength of PGR.
      - Butterfly bench at every corner and in the 40-sample rows, judged by
-       signoff, and ``make crossings``. On the provisional sizes read_snm1 is
-       166.4 mV at ff and 134.7 mV at the ff, 1.08 V, 85 C crossing, both
-       above 120 mV (Stability benches, sections Results and Crossings). The
-       final sizing must run both again.
+       signoff, and ``make crossings``. The sizing study counts a candidate
+       only where every row holds at every corner, at the crossings and over
+       the samples. On the final sizes read_snm1 is 152.2 mV at ff and
+       120.5 mV at the ff, 1.08 V, 85 C crossing, both at least 120 mV
+       (Stability benches, sections Results and Crossings, and Sizing study).
      - 2, 3
    * - 5
      - The zero-state leakage ratio has a floor near 0.6 at the locked bias
@@ -114,10 +115,12 @@ Row N is Design review of the plan, finding N.
        and counts leakage as power over VDD from every source. Three recorded
        attempts decide whether it stays printed as out of reach with its best
        figure.
-     - Leakage bench at tt_hot, judged by leak0_ratio in signoff: 0.725 on
-       the provisional sizes, open in signoff/pending. The record of the three
-       attempts comes with the final sizing.
-     - 2, and the final sizing
+     - Leakage bench at tt_hot, judged by leak0_ratio in signoff: 0.753 on
+       the final sizes, against a frozen reference of minimum devices, open in
+       signoff/pending. The three attempts of the sizing study are recorded in
+       signoff/out_of_reach/, and none reached below 0.753 within the
+       stability rows (Sizing study, section Leakage row).
+     - 2, and the sizing study
    * - 6
      - Holding both bit lines low in standby looks like a fix only through a
        signed sum of source currents. PGR then carries the full supply and the
@@ -126,8 +129,8 @@ Row N is Design review of the plan, finding N.
      - Both-low standby is dropped. Standby with BL low is reported only as a
        separate figure, measured on both cells at that bias.
      - The grounded-BLB case of the leakage bench's tests, which raises ratio0
-       from 0.727 to 1.86 on the schematic cells while the ratio of signed
-       source currents stays at 0.726. The BL-low figure is printed apart and
+       from 0.755 to 2.34 on the schematic cells of the final sizes while the
+       ratio of signed source currents stays at 0.754. The BL-low figure is printed apart and
        its instances don't feed ratio0 (Leakage bench, sections Figures and
        BL low and a grounded bit line).
      - 2
@@ -159,13 +162,15 @@ Row N is Design review of the plan, finding N.
        because near its trip point an NMOS of 0.15 um is barely weaker than
        one of 0.2 um. The fault then can't fail its row.
      - high
-     - Each sizing candidate is simulated with the patch applied. The fault
-       may be listed as uncaught only if no sound design can fail its row.
-       The provisional bitcell_asym has PDR at 0.2 um and PGR at 0.15 um, the
-       very widths of this finding.
-     - The fault run on the chosen cell at every read_snm1 corner. Not built
-       yet.
-     - 2, 3
+     - Each sizing candidate is simulated with the change of the patch. The
+       fault may be listed as uncaught only if no sound design can fail its
+       row, and the design is never weakened to catch it.
+     - The fault's entry in signoff, run on the chosen cell at every read_snm1
+       corner: it narrows PDR from 0.18 to 0.15 um and raises read_snm1 at ff
+       from 152.2 to 163.3 mV, so it stands in signoff/pending with that
+       reason. The sizing study gives the result of the same change for every
+       candidate (Sizing study, section Faults).
+     - 2, 3, and the sizing study
    * - 10
      - The N-curve with the word line high matches the read butterfly, not the
        hold butterfly, so it can't check hold SNM.

@@ -67,28 +67,28 @@ Figures
 Results
 =======
 
-The figures below come from the leakage proof's run of the bench in
-``make test`` on the extracted netlists of ``signoff run signoff/sram.toml``
-at tt_hot, on the provisional sizes of the sizing table. Signoff judged the
-same ratio0 and ratio1 in that run.
+The figures below come from ``signoff run signoff/sram.toml`` in ``make test``
+at tt_hot, on the extracted cells of the final sizes in the sizing table
+(Sizing study). The leakage proof's run of the bench in the same ``make test``
+gave the same figures.
 
-.. list-table:: Leakage at tt_hot on the extracted cells, provisional sizes
+.. list-table:: Leakage at tt_hot on the extracted cells, final sizes
    :header-rows: 1
 
    * - Cell
      - Zero state, pA
      - One state, pA
    * - bitcell_asym
-     - 137.8
-     - 457.0
+     - 122.7
+     - 512.8
    * - bitcell_sym
-     - 190.0
-     - 190.0
+     - 163.0
+     - 163.0
    * - kit_size_peer (schematic)
      - 213.2
      - 213.2
 
-.. list-table:: Ratios at tt_hot on the extracted cells, provisional sizes
+.. list-table:: Ratios at tt_hot on the extracted cells, final sizes
    :header-rows: 1
 
    * - Figure
@@ -96,30 +96,35 @@ same ratio0 and ratio1 in that run.
      - Row
      - Verdict
    * - ratio0
-     - 0.725
+     - 0.753
      - leak0_ratio, at most 0.5
-     - missed, stands open in signoff/pending
+     - missed, stands open in signoff/pending as out of reach
    * - ratio1
-     - 2.41
+     - 3.15
      - leak1_ratio, at most 1.2, stretch
      - missed, gates nothing
    * - ratio0_peer
-     - 0.646
+     - 0.576
      - none
      - reported only
    * - ratio0_bllow
-     - 0.600
+     - 0.612
      - none
      - reported only
    * - ratio1_bllow
-     - 2.07
+     - 2.58
      - none
      - reported only
 
-The one-state figure is high because the provisional PGR is 0.3 um long, and
-the lv NMOS leaks more at longer length: in the one state PGR alone carries
-about 326 pA. The hand sizing guide gives the paths of both cells. The final
-sizing chooses PGR and the other sizes on the specification's rows.
+ratio0 is taken against the frozen reference of minimum devices, which leaks
+163.0 pA with a zero stored. Against the kit's own bit cell, which leaks
+213.2 pA, the same asymmetric cell reads 0.576. The Sizing study guide shows
+why no sizing within the stability rows reaches 0.5.
+
+The one-state figure is high because PGR is 0.35 um long to hold read SNM
+with a one stored, and the lv NMOS leaks more at longer length. In the one
+state PGR carries about 378 pA of the hand estimate's 495 pA. The hand sizing
+guide gives the paths of both cells.
 
 BL low and a grounded bit line
 ==============================
@@ -133,7 +138,7 @@ Grounding BLB instead makes PGR carry the supply in the zero state. The test
 of the bench, and requires ratio0 to rise while the same ratio taken from
 signed source currents stays put, because the grounded source's current
 cancels the extra supply. On the schematic views at tt_hot its run printed
-ratio0 rising from 0.727 to 1.86, and 0.726 from the signed currents.
+ratio0 rising from 0.755 to 2.34 on the final sizes, and 0.754 from the signed currents.
 
 Leakage proof
 =============

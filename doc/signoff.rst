@@ -31,7 +31,10 @@ Configuration
        (Stability benches). The N-curve bench is not listed, because no row
        judges its figures. The SNM proof runs it.
    * - Faults
-     - None yet. The cell faults come with the final sizing.
+     - weak_access_min_length, meant to fail leak0_ratio, and
+       weak_pulldown_narrow, meant to fail read_snm1. Each is a patch in
+       ``tests/faults/`` that signoff applies to a copy of the project, which
+       it then rebuilds with ``make`` (Sizing study, section Faults).
 
 Open items
 ==========
@@ -59,6 +62,12 @@ met now, and the rows of the SNM proof, the butterfly, N-curve and write-trip
 benches and the Monte Carlo make target, which are built. The crossings row
 stays open, narrowed to the periphery and the tile, because ``make
 crossings`` covers the bit cell only.
+
+The sizing study kept leak0_ratio open with its best figure and its three
+records, and added the two planted faults, sram:faults:weak_access_min_length
+and sram:faults:weak_pulldown_narrow, as the locked list allows for a fault
+that no sound cell fails. Their reasons give the figures. It dropped the
+project's rows of the same two faults, which are planted now.
 
 Own checks after signoff
 ========================

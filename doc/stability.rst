@@ -123,10 +123,10 @@ Results
 =======
 
 These figures come from ``signoff run signoff/sram.toml`` in ``make test`` on
-the extracted cell of the provisional sizes in the sizing table. Every
-stability row is met.
+the extracted cell of the final sizes in the sizing table (Sizing study).
+Every stability row is met.
 
-.. list-table:: Stability rows, provisional sizes, extracted cell
+.. list-table:: Stability rows, final sizes, extracted cell
    :header-rows: 1
 
    * - Row
@@ -136,64 +136,64 @@ stability row is met.
      - Greatest, mV
    * - hold_snm0
      - at least 300
-     - 493.6
+     - 498.4
      - fs
-     - 533.3
+     - 545.1
    * - hold_snm1
      - at least 300
-     - 393.9
+     - 364.6
      - ff
-     - 487.8
+     - 484.9
    * - read_snm0
      - at least 120
-     - 206.3
+     - 184.8
      - fs
-     - 263.4
+     - 246.9
    * - read_snm1
      - at least 120
-     - 166.4
+     - 152.2
      - ff
-     - 237.3
+     - 242.7
    * - write_trip_bl
      - at least 150
-     - 431.6
+     - 466.6
      - ss_slow
-     - 588.7
+     - 632.6
    * - write_trip_blb
      - at least 150
-     - 286.6
+     - 289.7
      - sf
-     - 459.6
+     - 469.7
    * - hold_snm0_mc
      - at least 300
-     - 490.2
-     - tt sample 31
-     - 551.1
+     - 494.6
+     - tt sample 26
+     - 558.7
    * - hold_snm1_mc
      - at least 300
-     - 401.2
-     - tt sample 38
-     - 469.8
+     - 385.4
+     - tt sample 9
+     - 453.7
    * - read_snm0_mc
      - at least 120
-     - 204.9
-     - tt sample 10
-     - 274.6
+     - 171.5
+     - tt sample 14
+     - 260.7
    * - read_snm1_mc
      - at least 120
-     - 163.1
-     - tt sample 38
-     - 237.8
+     - 162.3
+     - tt sample 9
+     - 234.4
    * - write_trip_bl_mc
      - at least 150
-     - 479.6
-     - tt sample 23
-     - 593.7
+     - 531.6
+     - tt sample 2
+     - 625.6
    * - write_trip_blb_mc
      - at least 150
-     - 321.6
-     - tt sample 38
-     - 417.6
+     - 295.6
+     - tt sample 39
+     - 432.7
 
 Read SNM with a one stored is the tightest row, set by PDR against PGR and by
 the long PUL, as finding 4 of Design review of the plan expects. It is
@@ -230,9 +230,9 @@ extracted cell that signoff judged, and checks three things.
        corner, read from spec/values.csv
      - At most 0.01 mV apart
 
-In the run of ``make test`` on the provisional sizes, all 12 crossings at each
-of the seven corners matched, and the worst distance was 0.018 mV (hold,
-metastable point, at fs). Every SNM agreed with signoff's.
+In the run of ``make test`` on the final sizes, all 12 crossings at each of
+the seven corners matched, and the worst distance was 0.027 mV (read,
+metastable point, at ss). Every SNM agreed with signoff's.
 
 The proof doesn't run the mismatch samples, and the N-curve is not judged by
 any row of the specification. The forced node is the piece of the extracted
@@ -282,8 +282,10 @@ It does not run in CI. Run it again whenever the sizes change.
 
 .. include:: crossings_table.rst
 
-In the run that wrote this table, on the provisional sizes, every case is met.
-The tightest is read_snm1 at ff, 1.08 V, 85 C, at 134.7 mV against 120 mV.
+In the run that wrote this table, on the final sizes, every case is met. The
+tightest is read_snm1 at ff, 1.08 V, 85 C, at 120.5 mV against 120 mV, and
+hold_snm1 there is 311.5 mV against 300 mV. The sizing study chose PGR as
+short as this crossing allows, so this case is the edge of the final cell.
 
 Longer Monte Carlo
 ==================
@@ -293,7 +295,7 @@ Longer Monte Carlo
 mismatch rows are then judged over N samples, and the results stay in
 build/signoff/sram.sim.butterfly and build/signoff/sram.sim.writetrip.
 
-.. list-table:: make mc SAMPLES=300 on the provisional sizes, extracted cell, mV
+.. list-table:: make mc SAMPLES=300 on the final sizes, extracted cell, mV
    :header-rows: 1
 
    * - Figure
@@ -302,37 +304,37 @@ build/signoff/sram.sim.butterfly and build/signoff/sram.sim.writetrip.
      - Least
      - Mean less 6 sigma
    * - hold_snm0_mv
-     - 519.3
-     - 13.2
-     - 487.2
-     - 440.4
+     - 526.2
+     - 15.6
+     - 468.2
+     - 432.4
    * - hold_snm1_mv
-     - 440.6
-     - 13.6
-     - 401.2
-     - 359.3
+     - 422.9
+     - 19.3
+     - 377.5
+     - 306.9
    * - read_snm0_mv
-     - 233.7
-     - 19.8
-     - 171.2
-     - 114.9
+     - 215.2
+     - 22.8
+     - 154.6
+     - 78.5
    * - read_snm1_mv
-     - 202.0
-     - 16.7
-     - 159.2
-     - 101.8
+     - 199.2
+     - 20.7
+     - 138.3
+     - 75.3
    * - trip_bl_mv
-     - 538.3
-     - 26.7
-     - 463.6
-     - 378.4
+     - 579.0
+     - 26.4
+     - 504.6
+     - 420.3
    * - trip_blb_mv
-     - 375.7
-     - 27.6
-     - 298.6
-     - 210.0
+     - 382.3
+     - 30.4
+     - 295.6
+     - 200.0
 
 Every one of the 300 samples meets its row. Six sigmas below the mean, read
-SNM falls under 120 mV in both states. The specification asks for 40 samples
-only, so this is no miss of a row, but it is the margin that the final sizing
-works against.
+SNM falls under 120 mV in both states, to about 75 mV. The specification asks
+for 40 samples only, so this is no miss of a row. It says how much of the
+read margin a larger array would spend on mismatch.

@@ -9,14 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from capsa.sizing import bench, spice, stability  # noqa: E402
-from capsa.sizing.bench import Corner  # noqa: E402
-
-# Crossings of the datasheet range that no locked corner covers
-CROSSINGS = (
-    Corner("ss_1v08_m40", "ss", 1.08, -40.0),
-    Corner("ff_1v08_85", "ff", 1.08, 85.0),
-    Corner("ff_1v32_m40", "ff", 1.32, -40.0),
-)
+from capsa.sizing.bench import CROSSINGS, Corner  # noqa: E402
 
 CELL = "bitcell_asym"
 

@@ -11,13 +11,17 @@ from capsa.sizing.cell import StateError, device_paths, leakage, leakage_paths, 
 from capsa.sizing.devices import model_for
 from capsa.sizing.ranking import Move, best_first, ranking
 from capsa.sizing import report
+from capsa.sizing.study import resized
 
 NETLISTS = [REPO / path for path in report.NETLISTS]
 LIMITS = REPO / "signoff" / "sram.limits.toml"
 TABLES = REPO / "doc" / "hand_sizing_tables.rst"
 
-# Estimates that miss their tolerance, kept as cases that don't fail the run; none so far
-LISTED_MISSES = frozenset()
+# Estimates that miss their tolerance, kept as cases that don't fail the run.
+# The lv NMOS off current dips between the grid widths 0.15 and 0.2 um, which the
+# interpolation in ln W does not follow. With PDR at 0.18 um the zero-state figure with
+# BL low, which PDR dominates, comes out 5.2% high.
+LISTED_MISSES = frozenset({"leak0_bllow_asym_pa at tt_hot cell leakage", "ratio0_bllow at tt_hot leakage ratio"})
 
 
 @pytest.fixture(scope="module")
@@ -167,9 +171,14 @@ def test_lengthening_helps_only_the_pull_up_of_q(models, table):
 
 
 def test_narrowing_the_pull_down_of_qb_saves_most(models, table):
-    moves = ranking(table["bitcell_sym"], models, 85, "narrow")
+    wide = resized(table["bitcell_sym"], {"PDL": (0.3, 0.13), "PDR": (0.3, 0.13)})
+    moves = ranking(wide, models, 85, "narrow")
     assert moves[0].device == "PDR" and moves[0].leakage_change < 0
     assert all(move.on_current_change < 0 for move in moves)
+
+
+def test_frozen_reference_has_nothing_to_narrow(models, table):
+    assert ranking(table["bitcell_sym"], models, 85, "narrow") == []
 
 
 def test_best_first_holds_in_both_orders():

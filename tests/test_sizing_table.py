@@ -13,11 +13,11 @@ def test_committed_table_loads_both_cells():
     assert set(table) == {"bitcell_sym", "bitcell_asym"}
 
 
-@pytest.mark.parametrize("cell", ["bitcell_sym", "bitcell_asym"])
-def test_committed_cell_has_six_devices_and_is_provisional(cell):
+@pytest.mark.parametrize("cell, status", [("bitcell_sym", "frozen"), ("bitcell_asym", "final")])
+def test_committed_cell_has_six_devices_and_its_status(cell, status):
     sizing = load_table()[cell]
     assert set(sizing.devices) == {"PUL", "PUR", "PDL", "PDR", "PGL", "PGR"}
-    assert sizing.status == "provisional"
+    assert sizing.status == status
 
 
 def test_missing_file_raises(tmp_path):

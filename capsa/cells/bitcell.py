@@ -385,13 +385,16 @@ class BitcellCore:
         right_gap = plan.mirror_x(plan.left_gap)
 
         # Node Q: PMOS strip foot, left gap, PDL drain, gate line Q contact
+        # The gap line reaches the drain too, which a long pull-down can push past the gate contact.
+        low, high = min(plan.q_centre, plan.q_left) - half, max(plan.gate_b + half + endcap, plan.q_left + half)
         drawing.box("Metal1", plan.left_gap - half, plan.q_centre - half, plan.centre + half, plan.q_centre + half)
-        drawing.box("Metal1", plan.left_gap - half, plan.q_centre - half, plan.left_gap + half, plan.gate_b + half + endcap)
+        drawing.box("Metal1", plan.left_gap - half, low, plan.left_gap + half, high)
         drawing.box("Metal1", plan.left_strip - half, plan.q_left - half, plan.left_gap + half, plan.q_left + half)
 
         # Node QB: PMOS strip head, right gap, PDR drain, gate line QB contact
+        low, high = min(plan.gate_a - half - endcap, plan.qb_right - half), max(plan.qb_centre, plan.qb_right) + half
         drawing.box("Metal1", plan.centre - half, plan.qb_centre - half, right_gap + half, plan.qb_centre + half)
-        drawing.box("Metal1", right_gap - half, plan.gate_a - half - endcap, right_gap + half, plan.qb_centre + half)
+        drawing.box("Metal1", right_gap - half, low, right_gap + half, high)
         drawing.box("Metal1", right_gap - half, plan.qb_right - half, right_strip + half, plan.qb_right + half)
 
         # VDD contact up to the Metal2 supply

@@ -12,10 +12,21 @@ LIMITS = Path("signoff/sram.limits.toml")
 
 @dataclass(frozen=True)
 class Corner:
+    """A process, supply and temperature, and the mismatch seed of one sample where it is one."""
+
     name: str
     process: str
     vdd: float
     temperature: float
+    seed: int | None = None
+
+
+# Crossings of the datasheet range that no locked corner covers
+CROSSINGS = (
+    Corner("ss_1v08_m40", "ss", 1.08, -40.0),
+    Corner("ff_1v08_85", "ff", 1.08, 85.0),
+    Corner("ff_1v32_m40", "ff", 1.32, -40.0),
+)
 
 
 def read_limits(limits: Path = LIMITS) -> dict:
@@ -37,18 +48,27 @@ def read_corner(name: str, limits: Path = LIMITS) -> Corner:
     raise spice.SimulationError(f"limits file {limits} has no corner {name!r}")
 
 
+def sample(corner: Corner, seed: int) -> Corner:
+    """One mismatch sample at a corner, named as signoff names its run."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise spice.SimulationError(f"a mismatch seed must be a whole number from 1, not {seed!r}")
+    return Corner(f"{corner.name}_sample_{seed}", corner.process, corner.vdd, corner.temperature, seed)
+
+
 def deck(netlists: list[Path], corner: Corner, bench: Path) -> str:
     """The bench with the models, corner and cells that signoff would supply."""
     bench = Path(bench)
     if not bench.is_file():
         raise spice.SimulationError(f"bench {bench} is missing")
     title, *body = bench.read_text().splitlines()
-    header = [
-        f"* {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temperature:g} C",
-        *spice.model_lines(corner.process),
-        f".temp {corner.temperature:g}",
-        f".param vdd={corner.vdd:g}",
-    ]
+    header = [f"* {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temperature:g} C"]
+
+    # Draw a mismatch sample from the corner's mismatch section with a fixed seed
+    if corner.seed is None:
+        header += spice.model_lines(corner.process)
+    else:
+        header += [*spice.model_lines(f"{corner.process}_mismatch"), f".option seed={corner.seed}"]
+    header += [f".temp {corner.temperature:g}", f".param vdd={corner.vdd:g}"]
     for netlist in netlists:
         if not Path(netlist).is_file():
             raise spice.SimulationError(f"netlist {netlist} is missing")

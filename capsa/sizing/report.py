@@ -199,6 +199,8 @@ def ranking_table(models: dict, table_entries: dict, temperature: float, move: s
         for index, entry in enumerate(ranking(reference, models, temperature, move), start=1)
     ]
     verb = "Lengthening" if move == "lengthen" else "Narrowing"
+    if not rows:
+        return [f"{verb} leaves no device of bitcell_sym to rank, since every one is at the least size of that move.", ""]
     return table(
         f"{verb} one device of bitcell_sym at {temperature:g} C, best first",
         ["Rank", "Device", "From W/L", "To W/L", "Zero-state change, pA", "Of the cell", "On current"],

@@ -1,0 +1,85 @@
+"""Fault patches of the bit cells."""
+
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from conftest import REPO, edited_table
+
+FAULTS = REPO / "tests" / "faults"
+PATCHES = sorted(FAULTS.glob("*.patch"))
+
+# Device and size that each fault changes, and the row that it is meant to fail
+CHANGES = {
+    "weak_access_min_length": ("PGL", "length", "spec:leak0_ratio"),
+    "weak_pulldown_narrow": ("PDR", "width", "spec:read_snm1"),
+}
+
+
+def patched_copy(folder, patch):
+    """A copy of the package with one fault patch applied."""
+    shutil.copytree(REPO / "capsa", folder / "capsa", ignore=shutil.ignore_patterns("__pycache__"))
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
+
+
+def sizes_in(folder, table) -> dict:
+    """Width and length of each device of bitcell_asym, as the copy's reader gives them."""
+    code = (
+        "import sys; from capsa.sizing import load_table; "
+        "cell = load_table(sys.argv[1])['bitcell_asym']; "
+        "print(' '.join(f'{name}={size.width},{size.length}' for name, size in cell.devices.items()))"
+    )
+    result = subprocess.run([sys.executable, "-c", code, str(table)], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    sizes = {}
+    for word in result.stdout.split():
+        name, numbers = word.split("=")
+        width, length = numbers.split(",")
+        sizes[name] = {"width": float(width), "length": float(length)}
+    return sizes
+
+
+def test_every_fault_has_a_patch_and_an_entry():
+    print(f"faults: {len(PATCHES)} patches in {FAULTS}")
+    assert {patch.stem for patch in PATCHES} == set(CHANGES)
+    entries = tomllib.loads((REPO / "signoff" / "sram.toml").read_text())["fault"]
+    listed = {entry["patch"]: entry["fails"] for entry in entries}
+    for name, (_, _, fails) in CHANGES.items():
+        assert listed[f"tests/faults/{name}.patch"] == fails
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+def test_patch_says_it_is_a_deliberate_test_bug(patch):
+    assert patch.read_text().splitlines()[0].lower().startswith("deliberate test bug")
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+def test_patch_changes_only_its_device(patch, tmp_path):
+    print(f"faults: applying {patch.name} to a copy")
+    device, size, _ = CHANGES[patch.stem]
+
+    # Draw the device away from the fault's value, so the change shows
+    value = "0.5" if size == "length" else "0.3"
+    table = edited_table(tmp_path, "bitcell_asym", device, "l" if size == "length" else "w", value)
+    clean = sizes_in(REPO, table)
+    faulty = sizes_in(patched_copy(tmp_path / "copy", patch), table)
+
+    expected = 0.13 if patch.stem == "weak_access_min_length" else clean["PGR"]["width"]
+    assert clean[device][size] == float(value)
+    assert faulty[device][size] == pytest.approx(expected)
+    assert {name: sizes for name, sizes in faulty.items() if name != device} == {
+        name: sizes for name, sizes in clean.items() if name != device
+    }
+
+
+def test_garbled_patch_does_not_apply(tmp_path):
+    garbled = tmp_path / "garbled.patch"
+    garbled.write_text(PATCHES[0].read_text().replace("devices[name] = read_device", "devices[name] = read_nothing"))
+    shutil.copytree(REPO / "capsa", tmp_path / "capsa", ignore=shutil.ignore_patterns("__pycache__"))
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(garbled)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode != 0

@@ -2,7 +2,7 @@
 
 Capsa is a Python library of typed layout primitives for the IHP SG13G2 kit and of the memory blocks built from them, for chips that put small SRAMs beside busy logic. Each primitive and cell is a dataclass that writes a SPICE subcircuit, a GDS cell drawn through klayout.db and a LEF abstract from one set of parameters. Every cell is written to its own GDS file, and make merges the files of a block into one hierarchy.
 
-The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read from a dummy bit line. Its bit cells, the hand sizing, the leakage bench and the stability benches are built so far.
+The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read from a dummy bit line. Its bit cells at their final sizes, the hand sizing, the sizing study, the leakage bench and the stability benches are built so far.
 
 ## What is built
 
@@ -10,19 +10,20 @@ The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read 
 |---|---|---|
 | MosArray | primitive | Drawn and signed off inside both bit cells. No sample of it is signed off on its own yet. |
 | TapStrap | primitive | Drawn and signed off inside both bit cells. No sample of it is signed off on its own yet. |
-| bitcell_sym | cell | Passes DRC, LVS, extraction and LEF in signoff. Sizes are provisional. |
-| bitcell_asym | cell | Passes DRC, LVS, extraction and LEF in signoff. Sizes are provisional. |
+| bitcell_sym | cell | Passes DRC, LVS, extraction and LEF in signoff. The frozen reference, the smallest symmetric cell that meets the stability rows. |
+| bitcell_asym | cell | Passes DRC, LVS, extraction and LEF in signoff, at the final sizes of the sizing study |
 | capsa.sizing | hand sizing | Device models fitted from ngspice, cell leakage estimates and the ranking of sizing moves, each estimate checked against ngspice |
-| leakage | bench | Judged by signoff at tt_hot on the extracted cells. leak0_ratio is 0.725 on the provisional sizes against at most 0.5, so the row stands open. |
+| sizing study | study | Sizes both cells on the extracted candidates at every corner, the crossings and 40 mismatch samples, and writes the sizing table |
+| leakage | bench | Judged by signoff at tt_hot on the extracted cells. leak0_ratio is 0.753 on the final sizes against at most 0.5, the least that the sizing study found within the stability rows, so the row stands open as out of reach. |
 | leakage proof | own check | Each .op leakage of the bench agrees with a long .tran average |
-| butterfly | bench | Hold and read SNM of bitcell_asym, judged by signoff at every corner of their rows and over 40 mismatch samples. Every row is met on the provisional sizes. |
+| butterfly | bench | Hold and read SNM of bitcell_asym, judged by signoff at every corner of their rows and over 40 mismatch samples. Every row is met on the final sizes. |
 | writetrip | bench | Write trip through BL and BLB, judged by signoff at every corner and over 40 mismatch samples. Both rows are met. |
 | ncurve | bench | Zero crossings and SVNM of each state, with the word line low and high, run by the SNM proof |
 | SNM proof | own check | Each butterfly's crossings match the N-curve's at every corner, and each SNM matches signoff's |
 
 The DRC that signoff runs leaves out the antenna rules, which it does not run, and the density rules, which it runs only on cells marked for them. Neither bit cell is marked.
 
-The tile rows of the specification are still open, because the tile and its benches are not built, and so is leak0_ratio, which is measured and missed. Every open row stands in signoff/pending, so a full run ends in SIGNOFF OPEN. That is not a sign-off.
+The tile rows of the specification are still open, because the tile and its benches are not built, and so is leak0_ratio, which is measured and missed. The faults weak_access_min_length and weak_pulldown_narrow are planted and run, and neither can fail its row on the final cell, so both stand in the pending list with their reasons. Every open row stands in signoff/pending, so a full run ends in SIGNOFF OPEN. That is not a sign-off.
 
 ## Commands
 
@@ -31,6 +32,7 @@ The tile rows of the specification are still open, because the tile and its benc
 | `make` | Builds every GDS, SPICE and LEF view into build/ |
 | `make test` | Runs pytest, then `signoff run signoff/sram.toml`, the area hand check, the leakage proof and the SNM proof, then prints signoff/pending |
 | `make sizing` | Refits the hand-sizing device models from ngspice and rewrites their tables in doc/ |
+| `make study` | Sizes the reference and then the asymmetric cell on the benches, and rewrites the sizing table, its records and its tables. Not run in CI. |
 | `make crossings` | Runs the butterfly and write-trip benches at three crossings of the datasheet range and rewrites their table in doc/. Not run in CI. |
 | `make mc SAMPLES=N` | Runs the butterfly and write-trip benches through `signoff sim` at tt with N mismatch samples |
 | `make plots` | Draws the butterfly and N-curve plots into build/plots, and the small butterfly of the stability guide into doc/ |
@@ -55,8 +57,8 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 |---|---|
 | capsa/ | The library. Rule values in tech.py, one module per primitive in primitives/, one per cell in cells/, the sizing table and the hand sizing in sizing/ |
 | benches/ | ngspice decks that signoff runs, one per bench |
-| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the crossings run and the stability plots |
-| signoff/ | sram.toml, the locked sram.limits.toml and the pending list |
+| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the sizing study, the crossings run and the stability plots |
+| signoff/ | sram.toml, the locked sram.limits.toml, the pending list and the records of the leakage row's three attempts |
 | views/ | Generated SPICE and LEF views of the signed-off cells, committed with their generator |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for fault patches |
 | doc/ | The user guides |
@@ -67,6 +69,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 |---|---|
 | Bit cells | doc/bitcell.rst |
 | Hand sizing | doc/hand_sizing.rst |
+| Sizing study | doc/sizing_study.rst |
 | Leakage bench | doc/leakage.rst |
 | Stability benches | doc/stability.rst |
 | Design review | doc/design_review.rst |
