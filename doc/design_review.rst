@@ -153,8 +153,9 @@ Row N is Design review of the plan, finding N.
        20 ns can't hold the pattern.
      - ``signoff run`` timed under taskset on two cores, recorded in doc/ as
        each step lands. Step 1 took 10.9 to 13.9 s, with no bench
-       simulated, and step 3 took 35.7 to 42.8 s with the leakage, butterfly
-       and write-trip benches (the runs in the Sign-off guide, section Run
+       simulated, step 3 took 35.7 to 42.8 s with the leakage, butterfly
+       and write-trip benches, and the final sizes with the two cell faults
+       took 36.8 to 36.9 s (the runs in the Sign-off guide, section Run
        time).
      - every step, mainly 8 and 9
    * - 9

@@ -137,11 +137,23 @@ The whole ``signoff run signoff/sram.toml`` was timed pinned to two cores with
      - 35.7 s
      - 64.1 s
      - SIGNOFF OPEN
+   * - Final sizes, commit 56f9762
+     - First
+     - 36.9 s
+     - 62.8 s
+     - SIGNOFF OPEN
+   * - Final sizes, commit 56f9762
+     - Second
+     - 36.8 s
+     - 61.8 s
+     - SIGNOFF OPEN
 
 The run of step 2 holds DRC, LVS, extraction and LEF of the two bit cells and
 one leakage bench at tt_hot, which takes about 1 s. The run of step 3 adds the
 butterfly and write-trip benches at seven corners and 40 mismatch samples
 each, 94 ngspice runs of about half a second, which take most of the added
-26 to 33 s. No tile bench is simulated yet, so the figure says little about
+26 to 33 s. The run on the final sizes adds the two fault entries, each a
+copy of the project rebuilt and run on its row, which took 4 s in ``make
+test``. No tile bench is simulated yet, so the figure says little about
 the budget of later steps. The leakage and SNM proofs and the unit tests,
 which ``make test`` runs besides signoff, were not timed apart.
