@@ -40,7 +40,7 @@ Open items
 ==========
 
 ``signoff/pending`` starts as a copy of the locked list. It may lose rows, and
-gain only rows whose reason starts with 'tool:'. It has none of those. Step 1
+gain only rows whose reason starts with 'tool:'. Step 1
 dropped the rows of MosArray, TapStrap, bitcell_sym, bitcell_asym and the goal
 cell_area_ratio, which are built or computed now, and the three rows of
 planted faults, under which nothing fails while no fault is planted. The
@@ -68,6 +68,13 @@ records, and added the two planted faults, sram:faults:weak_access_min_length
 and sram:faults:weak_pulldown_narrow, as the locked list allows for a fault
 that no sound cell fails. Their reasons give the figures. It dropped the
 project's rows of the same two faults, which are planted now.
+
+The list has one row whose reason starts with 'tool:',
+capsa:tool:leak0_out_of_reach. The three records of leak0_ratio belong in
+the row's ``out_of_reach`` key, but the row lives in the locked limits file,
+and ``signoff validate`` refuses a second ``[[spec]]`` row of the same name in
+``signoff/sram.toml``. A test in ``tests/test_sizing_study.py`` checks that
+the three records are there and differ, in its stead.
 
 Own checks after signoff
 ========================

@@ -271,7 +271,8 @@ out of reach. Its ``out_of_reach`` key belongs to the row, and the row lives
 in the locked limits file. Signoff refuses a second ``[[spec]]`` row of the
 same name in the project's configuration, so the project can't name the
 records there. The row stays open in signoff/pending with its best figure,
-and its reason says so.
+and the row capsa:tool:leak0_out_of_reach says why the records stand apart.
+A test checks that the three records are there and differ.
 
 Faults
 ======
