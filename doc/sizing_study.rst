@@ -326,12 +326,15 @@ added. The study does not run in CI.
    * - Step
      - Writes
    * - reference
-     - ``build/study/reference.csv`` with every figure of every candidate. With
+     - ``build/study/reference.csv`` with every figure of every candidate, and
+       its tables in ``build/study/reference_tables.rst``, which the
+       asymmetric step reads. With
        ``--write`` it freezes the smallest candidate in the sizing table. Once
        the reference is frozen it leaves the table as it is, and fails if the
        smallest candidate is no longer the frozen one.
    * - asymmetric
-     - ``build/study/sweep.csv``, ``pairings.csv`` and ``long_nmos.csv``. With
+     - ``build/study/sweep.csv``, ``pairings.csv`` and ``long_nmos.csv``, and
+       its tables in ``build/study/asymmetric_tables.rst``. With
        ``--write`` it writes the chosen cell into the sizing table, the three
        records into ``signoff/out_of_reach/`` and the tables below into
        ``doc/sizing_study_tables.rst``.

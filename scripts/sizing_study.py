@@ -302,7 +302,10 @@ def reference(arguments, limits: dict) -> int:
         return 0
     if base.status == "frozen":
         print(f"study: reference: {study.SYMMETRIC} is frozen in {arguments.table}, so the table is left as it is", file=sys.stderr)
-        return 0 if study.same_sizes(base, chosen.sizing) else 1
+        if study.same_sizes(base, chosen.sizing):
+            return 0
+        print(f"study: FAIL: the smallest cell is no longer the frozen {study.label(base)}", file=sys.stderr)
+        return 1
     qualified = sum(result.qualified for result in results)
     reason = (
         f"smallest symmetric cell, by drawn area and then gate area, of the {qualified} of {len(results)} study candidates "
@@ -343,6 +346,7 @@ def asymmetric(arguments, limits: dict) -> int:
         ("Second attempt, the PDR and PGR pairings", asymmetric_table("Pairing candidates", pairings, chosen)),
         ("Third attempt, very long NMOS", asymmetric_table("Long NMOS candidates", long, chosen)),
     ]
+    write_tables(folder / "asymmetric_tables.rst", sections)
     if not arguments.write:
         return 0
 

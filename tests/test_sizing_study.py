@@ -264,6 +264,25 @@ def test_record_of_an_attempt(tmp_path):
     assert "quotes no ratio" in path.read_text()
 
 
+# Commands
+
+
+def test_asymmetric_step_needs_a_frozen_reference(tmp_path, capsys):
+    table = load_table()
+    table["bitcell_sym"] = study.with_name(table["bitcell_sym"], "bitcell_sym", "provisional", "not frozen")
+    path = tmp_path / "table.toml"
+    path.write_text(render_table(table))
+    assert sizing_study.main(["asymmetric", "--table", str(path), "--folder", str(tmp_path / "study")]) == 1
+    assert "freeze the reference first" in capsys.readouterr().err
+
+
+def test_missing_limits_or_table_fail(tmp_path, capsys):
+    assert sizing_study.main(["reference", "--limits", str(tmp_path / "absent.toml")]) == 1
+    assert "missing" in capsys.readouterr().err
+    assert sizing_study.main(["asymmetric", "--table", str(tmp_path / "absent.toml")]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
 # Records of the leakage row
 
 

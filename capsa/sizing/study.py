@@ -289,6 +289,8 @@ def stability_figures(netlist: Path, corner: Corner, folder: Path) -> dict:
     # Drop the curve files, which only the plots read, since a study writes thousands
     for curves in run.glob("*_curves.txt"):
         curves.unlink()
+
+    # Run the write trip through both bit lines
     output = stability.run_bench([netlist], corner, folder / corner.name / "writetrip", stability.WRITETRIP)
     figures.update(stability.read_writetrip(output))
     return figures
