@@ -52,9 +52,10 @@ sizing:
 	$(PYTHON) -m capsa.sizing.report
 
 # Size the reference, then the asymmetric cell, on the extracted candidates, outside CI
-# More than four workers slowed each ngspice run here more than they added.
+# The study draws and extracts each candidate itself. More than four workers slowed
+# each ngspice run here more than they added.
 JOBS ?= 4
-study: all
+study:
 	$(PYTHON) scripts/sizing_study.py reference --jobs $(JOBS) --write
 	$(PYTHON) scripts/sizing_study.py asymmetric --jobs $(JOBS) --write
 

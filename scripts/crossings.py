@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from capsa.sizing import bench, spice, stability  # noqa: E402
+from capsa.sizing import bench, spice, stability, study  # noqa: E402
 from capsa.sizing.bench import CROSSINGS, Corner  # noqa: E402
 
 CELL = "bitcell_asym"
@@ -62,22 +62,12 @@ def figure_limits(limits: dict) -> dict:
     return least
 
 
-def butterfly_figures(output: str) -> dict:
-    """The four SNMs of one butterfly run."""
-    snms = stability.snm_figures(stability.read_butterfly(output))
-    return {f"butterfly.{name}": value for name, value in snms.items()}
-
-
-def write_figures(output: str) -> dict:
-    """The two write trips of one write-trip run, None where the cell was not written."""
-    return {f"writetrip.{name}": value for name, value in stability.read_writetrip(output).items()}
-
-
-# Bench deck and reader of each run at a crossing
-BENCHES = {
-    "butterfly": (stability.BUTTERFLY, butterfly_figures),
-    "writetrip": (stability.WRITETRIP, write_figures),
-}
+def named(figures: dict) -> dict:
+    """The figures of one crossing under the names that the rows give them, BENCH.NAME."""
+    return {
+        f"{'writetrip' if name in stability.WRITE_FIGURES else 'butterfly'}.{name}": value
+        for name, value in figures.items()
+    }
 
 
 def judge(corner: Corner, figures: dict, limits: dict) -> list[Case]:
@@ -127,11 +117,8 @@ def run(netlist: Path, folder: Path, limits: dict) -> list[Case]:
     """Both benches at every crossing, one run folder each."""
     cases = []
     for corner in CROSSINGS:
-        figures = {}
-        for name, (path, reader) in BENCHES.items():
-            print(f"crossings: {name} at {corner.name} ({describe(corner)}) on {netlist}")
-            figures.update(reader(stability.run_bench([netlist], corner, folder / corner.name / name, path)))
-        cases += judge(corner, figures, limits)
+        print(f"crossings: butterfly and writetrip at {corner.name} ({describe(corner)}) on {netlist}")
+        cases += judge(corner, named(study.stability_figures(netlist, corner, folder)), limits)
     return cases
 
 

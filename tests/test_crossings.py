@@ -100,7 +100,7 @@ def test_missing_write_trip_fails(figure):
 def test_write_trip_the_bench_did_not_print_is_not_written():
     values = figures()
     values["writetrip.trip_blb_mv"] = None
-    trips = crossings.write_figures(write_printout(values))
+    trips = crossings.named(stability.read_writetrip(write_printout(values)))
     assert trips["writetrip.trip_blb_mv"] is None
     assert trips["writetrip.trip_bl_mv"] == values["writetrip.trip_bl_mv"]
 

@@ -48,11 +48,16 @@ def read_corner(name: str, limits: Path = LIMITS) -> Corner:
     raise spice.SimulationError(f"limits file {limits} has no corner {name!r}")
 
 
+def sample_name(corner: str, seed: int) -> str:
+    """A mismatch sample's name, as signoff names its run."""
+    return f"{corner}_sample_{seed}"
+
+
 def sample(corner: Corner, seed: int) -> Corner:
-    """One mismatch sample at a corner, named as signoff names its run."""
+    """One mismatch sample at a corner."""
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
         raise spice.SimulationError(f"a mismatch seed must be a whole number from 1, not {seed!r}")
-    return Corner(f"{corner.name}_sample_{seed}", corner.process, corner.vdd, corner.temperature, seed)
+    return Corner(sample_name(corner.name, seed), corner.process, corner.vdd, corner.temperature, seed)
 
 
 def deck(netlists: list[Path], corner: Corner, bench: Path) -> str:

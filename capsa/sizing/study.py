@@ -12,7 +12,7 @@ from pathlib import Path
 from capsa.build import write_views
 from capsa.cells.bitcell import Bitcell, LayoutError
 from capsa.sizing import leakage_bench, spice, stability
-from capsa.sizing.bench import CROSSINGS, Corner, sample
+from capsa.sizing.bench import CROSSINGS, Corner, sample, sample_name
 from capsa.sizing.table import CELL_DEVICES, CellSizing, DeviceSize
 from capsa.tech import RuleError, load_kit
 
@@ -155,7 +155,7 @@ def judge(rows: list[Row], figures: dict, crossings: tuple[Corner, ...] = CROSSI
     verdicts = []
     for row in rows:
         if row.samples:
-            names = [f"{TYPICAL}_sample_{seed}" for seed in range(1, row.samples + 1)]
+            names = [sample_name(TYPICAL, seed) for seed in range(1, row.samples + 1)]
         else:
             names = list(row.corners)
         absent = [name for name in names if name not in figures]
