@@ -10,10 +10,11 @@
 
 PYTHON ?= $(firstword $(wildcard .venv/bin/python) python3)
 CELLS := bitcell_sym bitcell_asym
+ARRAYS := array16
 SOURCES := $(shell find capsa -name '*.py' -o -name '*.toml')
 
-GDS := $(CELLS:%=build/gds/%.gds)
-SPICE := $(CELLS:%=build/spice/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
+SPICE := $(CELLS:%=build/spice/%.spice) $(ARRAYS:%=build/spice/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
 
 .PHONY: all test unit signoff pending views sizing study extracted crossings mc plots clean
@@ -26,6 +27,10 @@ all: $(GDS) $(SPICE) $(LEF)
 # Draw every cell of a block, one GDS file per cell, with its SPICE and LEF views
 build/gds/%.parts build/spice/%.spice build/lef/%.lef &: $(SOURCES)
 	$(PYTHON) -m capsa.build $* --out build
+
+# Draw an array, which has no LEF view of its own
+build/gds/array%.parts build/spice/array%.spice &: $(SOURCES)
+	$(PYTHON) -m capsa.build array$* --out build
 
 # Merge the per-cell files of a block into one hierarchy
 build/gds/%.gds: build/gds/%.parts scripts/merge_gds.py

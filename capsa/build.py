@@ -4,25 +4,31 @@ import argparse
 import sys
 from pathlib import Path
 
-from capsa.cells.bitcell import Bitcell
+from capsa.cells.array import BitcellArray
+from capsa.cells.bitcell import Bitcell, BitcellCore
 from capsa.sizing import load_table
 
 GENERATOR = "capsa.build"
 
-CELLS = ("bitcell_sym", "bitcell_asym")
+CELLS = ("bitcell_sym", "bitcell_asym", "array16")
 
 
 def make_cell(name: str):
     if name not in CELLS:
         raise SystemExit(f"capsa.build: no generator for cell {name!r}; cells are {', '.join(CELLS)}")
-    return Bitcell(load_table()[name])
+    table = load_table()
+
+    # Array of the tile: 16 rows of 16 data columns and the dummy column
+    if name == "array16":
+        return BitcellArray("array16", BitcellCore(table["bitcell_asym"]), rows=16, columns=17)
+    return Bitcell(table[name])
 
 
 def build(name: str, out: Path) -> None:
     write_views(make_cell(name), out)
 
 
-def write_views(cell: Bitcell, out: Path) -> None:
+def write_views(cell, out: Path) -> None:
     """Write the per-cell GDS files, their list, and the SPICE and LEF views of one cell."""
     name = cell.name
 
@@ -39,14 +45,19 @@ def write_views(cell: Bitcell, out: Path) -> None:
     (out / "gds" / f"{name}.parts").write_text("".join(f"{path}\n" for path in parts))
     print(f"capsa.build: {name}: {len(parts)} cell files")
 
-    # Write the schematic and the abstract
+    # Write the schematic
     spice = out / "spice" / f"{name}.spice"
     spice.parent.mkdir(parents=True, exist_ok=True)
     spice.write_text(cell.spice())
+    print(f"capsa.build: {name}: {spice}")
+
+    # Write the abstract of a cell; an array is placed only inside the tile and has none
+    if isinstance(cell, BitcellArray):
+        return
     lef = out / "lef" / f"{name}.lef"
     lef.parent.mkdir(parents=True, exist_ok=True)
     lef.write_text(drawing.lef(GENERATOR))
-    print(f"capsa.build: {name}: {spice} and {lef}")
+    print(f"capsa.build: {name}: {lef}")
 
 
 def main(argv=None) -> int:

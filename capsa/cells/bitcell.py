@@ -179,8 +179,10 @@ class BitcellCore:
         # Left NMOS strip clears the word-line poly contact
         plan.left_strip = plan.edge + half_contact + rule("Cnt.e") + nmos_reach
 
-        # Bit line one Metal2 space right of the edge pads
-        plan.bitline = plan.edge + 2 * half_m2 + rule("M2.b")
+        # Bit line a wide-line space right of the edge pads
+        # Mirrored columns merge their edge pads, and straps bridge them to the next
+        # core's pads, into lines wider than 0.39 um with runs over 1 um, hence M2.e.
+        plan.bitline = plan.edge + 2 * half_m2 + max(rule("M2.b"), rule("M2.e"))
         bitline_metal = plan.bitline + half_via + rule("V1.c1")
 
         # Gap contact of the Q node: clear of Activ, the access endcap and the bit-line pad
@@ -527,7 +529,23 @@ class BitcellStrap:
         drawing.place(ties["well"].draw(), kdb.Trans(plan.well_edge + self.rule("NW.e"), middle))
 
     def add_well(self, drawing: Drawing, plan: CorePlan) -> None:
+        """NWell column, and the substrate ties' pSD carried out to both sides.
+
+        Without the pSD out to the sides, the ties of abutting columns leave a
+        pSD gap under pSD.b at every column junction.
+        """
         drawing.box("NWell", plan.well_edge, 0, plan.mirror_x(plan.well_edge), self.height)
+        implant = self.substrate_implant()
+        margin = up(self.rule("Act.b") // 2, self.tech.grid)
+        inner = margin - self.rule("pSD.c1")
+        drawing.box("pSD", 0, implant.bottom, inner, implant.top)
+        drawing.box("pSD", plan.width - inner, implant.bottom, plan.width, implant.top)
+
+    def substrate_implant(self) -> kdb.Box:
+        """pSD box of a substrate tie, in strap coordinates."""
+        tie = self.ties()["substrate"].draw()
+        box = tie.region("pSD").bbox()
+        return box.moved(0, self.height // 2)
 
     def route_supplies(self, drawing: Drawing, plan: CorePlan) -> None:
         """Substrate ties up to the VSS rail, the well tie to VDD, lines carried through."""
@@ -545,9 +563,12 @@ class BitcellStrap:
             drawing.box("Metal1", x - cap, middle - side, x + cap, middle + side)
             self.core.via1(drawing, x, middle)
             self.core.via2(drawing, x, middle)
-        top = max(least, middle + via + rule("M2.c1"))
-        drawing.box("Metal2", 0, 0, width, top)
-        drawing.box("Metal2", plan.width - width, 0, plan.width, top)
+        # Edge pads span the strap, so they merge with the pads of the cores above and below
+        # A shorter pad would end under M2.b from the next core's VSS pad.
+        if self.height < least:
+            raise LayoutError(f"{self.name}: strap of {self.height} nm can't hold the edge pads of M2.d")
+        drawing.box("Metal2", 0, 0, width, self.height)
+        drawing.box("Metal2", plan.width - width, 0, plan.width, self.height)
         drawing.box("Metal3", 0, 0, plan.width, self.height)
 
         # Well tie up to VDD

@@ -1,0 +1,176 @@
+"""Time the array read bench on one thread.
+
+    python scripts/array_timing.py [--folder build/timing] [--repeats 2]
+
+Runs the arrayread bench at tt through `signoff sim` on the schematic of
+array16, on its C-only extraction and on its RC extraction, then runs
+ngspice again on each prepared deck with the transient cut short and at
+full length, on one thread, and prints the seconds per simulated ns from
+the difference. Also counts the devices, resistors, capacitors and nodes
+of each netlist.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+
+# Netlists timed, with the parasitics of each configuration
+VARIANTS = (("schematic", None), ("c", "c"), ("rc", "rc"))
+
+# Transient stop times in ns of the short and the full run
+SHORT_NS = 0.3
+
+CONFIG = """# Configuration for timing the array read bench; written by scripts/array_timing.py
+include = "signoff/sram.limits.toml"
+name = "timing_{parasitics}"
+
+[library]
+cells = ["array16"]
+layout = "build/gds/{{cell}}.gds"
+schematic = "build/spice/{{cell}}.spice"
+parasitics = "{parasitics}"
+
+[[bench]]
+name = "arrayread"
+deck = "benches/array_read.sp"
+"""
+
+TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)n\s*$", re.MULTILINE)
+
+
+class TimingError(RuntimeError):
+    """A run that failed or a deck that can't be timed."""
+
+
+def prepare(variant: str, parasitics: str | None, folder: Path) -> Path:
+    """Run the bench once through signoff sim and return its run folder."""
+    if parasitics is None:
+        config = Path("signoff/sram.toml")
+        command = ["signoff", "sim", str(config), "arrayread", "--corner", "tt", "--schematic"]
+        name = "sram"
+    else:
+        config = folder / f"{parasitics}.toml"
+        config.write_text(CONFIG.format(parasitics=parasitics))
+        command = ["signoff", "sim", str(config.relative_to(REPO)), "arrayread", "--corner", "tt"]
+        name = f"timing_{parasitics}"
+    print(f"array_timing: {variant}: {' '.join(command)}", flush=True)
+    result = subprocess.run(command, cwd=REPO, capture_output=True, text=True)
+    if result.returncode != 0 or "delay1_ps=" not in result.stdout:
+        raise TimingError(f"{variant}: signoff sim failed:\n{result.stdout}\n{result.stderr}")
+    run = REPO / "build" / "signoff" / f"{name}.sim.arrayread" / "spec" / "arrayread" / "tt"
+    if not (run / "run.sp").is_file():
+        raise TimingError(f"{variant}: no deck in {run}")
+    return run
+
+
+def counts(run: Path, top: str = "array16") -> dict:
+    """Devices, resistors, capacitors and nodes of the array, flattened from the cells the deck includes."""
+    subcircuits = {}
+    current = None
+    for line in (run / "cells.spice").read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            current = fields[1]
+            subcircuits[current] = {"ports": fields[2:], "lines": []}
+        elif fields[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            subcircuits[current]["lines"].append(fields)
+    if top not in subcircuits:
+        raise TimingError(f"{run / 'cells.spice'}: no subcircuit {top}")
+    totals = {"devices": 0, "resistors": 0, "capacitors": 0}
+    nodes = set()
+
+    # Walk the hierarchy, naming inner nets by their instance path
+    def walk(name: str, mapping: dict, path: str) -> None:
+        for fields in subcircuits[name]["lines"]:
+            kind = fields[0][0].upper()
+            words = [field for field in fields[1:] if "=" not in field]
+            if kind == "X" and words[-1] in subcircuits:
+                child = subcircuits[words[-1]]
+                inner = {port: mapping.get(net, f"{path}{net}") for port, net in zip(child["ports"], words[:-1])}
+                walk(words[-1], inner, f"{path}{fields[0]}.")
+                continue
+            terminals = words[:4] if kind == "X" else words[:2]
+            nodes.update(mapping.get(net, f"{path}{net}") for net in terminals)
+            key = {"X": "devices", "R": "resistors", "C": "capacitors"}.get(kind)
+            if key is None:
+                raise TimingError(f"{run / 'cells.spice'}: can't count {' '.join(fields)}")
+            totals[key] += 1
+
+    walk(top, {port: port for port in subcircuits[top]["ports"]}, "")
+    return {**totals, "nodes": len(nodes)}
+
+
+def timed_run(run: Path, stop_ns: float, label: str) -> float:
+    """Seconds of wall time for one ngspice run of the deck, cut at stop_ns."""
+    deck = (run / "run.sp").read_text()
+    if len(TRAN.findall(deck)) != 1:
+        raise TimingError(f"{run / 'run.sp'}: expected one tran line")
+    cut = TRAN.sub(lambda match: f"tran {match.group(1)} {stop_ns:g}n", deck)
+    path = run / f"timing_{label}.sp"
+    path.write_text(cut)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    start = time.perf_counter()
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=run, capture_output=True, text=True, env=environment)
+    elapsed = time.perf_counter() - start
+    if result.returncode != 0 or "Simulation executed" not in result.stdout + result.stderr:
+        raise TimingError(f"{path}: ngspice failed:\n{result.stderr[-2000:]}")
+    return elapsed
+
+
+def full_stop(run: Path) -> float:
+    match = TRAN.search((run / "run.sp").read_text())
+    if not match:
+        raise TimingError(f"{run / 'run.sp'}: no tran line")
+    return float(match.group(2))
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--folder", type=Path, default=REPO / "build" / "timing")
+    parser.add_argument("--repeats", type=int, default=2)
+    arguments = parser.parse_args(argv)
+    if arguments.repeats < 1:
+        parser.error("--repeats must be at least 1")
+    arguments.folder.mkdir(parents=True, exist_ok=True)
+    folder = arguments.folder.resolve()
+
+    # Prepare each netlist's deck through signoff
+    runs = {variant: prepare(variant, parasitics, folder) for variant, parasitics in VARIANTS}
+
+    # Time the short and the full transient, one thread each
+    rows = []
+    for variant, _ in VARIANTS:
+        run = runs[variant]
+        stop = full_stop(run)
+        rates = []
+        for repeat in range(arguments.repeats):
+            short = timed_run(run, SHORT_NS, "short")
+            full = timed_run(run, stop, "full")
+            rates.append((full - short) / (stop - SHORT_NS))
+            print(f"array_timing: {variant} run {repeat + 1}: {short:.1f} s to {SHORT_NS:g} ns, {full:.1f} s to {stop:g} ns, {rates[-1]:.2f} s per ns", flush=True)
+        rows.append((variant, counts(run), rates, full))
+
+    # Print the table
+    print("variant,devices,nodes,resistors,capacitors,seconds_per_ns_first,seconds_per_ns_second,full_run_s")
+    for variant, figures, rates, full in rows:
+        per_ns = ",".join(f"{rate:.2f}" for rate in rates)
+        print(f"{variant},{figures['devices']},{figures['nodes']},{figures['resistors']},{figures['capacitors']},{per_ns},{full:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except TimingError as error:
+        print(f"array_timing: {error}", file=sys.stderr)
+        sys.exit(1)
