@@ -7,6 +7,7 @@
 #   make crossings  stability benches at the three crossings, table into doc/
 #   make mc SAMPLES=N  stability benches with N mismatch samples at tt
 #   make plots   butterfly and N-curve plots into build/plots and doc/
+#   make timing  time the array read bench on one thread, outside CI
 
 PYTHON ?= $(firstword $(wildcard .venv/bin/python) python3)
 CELLS := bitcell_sym bitcell_asym
@@ -17,7 +18,7 @@ GDS := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice) $(ARRAYS:%=build/spice/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all test unit signoff pending views sizing study extracted crossings mc plots clean
+.PHONY: all test unit signoff pending views sizing study extracted crossings mc plots timing clean
 
 # Keep the part lists that the merge reads
 .SECONDARY:
@@ -47,9 +48,10 @@ unit: all
 
 signoff: all
 	signoff run signoff/sram.toml
-	$(PYTHON) scripts/area_check.py build/signoff/sram/report.json $(CELLS)
+	$(PYTHON) scripts/area_check.py build/signoff/sram/report.json $(CELLS) $(ARRAYS)
 	$(PYTHON) scripts/leakage_proof.py build/signoff/sram/report.json build/signoff/sram/netlists
 	$(PYTHON) scripts/snm_proof.py build/signoff/sram/spec/values.csv build/signoff/sram/netlists
+	$(PYTHON) scripts/bitline_hand_check.py build/signoff/sram/spec/values.csv build/signoff/sram/netlists benches/array_read.sp
 
 # Fit the device models from ngspice DC points, then compare every estimate with ngspice
 sizing:
@@ -81,6 +83,10 @@ mc: all
 # Draw the butterfly and N-curve plots, and the small butterfly of the datasheet
 plots: extracted
 	$(PYTHON) scripts/stability_plots.py build/extracted --folder build/plots --doc doc/butterfly.png
+
+# Time the array read bench on the schematic, C-only and RC netlists, outside CI
+timing: all
+	$(PYTHON) scripts/array_timing.py --folder build/timing
 
 pending:
 	@echo "Open items (signoff/pending):"

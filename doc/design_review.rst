@@ -3,15 +3,41 @@ Design review
 =============
 
 This is the project's own table of what the reviews of the plan found, how the
-plan answers each case, and which test or run will cover it. Use it to see
+plan answers each finding, and which test or run covers it. Use it to see
 what each part must keep when you build it, and which rows are still open.
 
-The first table follows Design review of the plan, where three reviewers read
-the plan with the specification and ran small ngspice decks on schematic
-devices at cell level. The second follows Second review of the plan, which
-found its cases by reading alone, with nothing simulated.
+Row N is Design review of the plan, finding N. The four sections below follow
+its four tables, and each severity is the one it gives.
 
-Build steps follow the section Build order of Capsa architecture.
+.. list-table:: Where the findings come from
+   :header-rows: 1
+   :widths: 10 30 60
+
+   * - Findings
+     - Table of Design review of the plan
+     - How the findings were made
+   * - 1 to 10
+     - The first table
+     - Three reviewers read the plan with the specification and ran small
+       ngspice decks on schematic devices at cell level.
+   * - 11 to 17
+     - Section Second review
+     - A reading of the plan against the specification, with nothing
+       simulated. Findings 16 and 17 are two gaps added to it later.
+   * - 18 to 21
+     - Section Review of the revision
+     - One more reviewer read the revised plan and ran small ngspice decks at
+       cell level, with assumed periphery sizes and no extraction.
+   * - 22 and 23
+     - Section Trial array timing
+     - A planning probe placed the asymmetric core as a 16 by 17 array and
+       timed it before any periphery existed.
+
+The second review and the review of the revision therefore rest on reading
+and cell-level schematic runs only. No review simulated a tile, a sense
+amplifier or an extracted netlist.
+
+Build steps follow Capsa architecture, section Build order.
 
 .. list-table:: Build steps
    :header-rows: 1
@@ -23,35 +49,40 @@ Build steps follow the section Build order of Capsa architecture.
    * - 2
      - Hand sizing and the leakage bench
    * - 3
-     - Butterfly, N-curve and write-trip benches
+     - Butterfly, N-curve and write-trip benches with the SNM proof
    * - 4
      - GuardRing, DecapArray and MatchedPair
    * - 5
-     - Precharge-equaliser and write driver
+     - Precharge-equaliser and write driver with its DIN register, and the
+       extracted trial array timed for the CI budget
    * - 6
-     - Sense amplifier in its guard ring, with the offset bench
+     - Sense amplifier in its guard ring with its DOUT latch, the offset
+       bench and the continuity check
    * - 7
-     - Row decoder and dummy column
+     - Row decoder with its address registers and the decoder bench, the
+       dummy column and the control cell
    * - 8
      - The tile with decap and tap straps
    * - 9
-     - Access, pattern and slice benches
+     - Access, pattern with droop and power-up, and the slice Monte Carlo
    * - 10
-     - LEF, behavioural Verilog, Liberty and the datasheet
+     - LEF, behavioural Verilog, Liberty by corner and the datasheet
+   * - 11
+     - Selective inversion, the 32x32 tile, a tile variant on the reference
+       cell and the retention-voltage bench (next release)
 
-Steps 1 to 3 are built, with the final bit-cell sizes of the sizing study.
-Findings 5 and 6 of the first review have their covering runs from step 2,
-findings 4 and 10 theirs from step 3, and finding 9 its fault run from the
-sizing study. Every other covering test or run below is still to be built.
+Steps 1 to 3 are built, with the final bit-cell sizes of the sizing study. Of
+step 5, the array and its timing are built. They cover findings 22 and 23,
+and parts of findings 15, 17 and 21. The Status column says "built" only where
+the covering test or run exists in the project, and "not built yet" for every
+part still to come.
 
-Findings of the design review
-=============================
+Design review of the plan
+=========================
 
-Row N is Design review of the plan, finding N.
-
-.. list-table:: Findings of Design review of the plan
+.. list-table:: Findings 1 to 10
    :header-rows: 1
-   :widths: 4 26 7 25 25 8
+   :widths: 4 22 6 24 22 7 7
 
    * - No.
      - Failing case
@@ -59,6 +90,7 @@ Row N is Design review of the plan, finding N.
      - Fix, or the reason for none
      - Covering test or run
      - Build step
+     - Status
    * - 1
      - A weak PUL makes zero the power-up state, so the dummy column wakes
        holding zero, its timing line never falls and no read completes. A
@@ -67,8 +99,9 @@ Row N is Design review of the plan, finding N.
      - Each dummy cell is wired to store the value whose read is faster, with
        the same devices and loading as a data cell.
      - Power-up pattern bench from a VDD ramp with no initial condition on any
-       cell node, first read of words 0 and 15 at every corner. Not built yet.
+       cell node, first read of words 0 and 15 at every corner.
      - 7, 9
+     - not built yet
    * - 2
      - With equal input pairs and a dummy line loaded like a data line, the
        reversed reference pair cancels the bit-line pair in one of the two
@@ -78,8 +111,9 @@ Row N is Design review of the plan, finding N.
        value leaves at least six offset sigmas at sense enable. The locked row
        read_mc holds the read over 40 mismatch samples on a one-column slice.
      - Slice bench for read_mc, the offset bench, and the differential at sense
-       enable printed for both values. Not built yet.
+       enable printed for both values.
      - 6, 7, 9
+     - not built yet
    * - 3
      - The timing line drove all sixteen sense-amplifier inputs. Their gate
        load slowed the dummy line so much that the access at ss_slow was
@@ -87,9 +121,9 @@ Row N is Design review of the plan, finding N.
      - high
      - The timing line drives only the sense-enable inverter. The reference
        lines get their own dummy cells, sized for their load.
-     - Access bench printing the delay of each stage at ss_slow. Not built
-       yet.
+     - Access bench printing the delay of each stage at ss_slow.
      - 7, 9
+     - not built yet
    * - 4
      - The planning candidate misses read SNM with a one stored at ff and at
        the ff, 1.08 V, 85 C crossing, because its long PUL lowers the trip
@@ -105,6 +139,7 @@ Row N is Design review of the plan, finding N.
        120.5 mV at the ff, 1.08 V, 85 C crossing, both at least 120 mV
        (Stability benches, sections Results and Crossings, and Sizing study).
      - 2, 3
+     - built
    * - 5
      - The zero-state leakage ratio has a floor near 0.6 at the locked bias
        against a limit of 0.5. PDR and PGL alone leak about 112 pA, against
@@ -121,6 +156,7 @@ Row N is Design review of the plan, finding N.
        signoff/out_of_reach/, and none reached below 0.753 within the
        stability rows (Sizing study, section Leakage row).
      - 2, and the sizing study
+     - built, row open
    * - 6
      - Holding both bit lines low in standby looks like a fix only through a
        signed sum of source currents. PGR then carries the full supply and the
@@ -130,10 +166,11 @@ Row N is Design review of the plan, finding N.
        separate figure, measured on both cells at that bias.
      - The grounded-BLB case of the leakage bench's tests, which raises ratio0
        from 0.755 to 2.34 on the schematic cells of the final sizes while the
-       ratio of signed source currents stays at 0.754. The BL-low figure is printed apart and
-       its instances don't feed ratio0 (Leakage bench, sections Figures and
-       BL low and a grounded bit line).
+       ratio of signed source currents stays at 0.754. The BL-low figure is
+       printed apart and its instances don't feed ratio0 (Leakage bench,
+       sections Figures and BL low and a grounded bit line).
      - 2
+     - built
    * - 7
      - The decap's figure had the wrong sense. The voltage across the supply
        resistors grew with decap, so leaving the decap out could never fail it.
@@ -141,16 +178,17 @@ Row N is Design review of the plan, finding N.
      - The figure is the collapse of VDD minus VSS at the sense amplifiers,
        held by the locked row supply_collapse.
      - The decap_removed fault against supply_collapse, and a short test of the
-       figure on a lumped RC case. Not built yet.
+       figure on a lumped RC case.
      - 4, 8, 9
+     - not built yet
    * - 8
      - The full sign-off can't end within 60 minutes on two cores with 40 ns
        pattern transients at seven corners and the fault runs.
      - high
      - Pattern transients stay within 20 ns, structural faults fail LVS, and
-       the Monte Carlo read runs on the slice. The trimmed-array fallback is
-       dropped by Second review of the plan, case 5, which also finds that
-       20 ns can't hold the pattern.
+       the Monte Carlo read runs on the slice. Design review of the plan,
+       finding 15, drops the trimmed-array fallback and finds that 20 ns
+       can't hold the pattern.
      - ``signoff run`` timed under taskset on two cores, recorded in doc/ as
        each step lands. Step 1 took 10.9 to 13.9 s, with no bench
        simulated, step 3 took 35.7 to 42.8 s with the leakage, butterfly
@@ -158,6 +196,7 @@ Row N is Design review of the plan, finding N.
        took 36.8 to 36.9 s (the runs in the Sign-off guide, section Run
        time).
      - every step, mainly 8 and 9
+     - built for steps 1 to 3
    * - 9
      - The weak_pulldown_narrow fault can raise read SNM with a one stored,
        because near its trip point an NMOS of 0.15 um is barely weaker than
@@ -172,6 +211,7 @@ Row N is Design review of the plan, finding N.
        reason. The sizing study gives the result of the same change for every
        candidate (Sizing study, section Faults).
      - 2, 3, and the sizing study
+     - built, fault open
    * - 10
      - The N-curve with the word line high matches the read butterfly, not the
        hold butterfly, so it can't check hold SNM.
@@ -184,15 +224,16 @@ Row N is Design review of the plan, finding N.
        apart, and one swaps the word-line levels, which must fail (Stability
        benches, section SNM proof).
      - 3
+     - built
 
-Cases of the second review
-==========================
+Second review
+=============
 
-Row N is Second review of the plan, case N. The second review gave no
-severities, so that column says so. Every case lies in the tile, its periphery
-or the tile benches, and none of them exists yet.
+Every finding of this section lies in the tile, its periphery or the tile
+benches. The fixes follow Capsa architecture as it stands now, sections The
+tile, Benches, Own checks beyond signoff and Corners and budgets.
 
-.. list-table:: Cases of Second review of the plan
+.. list-table:: Findings 11 to 17
    :header-rows: 1
    :widths: 4 22 6 24 22 7 7
 
@@ -203,62 +244,226 @@ or the tile benches, and none of them exists yet.
      - Covering test or run
      - Build step
      - Status
-   * - 1
-     - The port table samples WE at the rising CLK edge, but the write driver
-       uses WE and DIN live. Raising WE while the word line of a read is still
-       high overwrites the row being read.
-     - not graded
-     - Latch WE and DIN at the rising CLK edge and drive the write driver from
-       the latched values. State setup and hold times for both.
-     - Pattern bench that changes WE and DIN just after the hold time.
-     - 5, 8, 9
+   * - 11
+     - WE and DIN were used live. A read of row 5, then WE raised while the
+       word line is still high, lets the write driver overwrite row 5 with
+       DIN. A bench that holds WE and DIN through CLK high passes.
+     - high
+     - ADDR, WE and DIN are captured at the rising CLK edge in
+       edge-triggered registers that hold them for the whole cycle. The decoder,
+       the write driver and the sense-enable logic read only the registered
+       values. A bench measures the setup and hold times, and the datasheet
+       and the Liberty state them.
+     - Pattern bench in which ADDR, WE and DIN change right after their hold
+       time, and the setup and hold bench.
+     - 5, 7, 9, 10
      - not built yet
-   * - 2
-     - A write raises a word line, which selects that row's dummy cell, so
-       sense enable fires and DOUT takes the written data. The pattern bench
-       counts only bits read wrong, so it passes, and it would also hide a
-       read that never updates DOUT.
-     - not graded
-     - Block sense enable and DOUT capture during writes with the latched WE.
-     - Pattern bench that counts an error whenever DOUT changes during a
-       write.
-     - 6, 7, 8, 9
+   * - 12
+     - A write fired the sense amplifiers. The written row's dummy cell pulls
+       the timing line down, sense enable rises, and DOUT takes the written
+       word. A pattern that only counts bits read wrong passes, and also hides
+       a read that never updates DOUT.
+     - high
+     - Sense enable and the DOUT capture are enabled only while CLK is high
+       and the registered WE is low.
+     - Pattern bench that counts any DOUT change from the rising edge of a
+       write cycle to the next rising edge as an error, and reads a word
+       other than the one last written.
+     - 6, 7, 9
      - not built yet
-   * - 3
-     - No bench uses addresses 1 to 14. A predecoder wired with ADDR[2] on
-       both inputs passes every bench, and passes LVS because layout and
-       netlist come from the same generator.
-     - not graded
-     - Add a gating bench on the extracted row decoder, and a check that each
-       decoder output reaches its own row in the tile.
-     - Gating bench stepping all 16 addresses, in which only the matching word
-       line may rise, and the row check on the tile.
+   * - 13
+     - No bench used addresses 1 to 14. A predecoder wired to ADDR[2] twice
+       still passes words 0 and 15, and LVS passes because layout and
+       schematic come from the same generator.
+     - high
+     - The decoder bench steps all 16 addresses through the registered
+       decoder. Only the addressed word line may rise above VDD/2, and every
+       other stays below VSS plus 10% of VDD. The row-order check traces each
+       decoder output to the access gates of its own row on the extracted
+       tile netlist.
+     - Decoder bench with wrong_rows at 0, and the row-order check on the
+       tile.
      - 7, 8
      - not built yet
-   * - 4
-     - The six-sigma sensing margin is never printed. 40 samples of one column
-       can't show a failure rate of 0.6% per amplifier.
-     - not graded
-     - Print the net input-referred differential at sense enable for both
-       values at every corner. Fail the bench when the smaller one is below
-       six times the offset sigma measured by the offset bench.
-     - Access bench with the differential at every corner, against the offset
-       bench's sigma.
+   * - 14
+     - The six-sigma sensing margin was never measured. The review's estimate
+       with a 10 mV offset sigma and 25 mV left for the weaker value is that
+       40 samples all pass 78% of the time while 9% of 16-column tiles hold a
+       failing column.
+     - high
+     - The access bench prints the net input differential of the amplifier at
+       sense enable for both values at every corner. The own sense-margin
+       check holds the smaller one to six times the offset sigma of the
+       offset bench.
+     - Sense-margin check on the access and offset figures, with its short
+       tests.
      - 6, 9
      - not built yet
-   * - 5
-     - A 20 ns pattern can't hold six reads of up to 2.5 ns each, six writes,
-       twelve precharges and the supply ramp at ss_slow. The trimmed-array
-       fallback would move the locked rows pattern and supply_collapse off
-       sram16, which the lock forbids.
-     - not graded
-     - Keep both rows on sram16. Set the clock period per corner from that
-       corner's own access time. Time an extracted trial tile before the
-       periphery layout. Drop the trimmed-array fallback.
-     - Pattern bench on sram16 with a clock period per corner, and the timed
-       run of the extracted trial tile.
-     - 8, 9
+   * - 15
+     - A 20 ns pattern can't hold six reads of up to 2.5 ns with six writes
+       and a supply ramp at ss_slow, and the trimmed-array fallback moved
+       locked rows off sram16.
+     - high
+     - The pattern row stays on sram16 at all seven corners. Each corner's
+       clock period comes from that corner's access time plus a stated
+       margin, and the pattern is six writes and six reads on words 0 and 15
+       after the supply ramp. The trimmed-array fallback is dropped. The
+       extracted trial array is rebuilt with the tile's own array generator
+       and timed before the periphery layout.
+     - The timing table of the trial array (Budget guide, section Measured
+       rates), which is built. The pattern bench on sram16 with each
+       corner's own clock period is not built yet.
+     - 5, 9
+     - timing built, pattern not built yet
+   * - 16
+     - Nothing ended the word line of a write once sense enable was blocked
+       during writes.
+     - medium
+     - The word line of a write stays high until CLK falls, so the CLK high
+       time bounds the write. The datasheet states that time.
+     - Pattern bench at ss_slow with the corner's own clock period.
+     - 7, 9, 10
      - not built yet
+   * - 17
+     - Nothing said what happens when the sign-off run passes 45 minutes
+       without the trimmed array.
+     - medium
+     - If the estimate or a timed run passes 45 minutes, the design is not
+       trimmed and no locked row moves. The cost is cut in the benches, by
+       fewer simulated ns per corner, a shorter settled supply ramp or solver
+       options checked against a reference run to 1%, and in the number of
+       Liberty corners. No row is left pending to save time, because signoff
+       still runs a pending row.
+     - The estimate of a full sign-off run (Budget guide, section Estimate of
+       a full run), which is built, and the two-core time of each landing
+       (Sign-off guide, section Run time, for steps 1 to 3). The check of a
+       bench cut against a reference run is not built yet.
+     - 5, and every later step
+     - estimate built, cut check not built yet
 
-These cases also stand in the reasons of the open items in signoff/pending for
-the parts they concern.
+Review of the revision
+======================
+
+.. list-table:: Findings 18 to 21
+   :header-rows: 1
+   :widths: 4 22 6 24 22 7 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+     - Build step
+     - Status
+   * - 18
+     - Latches transparent while CLK is low let a write's WE fall at the
+       falling edge while the timing line is still low from the written row's
+       dummy cell. Sense enable then fires after the write and DOUT takes the
+       written word.
+     - high
+     - ADDR, WE and DIN go into edge-triggered registers that hold for the
+       whole cycle. Sense enable and the DOUT capture are allowed only while
+       CLK is high in a read cycle.
+     - Pattern bench that counts any DOUT change from a write's rising edge
+       to the next as an error, with a read straight after a write.
+     - 5, 6, 7, 9
+     - not built yet
+   * - 19
+     - The write driver was enabled by WE alone, so it pulled against
+       precharge while CLK was low, about 148 uA per column at tt with assumed
+       0.5 um pull-ups and a 1 um driver, or 2.4 mA per tile with WE left
+       high. New DIN could also reach a bit line while
+       the previous word line was still falling, which overwrote a stored one
+       after 80 to 100 ps of overlap in a cell run.
+     - high
+     - The write driver is enabled only while the registered WE and CLK are
+       both high. The registered DIN changes only at the next rising edge.
+       Standby holds CLK low.
+     - Pattern bench that writes word 0, writes other data to word 15 and
+       then reads word 0, and a standby supply-current case with WE high.
+     - 5, 7, 9
+     - not built yet
+   * - 20
+     - The decap fault doubled the pattern cost. A fault that fails
+       supply_collapse re-extracts the tile and reruns the row's bench at
+       every corner, and that bench was the seven-corner pattern. A pending
+       row would not have saved time, because signoff still runs it.
+     - high
+     - The figure collapse_mv comes from the short droop bench, one read of
+       each value on the corner words. The locked row supply_collapse names
+       droop.collapse_mv, with its 165 mV limit unchanged. The pending
+       fallback is dropped.
+     - Droop bench with the decap_removed fault, and the two-core time of the
+       landing of steps 8 and 9.
+     - 4, 8, 9
+     - not built yet
+   * - 21
+     - The Liberty proof was outside CI and uncounted. The models
+       configuration re-simulates every DOUT arc bit by bit and the setup and
+       hold of 21 inputs at each Liberty corner.
+     - high
+     - ``make test`` runs the models configuration too, and its cost is
+       counted in the budget estimate. The Liberty covers the three datasheet
+       corners unless the timed run leaves room for more.
+     - The timing table of the trial array (Budget guide, section Measured
+       rates), which is built. The two-core time of the models configuration
+       is not built yet.
+     - 5, 10
+     - timing built, models time not built yet
+
+Trial array timing
+==================
+
+.. list-table:: Findings 22 and 23
+   :header-rows: 1
+   :widths: 4 22 6 24 22 7 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+     - Build step
+     - Status
+   * - 22
+     - In the planning probe the RC-extracted array ran at 99 s per simulated
+       ns on one thread with KLU, against 7.5 s with C only and 4.9 s from
+       the schematic, while bit-line delays differed by at most 1.2% between
+       C and RC. Seven corners of an RC tile can't fit 60 minutes on two
+       cores. 6,894 resistors of 10 kohm to 3.6e11 ohm on VSS point at an
+       extraction artifact.
+     - high
+     - sram16 is listed with C-only parasitics. sram16_slice is listed with RC
+       and carries an own access row, and the difference between its RC
+       access and the tile's C access is written in the user guide. The
+       artifact resistors are traced and removed before the tile lands.
+       Every array deck sets KLU.
+     - The cell array16 signed off in DRC, LVS and extraction by ``signoff
+       run signoff/sram.toml``. The read bench ``arrayread``
+       (benches/array_read.sp) that signoff runs on array16. The timing table
+       and the estimate of a full sign-off run (Budget guide, sections
+       Measured rates and Estimate of a full run). The trace of the RC
+       artifact resistors (Budget guide, section RC artifacts). The slice's
+       access row is not built yet.
+     - 5, 8, 9
+     - built, slice row not built yet
+   * - 23
+     - The core didn't tile clean. The tap strap's pSD stopped short of each
+       side, failing pSD.b at every column junction. Its VSS edge pad ended
+       below the strap's top, failing M2.b against the next core's pad and
+       M2.e when the pads were bridged. Each column's VDD line was its own
+       net.
+     - high
+     - The array generator of the tile owns abutment. The core and strap are
+       mended so that a 16 by 17 array with straps passes DRC, with VDD
+       joined by a bus.
+     - The array generator capsa/cells/array.py with its tests in
+       tests/test_array.py, which cover a 2 by 2 and a 16 by 17 array, the
+       port order, the alignment of mirrored pads and bad counts. The cell
+       array16 signed off in DRC, LVS and extraction by ``signoff run
+       signoff/sram.toml``.
+     - 5
+     - built
+
+The open items in signoff/pending for the tile's parts still quote the second
+review by its old case numbers 1 to 5, which are findings 11 to 15 here.

@@ -20,7 +20,10 @@ Configuration
      - Contents
    * - Cells
      - bitcell_sym and bitcell_asym, each with its merged GDS, its SPICE
-       subcircuit and its LEF from build/, extracted with RC parasitics
+       subcircuit and its LEF from build/, extracted with RC parasitics.
+       array16, the tile's array, with its merged GDS and its SPICE
+       subcircuit, extracted with C-only parasitics and with no LEF
+       (Bit-cell array, and Budget, section Netlists of each row)
    * - Rebuilt views
      - The SPICE and LEF views under views/, compared with the fresh build
    * - Benches
@@ -29,7 +32,14 @@ Configuration
        benches, which signoff runs on the extracted bitcell_asym at the
        corners of the stability rows and over 40 mismatch samples at tt
        (Stability benches). The N-curve bench is not listed, because no row
-       judges its figures. The SNM proof runs it.
+       judges its figures. The SNM proof runs it. The array read bench
+       ``arrayread``, which signoff runs on array16 at every corner
+       (Bit-cell array).
+   * - Rows of the project's own
+     - array_bitline_delay0 and array_bitline_delay1, which hold the
+       bit-line delays of the array read bench to 300 ps at every corner,
+       the bit line's share of the read access (Budget, section Access
+       budget)
    * - Faults
      - weak_access_min_length, meant to fail leak0_ratio, and
        weak_pulldown_narrow, meant to fail read_snm1. Each is a patch in
@@ -69,17 +79,24 @@ and sram:faults:weak_pulldown_narrow, as the locked list allows for a fault
 that no sound cell fails. Their reasons give the figures. It dropped the
 project's rows of the same two faults, which are planted now.
 
-The list has one row whose reason starts with 'tool:',
-capsa:tool:leak0_out_of_reach. The three records of leak0_ratio belong in
-the row's ``out_of_reach`` key, but the row lives in the locked limits file,
-and ``signoff validate`` refuses a second ``[[spec]]`` row of the same name in
-``signoff/sram.toml``. A test in ``tests/test_sizing_study.py`` checks that
-the three records are there and differ, in its stead.
+The array step took the lock again. The locked limits file now names the
+three records of leak0_ratio in the row's ``out_of_reach`` key, so the row
+capsa:tool:leak0_out_of_reach, which stood for that gap, is dropped, and
+sram:spec:leak0_ratio quotes its best figure and names the three attempts.
+The locked goal cell_area_ratio is now bounded at 1.3, and the drawn cells
+give 1.348, so sram:goals:cell_area_ratio stands with that figure. The
+locked list now asks for each missed stretch row under capsa:stretch:, so
+capsa:stretch:leak1_ratio stands with its figure of 3.15 and
+capsa:stretch:offset_sigma as not measured. The list left out
+sram:spec:slice_access and sram:faults:decap_removed, under which nothing
+fails yet, and capsa:bench:mc_make_target, which is built. The step dropped
+capsa:cell:array, capsa:study:trial_array_timing and capsa:study:rc_artifacts,
+which are done (Bit-cell array and Budget).
 
 Own checks after signoff
 ========================
 
-``make test`` runs three checks of the project's own on the results of
+``make test`` runs four checks of the project's own on the results of
 ``signoff run``. Each fails when its input is missing or can't be read.
 
 .. list-table:: Own checks
@@ -99,6 +116,11 @@ Own checks after signoff
        zero crossings at every corner of the butterfly rows, each lobe with
        an SNM against its SVNM, and each SNM against signoff's figure
        (Stability benches, section SNM proof)
+   * - ``scripts/bitline_hand_check.py``
+     - The zero read's bit-line delay of the array read bench at tt against
+       a hand calculation from the cell's read current and the bit line's
+       extracted capacitance (Bit-cell array, section Bit-line delay against
+       a hand calculation)
 
 Run time
 ========

@@ -267,12 +267,10 @@ The three attempts of the architecture each have a record in
      - PDR, PGL or both at 5 and 10 um gate length
 
 Signoff lets a row with the records of three attempts stand at a release as
-out of reach. Its ``out_of_reach`` key belongs to the row, and the row lives
-in the locked limits file. Signoff refuses a second ``[[spec]]`` row of the
-same name in the project's configuration, so the project can't name the
-records there. The row stays open in signoff/pending with its best figure,
-and the row capsa:tool:leak0_out_of_reach says why the records stand apart.
-A test checks that the three records are there and differ.
+out of reach. The locked row leak0_ratio names the three records in its
+``out_of_reach`` key, and signoff notes them in its run. The row stays open
+in signoff/pending with its best figure. A test checks that the study wrote
+three records that differ.
 
 Faults
 ======

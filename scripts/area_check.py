@@ -6,7 +6,9 @@ Signoff reports CELL.area_um2 as the box of the drawn layout. This check
 works the same box out by hand from the core's array pitch, the strap's pitch
 and the two well overhangs that the rules force past them, and fails when the
 two differ by more than the tolerance, or when the report or a figure is
-missing or can't be read.
+missing or can't be read. For an array it stacks the rows, a strap below the
+first row and above every pair, and the VDD bus a wide-line space above the
+top strap.
 """
 
 import sys
@@ -14,6 +16,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from capsa.build import make_cell  # noqa: E402
+from capsa.cells.array import BitcellArray  # noqa: E402
 from capsa.cells.bitcell import Bitcell  # noqa: E402
 from capsa.report_figures import read_figures  # noqa: E402
 from capsa.sizing import load_table  # noqa: E402
@@ -24,6 +28,9 @@ TOLERANCE = 0.005
 
 def hand_area_um2(cell: str) -> float:
     """Width times the stacked height of overhang, core pitch, strap pitch and overhang."""
+    built = make_cell(cell)
+    if isinstance(built, BitcellArray):
+        return hand_array_area_um2(built)
     bitcell = Bitcell(load_table()[cell])
     core, strap = bitcell.core, bitcell.strap
     plan = core.plan()
@@ -39,6 +46,23 @@ def hand_area_um2(cell: str) -> float:
 
     height = below + plan.height + strap.height + above
     return plan.width * height / 1e6
+
+
+def hand_array_area_um2(array: BitcellArray) -> float:
+    """Columns of cores by rows, straps, bus space and bus, with the well tie's overhang below."""
+    plan, strap = array.core.plan(), array.strap
+    rule = array.core.tech.value
+
+    # One strap below the first row and one above every pair of rows
+    straps = 1 + -(-array.rows // array.rows_per_strap)
+
+    # The bottom strap's well tie reaches NW.e past its pad, centred in the strap
+    pad = rule("Cnt.a") + 2 * rule("Cnt.c")
+    below = max(0, pad // 2 + rule("NW.e") - strap.height // 2)
+
+    bus = max(rule("M3.b"), rule("M3.e")) + round(array.bus_width * 1000)
+    height = below + array.rows * plan.height + straps * strap.height + bus
+    return array.columns * plan.width * height / 1e6
 
 
 def compare(measured: float, expected: float, tolerance: float = TOLERANCE) -> bool:

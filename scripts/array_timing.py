@@ -13,12 +13,16 @@ of each netlist.
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO))
+
+from capsa.sizing import spice  # noqa: E402
 
 # Netlists timed, with the parasitics of each configuration
 VARIANTS = (("schematic", None), ("c", "c"), ("rc", "rc"))
@@ -118,12 +122,20 @@ def timed_run(run: Path, stop_ns: float, label: str) -> float:
     cut = TRAN.sub(lambda match: f"tran {match.group(1)} {stop_ns:g}n", deck)
     path = run / f"timing_{label}.sp"
     path.write_text(cut)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # Load the kit's compiled models as signoff's own run does
+    shutil.copy(spice.kit_root() / spice.SPICEINIT, run / ".spiceinit")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=spice.KIT)
     start = time.perf_counter()
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=run, capture_output=True, text=True, env=environment)
     elapsed = time.perf_counter() - start
-    if result.returncode != 0 or "Simulation executed" not in result.stdout + result.stderr:
-        raise TimingError(f"{path}: ngspice failed:\n{result.stderr[-2000:]}")
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or "Simulation executed" not in output:
+        raise TimingError(f"{path}: ngspice failed:\n{output[-2000:]}")
+
+    # Refuse a full run that printed no delay
+    if stop_ns > SHORT_NS and "delay1_ps" not in output:
+        raise TimingError(f"{path}: the full run printed no delay")
     return elapsed
 
 
@@ -171,6 +183,6 @@ def main(argv=None) -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except TimingError as error:
+    except (TimingError, spice.SimulationError) as error:
         print(f"array_timing: {error}", file=sys.stderr)
         sys.exit(1)

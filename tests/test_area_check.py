@@ -5,6 +5,8 @@ import json
 import pytest
 
 from conftest import load_script
+from capsa.build import make_cell
+from capsa.cells.array import BitcellArray
 from capsa.cells.bitcell import Bitcell
 from capsa.sizing import load_table
 
@@ -108,3 +110,15 @@ def test_hand_area_of_sym_matches_hand_sum():
 def test_hand_area_matches_drawn_box(cell):
     box = Bitcell(load_table()[cell]).draw().bbox()
     assert area_check.hand_area_um2(cell) == pytest.approx(box.width() * box.height() / 1e6, rel=1e-9)
+
+
+def test_hand_area_of_array16_matches_drawn_box():
+    box = make_cell("array16").draw().bbox()
+    assert area_check.hand_area_um2("array16") == pytest.approx(box.width() * box.height() / 1e6, rel=1e-9)
+
+
+def test_hand_area_of_array16_counts_nine_straps():
+    array = make_cell("array16")
+    one_strap = array.columns * array.core.plan().width * array.strap.height / 1e6
+    fewer = BitcellArray("array16", array.core, rows=16, columns=17, rows_per_strap=4)
+    assert area_check.hand_area_um2("array16") - area_check.hand_array_area_um2(fewer) == pytest.approx(4 * one_strap, rel=1e-9)

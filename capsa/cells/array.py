@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from capsa.cells.bitcell import BitcellCore, BitcellStrap, CorePlan, up
+from capsa.cells.bitcell import BitcellCore, BitcellStrap, CorePlan
 from capsa.tech import RuleError, nm
 from capsa.views import Drawing, spice_subckt
 
@@ -107,8 +107,8 @@ class BitcellArray:
 
     @property
     def top(self) -> int:
-        """Top of the bus row."""
-        return self.bus_bottom + nm(self.bus_width) + self.rule("M2.c1")
+        """Top of the VDD bus, the array's top edge."""
+        return self.bus_bottom + nm(self.bus_width)
 
     @property
     def bus_bottom(self) -> int:
@@ -151,7 +151,7 @@ class BitcellArray:
         half_line = rule("M2.a") // 2
         half_via = rule("V2.a") // 2
         strap_top = self.bus_bottom - max(rule("M3.b"), rule("M3.e"))
-        bus_top = self.bus_bottom + nm(self.bus_width)
+        bus_top = self.top
         via_y = (self.bus_bottom + bus_top) // 2
         line_top = via_y + half_via + rule("V2.c1")
         for column in range(self.columns):
@@ -181,7 +181,7 @@ class BitcellArray:
 
         # Supplies: the bus and the bottom strap's Metal3
         width = self.columns * plan.width
-        drawing.port("VDD", "Metal3", kdb.Box(0, self.bus_bottom, width, self.bus_bottom + nm(self.bus_width)), use="POWER")
+        drawing.port("VDD", "Metal3", kdb.Box(0, self.bus_bottom, width, self.top), use="POWER")
         drawing.port("VSS", "Metal3", kdb.Box(0, 0, width, strap), use="GROUND")
 
     # Schematic

@@ -1,0 +1,9 @@
+* Cell with a long PDL and a wide PGL, so a read loses the zero state
+.subckt bitcell_asym BL BLB WL VDD VSS
+XPUL Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XPUR QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
+XPDL Q QB VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XPDR QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPGL BL WL Q VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPGR BLB WL QB VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+.ends bitcell_asym

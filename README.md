@@ -2,7 +2,7 @@
 
 Capsa is a Python library of typed layout primitives for the IHP SG13G2 kit and of the memory blocks built from them, for chips that put small SRAMs beside busy logic. Each primitive and cell is a dataclass that writes a SPICE subcircuit, a GDS cell drawn through klayout.db and a LEF abstract from one set of parameters. Every cell is written to its own GDS file, and make merges the files of a block into one hierarchy.
 
-The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read from a dummy bit line. Its bit cells at their final sizes, the hand sizing, the sizing study, the leakage bench and the stability benches are built so far.
+The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read from a dummy bit line. Its bit cells at their final sizes, the hand sizing, the sizing study, the leakage bench, the stability benches and the bit-cell array of the tile with its read bench are built so far.
 
 ## What is built
 
@@ -12,6 +12,10 @@ The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read 
 | TapStrap | primitive | Drawn and signed off inside both bit cells. No sample of it is signed off on its own yet. |
 | bitcell_sym | cell | Passes DRC, LVS, extraction and LEF in signoff. The frozen reference, the smallest symmetric cell that meets the stability rows. |
 | bitcell_asym | cell | Passes DRC, LVS, extraction and LEF in signoff, at the final sizes of the sizing study |
+| BitcellArray | array generator | Tiles a core into rows and mirrored columns with tap straps and a VDD bus |
+| array16 | cell | The tile's 16 by 17 array of the asymmetric core. Passes DRC, LVS and extraction in signoff. |
+| arrayread | bench | Bit-line delay to 100 mV for a zero and a one on rows 0 and 15 of array16, judged by signoff at every corner against its share of the read access |
+| bit-line hand check | own check | The zero read's bit-line delay at tt against a hand calculation from the cell's read current and the extracted bit-line capacitance |
 | capsa.sizing | hand sizing | Device models fitted from ngspice, cell leakage estimates and the ranking of sizing moves, each estimate checked against ngspice |
 | sizing study | study | Sizes both cells on the extracted candidates at every corner, the crossings and 40 mismatch samples, and writes the sizing table |
 | leakage | bench | Judged by signoff at tt_hot on the extracted cells. leak0_ratio is 0.753 on the final sizes against at most 0.5, the least that the sizing study found within the stability rows, so the row stands open as out of reach. |
@@ -30,12 +34,13 @@ The tile rows of the specification are still open, because the tile and its benc
 | Command | What it does |
 |---|---|
 | `make` | Builds every GDS, SPICE and LEF view into build/ |
-| `make test` | Runs pytest, then `signoff run signoff/sram.toml`, the area hand check, the leakage proof and the SNM proof, then prints signoff/pending |
+| `make test` | Runs pytest, then `signoff run signoff/sram.toml`, the area hand check, the leakage proof, the SNM proof and the bit-line hand check, then prints signoff/pending |
 | `make sizing` | Refits the hand-sizing device models from ngspice and rewrites their tables in doc/ |
 | `make study` | Sizes the reference and then the asymmetric cell on the benches, and rewrites the sizing table, its records and its tables. Not run in CI. |
 | `make crossings` | Runs the butterfly and write-trip benches at three crossings of the datasheet range and rewrites their table in doc/. Not run in CI. |
 | `make mc SAMPLES=N` | Runs the butterfly and write-trip benches through `signoff sim` at tt with N mismatch samples |
 | `make plots` | Draws the butterfly and N-curve plots into build/plots, and the small butterfly of the stability guide into doc/ |
+| `make timing` | Times the array read bench on one thread on the schematic, C-only and RC netlists of array16. Not run in CI. |
 
 `make test` stops at the first step that fails. A full run ends in SIGNOFF OPEN while rows of the specification stay open, and CI passes on that verdict only because every failure is on the pending list.
 
@@ -57,7 +62,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 |---|---|
 | capsa/ | The library. Rule values in tech.py, one module per primitive in primitives/, one per cell in cells/, the sizing table and the hand sizing in sizing/ |
 | benches/ | ngspice decks that signoff runs, one per bench |
-| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the sizing study, the crossings run and the stability plots |
+| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator and the array timing |
 | signoff/ | sram.toml, the locked sram.limits.toml, the pending list and the records of the leakage row's three attempts |
 | views/ | Generated SPICE and LEF views of the signed-off cells, committed with their generator |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for fault patches |
@@ -72,6 +77,8 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 | Sizing study | doc/sizing_study.rst |
 | Leakage bench | doc/leakage.rst |
 | Stability benches | doc/stability.rst |
+| Bit-cell array | doc/array.rst |
+| Budget | doc/budget.rst |
 | Design review | doc/design_review.rst |
 | Sign-off | doc/signoff.rst |
 | The sram16 tile (planned) | doc/tile_plan.rst |
