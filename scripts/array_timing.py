@@ -7,7 +7,8 @@ array16, on its C-only extraction and on its RC extraction, then runs
 ngspice again on each prepared deck with the transient cut short and at
 full length, on one thread, and prints the seconds per simulated ns from
 the difference. Also counts the devices, resistors, capacitors and nodes
-of each netlist.
+of each netlist, and the resistors on VSS, those of 10 kohm and more, and
+the largest.
 """
 
 import argparse
@@ -27,8 +28,11 @@ from capsa.sizing import spice  # noqa: E402
 # Netlists timed, with the parasitics of each configuration
 VARIANTS = (("schematic", None), ("c", "c"), ("rc", "rc"))
 
-# Transient stop times in ns of the short and the full run
+# Transient stop time in ns of the short run
 SHORT_NS = 0.3
+
+# Resistors from this value up count as large, in ohm
+LARGE_OHMS = 1e4
 
 CONFIG = """# Configuration for timing the array read bench; written by scripts/array_timing.py
 include = "signoff/sram.limits.toml"
@@ -90,7 +94,7 @@ def counts(run: Path, top: str = "array16") -> dict:
             subcircuits[current]["lines"].append(fields)
     if top not in subcircuits:
         raise TimingError(f"{run / 'cells.spice'}: no subcircuit {top}")
-    totals = {"devices": 0, "resistors": 0, "capacitors": 0}
+    totals = {"devices": 0, "resistors": 0, "capacitors": 0, "vss_resistors": 0, "vss_large": 0, "vss_largest": 0.0}
     nodes = set()
 
     # Walk the hierarchy, naming inner nets by their instance path
@@ -110,16 +114,39 @@ def counts(run: Path, top: str = "array16") -> dict:
                 raise TimingError(f"{run / 'cells.spice'}: can't count {' '.join(fields)}")
             totals[key] += 1
 
+            # Count the VSS resistors, whose pieces are named VSS__something
+            if kind == "R" and all(is_vss(mapping.get(net, net)) for net in terminals):
+                ohms = spice_number(words[2], run)
+                totals["vss_resistors"] += 1
+                totals["vss_large"] += ohms >= LARGE_OHMS
+                totals["vss_largest"] = max(totals["vss_largest"], ohms)
+
     walk(top, {port: port for port in subcircuits[top]["ports"]}, "")
     return {**totals, "nodes": len(nodes)}
 
 
+def is_vss(net: str) -> bool:
+    return net == "VSS" or net.startswith("VSS__")
+
+
+def spice_number(text: str, run: Path) -> float:
+    """A plain SPICE number such as 3.2e+04; Magic writes resistors so."""
+    try:
+        return float(text)
+    except ValueError as error:
+        raise TimingError(f"{run / 'cells.spice'}: resistor value {text!r} is not a plain number") from error
+
+
+def cut_deck(deck: str, stop_ns: float, path: Path) -> str:
+    """The deck with its one transient stopped at stop_ns."""
+    if len(TRAN.findall(deck)) != 1:
+        raise TimingError(f"{path}: expected one tran line")
+    return TRAN.sub(lambda match: f"tran {match.group(1)} {stop_ns:g}n", deck)
+
+
 def timed_run(run: Path, stop_ns: float, label: str) -> float:
     """Seconds of wall time for one ngspice run of the deck, cut at stop_ns."""
-    deck = (run / "run.sp").read_text()
-    if len(TRAN.findall(deck)) != 1:
-        raise TimingError(f"{run / 'run.sp'}: expected one tran line")
-    cut = TRAN.sub(lambda match: f"tran {match.group(1)} {stop_ns:g}n", deck)
+    cut = cut_deck((run / "run.sp").read_text(), stop_ns, run / "run.sp")
     path = run / f"timing_{label}.sp"
     path.write_text(cut)
 
@@ -140,10 +167,10 @@ def timed_run(run: Path, stop_ns: float, label: str) -> float:
 
 
 def full_stop(run: Path) -> float:
-    match = TRAN.search((run / "run.sp").read_text())
-    if not match:
-        raise TimingError(f"{run / 'run.sp'}: no tran line")
-    return float(match.group(2))
+    matches = TRAN.findall((run / "run.sp").read_text())
+    if len(matches) != 1:
+        raise TimingError(f"{run / 'run.sp'}: expected one tran line")
+    return float(matches[0][1])
 
 
 def main(argv=None) -> int:
@@ -173,10 +200,11 @@ def main(argv=None) -> int:
         rows.append((variant, counts(run), rates, full))
 
     # Print the table
-    print("variant,devices,nodes,resistors,capacitors,seconds_per_ns_first,seconds_per_ns_second,full_run_s")
+    print("variant,devices,nodes,resistors,capacitors,vss_resistors,vss_large,vss_largest_ohm,full_run_s,seconds_per_ns")
     for variant, figures, rates, full in rows:
         per_ns = ",".join(f"{rate:.2f}" for rate in rates)
-        print(f"{variant},{figures['devices']},{figures['nodes']},{figures['resistors']},{figures['capacitors']},{per_ns},{full:.1f}")
+        counted = ",".join(str(figures[key]) for key in ("devices", "nodes", "resistors", "capacitors", "vss_resistors", "vss_large"))
+        print(f"{variant},{counted},{figures['vss_largest']:.3g},{full:.1f},{per_ns}")
     return 0
 
 

@@ -1,0 +1,60 @@
+"""Counts and deck cuts of the array timing."""
+
+import pytest
+
+from conftest import CASES, load_script
+
+timing = load_script("array_timing")
+
+FOLDER = CASES / "timing"
+
+
+def test_hierarchy_is_flattened_with_inner_nets_per_instance():
+    counted = timing.counts(FOLDER / "hierarchy")
+    assert counted["devices"] == 4
+    assert counted["nodes"] == 7
+    assert counted["resistors"] == counted["capacitors"] == 0
+
+
+@pytest.mark.parametrize("case", ["rc", "rc_swapped"])
+def test_vss_resistors_counted_at_the_large_limit_in_either_order(case):
+    counted = timing.counts(FOLDER / case)
+    assert counted["resistors"] == 6 and counted["capacitors"] == 2
+    assert counted["vss_resistors"] == 4
+    assert counted["vss_large"] == 3
+    assert counted["vss_largest"] == 3.5e7
+    assert counted["nodes"] == 9
+
+
+def test_resistor_across_two_nets_is_not_on_vss():
+    counted = timing.counts(FOLDER / "rc")
+    assert counted["vss_largest"] < 1e12
+
+
+def test_resistor_value_that_is_no_plain_number_fails():
+    with pytest.raises(timing.TimingError, match="not a plain number"):
+        timing.counts(FOLDER / "garbled")
+
+
+def test_netlist_without_the_array_fails():
+    with pytest.raises(timing.TimingError, match="no subcircuit array16"):
+        timing.counts(FOLDER / "nosubckt")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        timing.counts(tmp_path)
+
+
+def test_deck_cut_at_the_short_stop(tmp_path):
+    deck = "title\n.control\ntran 5p 1.5n\n.endc\n"
+    assert "tran 5p 0.3n\n" in timing.cut_deck(deck, 0.3, tmp_path / "run.sp")
+
+
+@pytest.mark.parametrize("deck", ["title\n.end\n", "tran 5p 1n\ntran 5p 2n\n"], ids=["none", "two"])
+def test_deck_without_one_tran_fails(tmp_path, deck):
+    with pytest.raises(timing.TimingError, match="one tran line"):
+        timing.cut_deck(deck, 0.3, tmp_path / "run.sp")
+    (tmp_path / "run.sp").write_text(deck)
+    with pytest.raises(timing.TimingError, match="one tran line"):
+        timing.full_stop(tmp_path)
