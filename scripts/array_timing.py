@@ -4,17 +4,16 @@
 
 Runs the arrayread bench at tt through `signoff sim` on the schematic of
 array16, on its C-only extraction and on its RC extraction, then runs
-ngspice again on each prepared deck with the transient cut short and at
-full length, on one thread, and prints the seconds per simulated ns from
-the difference. Also counts the devices, resistors, capacitors and nodes
-of each netlist, and the resistors on VSS, those of 10 kohm and more, and
-the largest.
+ngspice again on each prepared deck on one thread and prints the wall time
+of the run, ngspice's own time of the transient analysis, and that time per
+simulated ns. Also counts the devices, resistors, capacitors and nodes of
+each netlist, and the resistors on VSS, those of 10 kohm and more, and the
+largest.
 """
 
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -27,9 +26,6 @@ from capsa.sizing import spice  # noqa: E402
 
 # Netlists timed, with the parasitics of each configuration
 VARIANTS = (("schematic", None), ("c", "c"), ("rc", "rc"))
-
-# Transient stop time in ns of the short run
-SHORT_NS = 0.3
 
 # Resistors from this value up count as large, in ohm
 LARGE_OHMS = 1e4
@@ -50,6 +46,8 @@ deck = "benches/array_read.sp"
 """
 
 TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)n\s*$", re.MULTILINE)
+TRANSIENT_TIME = re.compile(r"^Transient analysis time\s*=\s*(\S+)", re.MULTILINE)
+TIME_POINTS = re.compile(r"^Transient timepoints\s*=\s*(\d+)", re.MULTILINE)
 
 
 class TimingError(RuntimeError):
@@ -137,33 +135,45 @@ def spice_number(text: str, run: Path) -> float:
         raise TimingError(f"{run / 'cells.spice'}: resistor value {text!r} is not a plain number") from error
 
 
-def cut_deck(deck: str, stop_ns: float, path: Path) -> str:
-    """The deck with its one transient stopped at stop_ns."""
+def timed_deck(deck: str, path: Path) -> str:
+    """The deck with ngspice's own count of the transient after its one tran line."""
     if len(TRAN.findall(deck)) != 1:
         raise TimingError(f"{path}: expected one tran line")
-    return TRAN.sub(lambda match: f"tran {match.group(1)} {stop_ns:g}n", deck)
+    return TRAN.sub(lambda match: f"{match.group(0)}\nrusage trantime tranpoints", deck)
 
 
-def timed_run(run: Path, stop_ns: float, label: str) -> float:
-    """Seconds of wall time for one ngspice run of the deck, cut at stop_ns."""
-    cut = cut_deck((run / "run.sp").read_text(), stop_ns, run / "run.sp")
-    path = run / f"timing_{label}.sp"
-    path.write_text(cut)
+def read_rusage(output: str, path: Path) -> tuple[float, int]:
+    """Seconds of transient analysis and time points, as ngspice printed them."""
+    seconds, points = TRANSIENT_TIME.findall(output), TIME_POINTS.findall(output)
+    if len(seconds) != 1 or len(points) != 1:
+        raise TimingError(f"{path}: ngspice printed no single transient time and point count")
+    try:
+        return float(seconds[0]), int(points[0])
+    except ValueError as error:
+        raise TimingError(f"{path}: transient time {seconds[0]!r} is not a number") from error
 
-    # Load the kit's compiled models as signoff's own run does
-    shutil.copy(spice.kit_root() / spice.SPICEINIT, run / ".spiceinit")
+
+def timed_run(run: Path) -> dict:
+    """Wall time, transient time and time points of one ngspice run of the deck on one thread."""
+    deck = run / "run.sp"
+    path = run / "timing.sp"
+    path.write_text(timed_deck(deck.read_text(), deck))
+
+    # Load the kit's compiled models as signoff's own run does, on one thread
+    spice.write_spiceinit(run)
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=spice.KIT)
     start = time.perf_counter()
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=run, capture_output=True, text=True, env=environment)
-    elapsed = time.perf_counter() - start
+    wall = time.perf_counter() - start
     output = result.stdout + result.stderr
     if result.returncode != 0 or "Simulation executed" not in output:
         raise TimingError(f"{path}: ngspice failed:\n{output[-2000:]}")
 
-    # Refuse a full run that printed no delay
-    if stop_ns > SHORT_NS and "delay1_ps" not in output:
-        raise TimingError(f"{path}: the full run printed no delay")
-    return elapsed
+    # Refuse a run that printed no delay
+    if "delay1_ps" not in output:
+        raise TimingError(f"{path}: the run printed no delay")
+    seconds, points = read_rusage(output, path)
+    return {"wall": wall, "transient": seconds, "points": points}
 
 
 def full_stop(run: Path) -> float:
@@ -186,25 +196,26 @@ def main(argv=None) -> int:
     # Prepare each netlist's deck through signoff
     runs = {variant: prepare(variant, parasitics, folder) for variant, parasitics in VARIANTS}
 
-    # Time the short and the full transient, one thread each
+    # Time each deck on one thread
     rows = []
     for variant, _ in VARIANTS:
         run = runs[variant]
         stop = full_stop(run)
-        rates = []
+        repeats = []
         for repeat in range(arguments.repeats):
-            short = timed_run(run, SHORT_NS, "short")
-            full = timed_run(run, stop, "full")
-            rates.append((full - short) / (stop - SHORT_NS))
-            print(f"array_timing: {variant} run {repeat + 1}: {short:.1f} s to {SHORT_NS:g} ns, {full:.1f} s to {stop:g} ns, {rates[-1]:.2f} s per ns", flush=True)
-        rows.append((variant, counts(run), rates, full))
+            repeats.append(timed_run(run))
+            last = repeats[-1]
+            print(f"array_timing: {variant} run {repeat + 1}: {last['wall']:.1f} s wall, {last['transient']:.2f} s of transient over {stop:g} ns and {last['points']} points, {last['transient'] / stop:.2f} s per ns", flush=True)
+        rows.append((variant, counts(run), stop, repeats))
 
     # Print the table
-    print("variant,devices,nodes,resistors,capacitors,vss_resistors,vss_large,vss_largest_ohm,full_run_s,seconds_per_ns")
-    for variant, figures, rates, full in rows:
-        per_ns = ",".join(f"{rate:.2f}" for rate in rates)
+    print("variant,devices,nodes,resistors,capacitors,vss_resistors,vss_large,vss_largest_ohm,wall_s,transient_s,seconds_per_ns")
+    for variant, figures, stop, repeats in rows:
         counted = ",".join(str(figures[key]) for key in ("devices", "nodes", "resistors", "capacitors", "vss_resistors", "vss_large"))
-        print(f"{variant},{counted},{figures['vss_largest']:.3g},{full:.1f},{per_ns}")
+        wall = "/".join(f"{entry['wall']:.1f}" for entry in repeats)
+        transient = "/".join(f"{entry['transient']:.2f}" for entry in repeats)
+        per_ns = "/".join(f"{entry['transient'] / stop:.2f}" for entry in repeats)
+        print(f"{variant},{counted},{figures['vss_largest']:.3g},{wall},{transient},{per_ns}")
     return 0
 
 

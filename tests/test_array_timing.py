@@ -46,15 +46,26 @@ def test_missing_netlist_fails(tmp_path):
         timing.counts(tmp_path)
 
 
-def test_deck_cut_at_the_short_stop(tmp_path):
-    deck = "title\n.control\ntran 5p 1.5n\n.endc\n"
-    assert "tran 5p 0.3n\n" in timing.cut_deck(deck, 0.3, tmp_path / "run.sp")
+def test_deck_counts_its_transient(tmp_path):
+    deck = "title\n.control\ntran 5p 1.5n\nmeas tran x find v(a) at=1n\n.endc\n"
+    assert "tran 5p 1.5n\nrusage trantime tranpoints\nmeas" in timing.timed_deck(deck, tmp_path / "run.sp")
 
 
 @pytest.mark.parametrize("deck", ["title\n.end\n", "tran 5p 1n\ntran 5p 2n\n"], ids=["none", "two"])
 def test_deck_without_one_tran_fails(tmp_path, deck):
     with pytest.raises(timing.TimingError, match="one tran line"):
-        timing.cut_deck(deck, 0.3, tmp_path / "run.sp")
+        timing.timed_deck(deck, tmp_path / "run.sp")
     (tmp_path / "run.sp").write_text(deck)
     with pytest.raises(timing.TimingError, match="one tran line"):
         timing.full_stop(tmp_path)
+
+
+def test_transient_time_and_points_are_read(tmp_path):
+    output = "Transient analysis time = 9.14819\nTransient timepoints = 341\n"
+    assert timing.read_rusage(output, tmp_path) == (9.14819, 341)
+
+
+@pytest.mark.parametrize("output", ["", "Transient analysis time = 9.1\n", "Transient analysis time = fast\nTransient timepoints = 3\n", "Transient analysis time = 1\nTransient analysis time = 2\nTransient timepoints = 3\n"], ids=["none", "no-points", "garbled", "twice"])
+def test_missing_or_garbled_transient_time_fails(tmp_path, output):
+    with pytest.raises(timing.TimingError):
+        timing.read_rusage(output, tmp_path)

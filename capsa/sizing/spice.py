@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -40,14 +39,22 @@ def model_lines(process: str = "tt") -> list[str]:
     return [f".lib {kit_root() / MOS_LIBRARY} mos_{process}"]
 
 
+def write_spiceinit(folder: Path) -> Path:
+    """The kit's start-up file in folder, with one thread for the device loads."""
+    path = Path(folder) / ".spiceinit"
+    path.write_text((kit_root() / SPICEINIT).read_text() + "\nset num_threads=1\n")
+    return path
+
+
 def run(deck: str, folder: Path, name: str = "run") -> str:
     """Run one deck in batch mode on one thread and return what it printed."""
     kit = kit_root()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Load the kit's compiled models from its own start-up file
-    shutil.copy(kit / SPICEINIT, folder / ".spiceinit")
+    # Load the kit's compiled models from its own start-up file, on one thread
+    # ngspice loads devices on several OpenMP threads unless num_threads is set, whatever OMP_NUM_THREADS says.
+    write_spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
 
