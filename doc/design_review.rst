@@ -34,8 +34,9 @@ its four tables, and each severity is the one it gives.
        timed it before any periphery existed.
 
 The second review and the review of the revision therefore rest on reading
-and cell-level schematic runs only. No review simulated a tile, a sense
-amplifier or an extracted netlist.
+and cell-level schematic runs only. No review simulated a tile or a sense
+amplifier, and only the planning probe of findings 22 and 23 simulated an
+extracted netlist.
 
 Build steps follow Capsa architecture, section Build order.
 
@@ -443,8 +444,10 @@ Trial array timing
        (benches/array_read.sp) that signoff runs on array16. The timing table
        and the estimate of a full sign-off run (Budget guide, sections
        Measured rates and Estimate of a full run). The trace of the RC
-       artifact resistors (Budget guide, section RC artifacts). The slice's
-       access row is not built yet.
+       artifact resistors to the reduction of the meshed VSS network, which
+       no layout change removes and which does not set the RC cost (Budget
+       guide, section RC artifacts). The slice's access row is not built
+       yet.
      - 5, 8, 9
      - built, slice row not built yet
    * - 23
@@ -465,5 +468,3 @@ Trial array timing
      - 5
      - built
 
-The open items in signoff/pending for the tile's parts still quote the second
-review by its old case numbers 1 to 5, which are findings 11 to 15 here.

@@ -176,6 +176,16 @@ The whole ``signoff run signoff/sram.toml`` was timed pinned to two cores with
      - 36.8 s
      - 61.8 s
      - SIGNOFF OPEN
+   * - Array, commit e922546
+     - First
+     - 123.2 s
+     - 215.9 s
+     - SIGNOFF OPEN
+   * - Array, commit e922546
+     - Second
+     - 121.4 s
+     - 213.3 s
+     - SIGNOFF OPEN
 
 The run of step 2 holds DRC, LVS, extraction and LEF of the two bit cells and
 one leakage bench at tt_hot, which takes about 1 s. The run of step 3 adds the
@@ -183,6 +193,8 @@ butterfly and write-trip benches at seven corners and 40 mismatch samples
 each, 94 ngspice runs of about half a second, which take most of the added
 26 to 33 s. The run on the final sizes adds the two fault entries, each a
 copy of the project rebuilt and run on its row, which took 4 s in ``make
-test``. No tile bench is simulated yet, so the figure says little about
-the budget of later steps. The leakage and SNM proofs and the unit tests,
-which ``make test`` runs besides signoff, were not timed apart.
+test``. The array step adds array16's DRC, LVS and C-only extraction and
+its read bench at seven corners, about 14 s of one core each, which take
+most of the added 150 core seconds. No tile bench is simulated yet. The
+Budget guide estimates the run once the tile lands. The own checks and the
+unit tests, which ``make test`` runs besides signoff, were not timed apart.

@@ -128,19 +128,13 @@ def test_worst_takes_the_greatest_in_any_order(tmp_path, order):
 
 # Measurement on the stand-in array
 
-def test_zero_delay_is_capacitance_times_swing_over_current(clean_run):
-    expected = LINE_FARADS * 0.1 / ZERO_AMPS * 1e12
+@pytest.mark.parametrize("value, amps, columns", [("zero", ZERO_AMPS, (0, 16)), ("one", ONE_AMPS, (1, 15))])
+def test_delay_is_capacitance_times_swing_over_current(clean_run, value, amps, columns):
+    # The precharge PMOS adds its drain to each line, about 2% of the stand-in's capacitance
+    expected = LINE_FARADS * 0.1 / amps * 1e12
     for row in (0, 15):
-        for column in (0, 16):
-            measured = figure(clean_run, f"zero_row{row}_column{column}_ps")
-            assert measured == pytest.approx(expected, rel=0.05), (row, column)
-
-
-def test_one_delay_is_capacitance_times_swing_over_current(clean_run):
-    expected = LINE_FARADS * 0.1 / ONE_AMPS * 1e12
-    for row in (0, 15):
-        for column in (1, 15):
-            measured = figure(clean_run, f"one_row{row}_column{column}_ps")
+        for column in columns:
+            measured = figure(clean_run, f"{value}_row{row}_column{column}_ps")
             assert measured == pytest.approx(expected, rel=0.05), (row, column)
 
 

@@ -1,0 +1,355 @@
+======
+Budget
+======
+
+This guide splits the 2.5 ns read access of the specification into shares
+for each stage of the read, gives the measured cost of simulating the array,
+says which rows run on C-only and which on RC parasitics, and estimates what a
+full ``signoff run`` will cost once the tile lands, against 60 minutes on two
+cores.
+
+Access budget
+=============
+
+The row read_access holds the time from the word line at 50% to DOUT at 50%
+to 2.5 ns at ss_slow (ss, 1.08 V, 85 C). The decoder lies before the word
+line and is not in it. You hold each stage of the read to its share, so that
+a slow stage shows up in its own bench before the tile is built.
+
+.. list-table:: Shares of the read access at ss_slow, from the word line at 50%
+   :header-rows: 1
+
+   * - Stage
+     - Share
+     - Ends at
+     - Held by
+   * - The data bit line falls 100 mV
+     - 0.3 ns
+     - 0.3 ns
+     - array_bitline_delay0 and array_bitline_delay1 on array16, at every
+       corner
+   * - The timing line reaches the sense-enable threshold
+     - 0.5 ns
+     - 0.8 ns
+     - The access bench, not built yet
+   * - Sense enable is buffered to 50%
+     - 0.3 ns
+     - 1.1 ns
+     - The access bench, not built yet
+   * - The sense amplifier resolves
+     - 0.4 ns
+     - 1.5 ns
+     - The access bench, not built yet
+   * - DOUT is captured and driven to 50%
+     - 0.4 ns
+     - 1.9 ns
+     - The access bench, not built yet
+   * - Margin
+     - 0.6 ns
+     - 2.5 ns
+     - read_access
+
+The data bit line must have fallen 100 mV before the timing line fires the
+sense amplifier, so its share ends first. On the bare array it took 104.4 ps
+at ss_slow for a one and 81.8 ps for a zero (Bit-cell array, section Read
+bench). The share leaves room for the tile's own load on each bit line, the
+precharge-equaliser, the write driver and the sense amplifier's inputs, which
+may nearly triple the bit line's capacitance before the share is used up.
+
+Measured rates
+==============
+
+``make timing`` (``scripts/array_timing.py``) runs the read bench of array16
+at tt through ``signoff sim`` on the schematic, on the C-only extraction and
+on the RC extraction, and then runs each prepared deck again in ngspice on
+one thread (``set num_threads=1``; ngspice loads devices on several OpenMP
+threads otherwise). It reads ngspice's own time of the transient analysis.
+The bench simulates 1.5 ns in 341 time points with ``.option klu``. The
+figures come from the run of commit e922546, twice in a row.
+
+.. list-table:: Cost of the array read bench on one thread (commit e922546)
+   :header-rows: 1
+
+   * - Netlist of array16
+     - Nodes
+     - Elements
+     - Transient, s
+     - Seconds per simulated ns
+     - Wall time of the run, s
+   * - Schematic
+     - 596
+     - 1,632 MOS
+     - 10.89, 8.35
+     - 7.26, 5.57
+     - 15.8, 12.6
+   * - Magic, C only
+     - 596
+     - 1,632 MOS, 6,103 C
+     - 10.09, 10.03
+     - 6.73, 6.69
+     - 14.3, 14.3
+   * - Magic, RC
+     - 4,929
+     - 1,632 MOS, 17,370 R, 21,400 C
+     - 164.63, 187.78
+     - 109.75, 125.19
+     - 171.7, 196.7
+
+On C only, most of the transient is the evaluation of the devices, and the
+run has about 4 s of fixed cost besides, most of it reading the netlist and
+finding the operating point. RC costs 16 to 19 times as much per simulated
+ns. The delays differ by about 1% between the two: 48.2 ps against 48.7 ps
+for a zero and 60.8 ps against 61.3 ps for a one at tt (``signoff sim`` of
+the same run). A planning probe found the same ratio, 7.5 s against 99 s per
+ns (Design review of the plan, finding 22).
+
+RC artifacts
+============
+
+The RC netlist of array16 holds 11,683 resistors on VSS, 5,853 of them of
+10 kohm or more, up to 1.95e10 ohm (``make timing``, commit e922546). Before
+the core and strap were mended, the planning probe's array had 19,088
+resistors, 4,946 nodes and 6,894 large ones on VSS. The mended array has
+17,370 resistors and 4,929 nodes.
+
+The large resistors are not in the network that Magic extracts. In Magic's
+own output for the same layout, ``cells/array16/rc/flat.spice`` in the run
+folder ``build/signoff/timing_rc.sim.arrayread`` of that run, the VSS node
+(label51x, the substrate node of ``flat.ext``) has 3,793 resistors and none
+of 10 kohm or more. Its 97 largest, 1 to 6.1 kohm, are the 3 kohm per square
+substrate between the NMOS bulk terminals and the ties. The netlist that
+signoff simulates keeps only some nodes of that network, and the large
+resistors are the couplings that appear between kept nodes far apart in a
+meshed supply when the others are taken out. A one-off study outside the
+project, whose scripts are not part of it, repeated that reduction on
+Magic's network and found the same resistors, and found that neither the
+substrate sheet nor the bulk terminals account for more than 3% of the large
+ones. Each strap's tie contacts are joined to those of every other strap in
+the same substrate column through the contact resistance, and that star
+accounts for 38%. The rest join pull-down source contacts through the Metal3
+rails and Metal4 straps, as any meshed supply does.
+
+No layout change removes them, and none would make the RC array cheaper.
+
+* The same study drew variants that pass DRC and LVS: ties with one contact
+  (3,691 large resistors), a strap every 6 rows (2,367) and every 8 rows
+  (1,860). None reached zero, and even a 4 by 4 array has 121.
+* It timed a deck of its own on the RC netlist with every large VSS
+  resistor deleted. The run was no faster and its result moved by 0.2%.
+  Factoring the matrix takes about 90% of the RC transient, and that follows
+  from the 4,929 nodes of the RC mesh, not from the size of its resistors.
+* The array with a strap every 8 rows simulated about 17% slower than with a
+  strap every 2 rows in that deck.
+
+The array therefore keeps a strap per row pair, and the cost of RC is set by
+the mesh itself.
+
+Netlists of each row
+====================
+
+Every cell but the arrays is extracted with RC parasitics. array16 and the
+tile sram16 are extracted with C only, which costs a sixteenth of RC per
+simulated ns and moves the bit-line delay by about 1%. sram16_slice keeps RC,
+and its access is an own row held to the same 2.5 ns, so the difference
+between RC and C on the read path is measured on every run (Capsa
+architecture, section Corners and budgets).
+
+.. list-table:: Netlist on which each row is judged
+   :header-rows: 1
+
+   * - Rows
+     - Cell
+     - Parasitics
+     - State
+   * - hold_snm0, hold_snm1, read_snm0, read_snm1, write_trip_bl,
+       write_trip_blb and their 40-sample rows, leak0_ratio, leak1_ratio
+     - bitcell_asym, bitcell_sym
+     - RC
+     - built
+   * - array_bitline_delay0, array_bitline_delay1
+     - array16
+     - C
+     - built
+   * - The precharge and write rows
+     - a column of 16 cells with the precharge-equaliser and write driver
+     - RC
+     - not built yet
+   * - offset_sigma
+     - sense_amp
+     - RC
+     - not built yet
+   * - The decoder's wrong_rows
+     - row_decoder
+     - RC
+     - not built yet
+   * - read_access, pattern, supply_collapse, and the decap_removed fault
+     - sram16
+     - C
+     - not built yet
+   * - read_mc and the slice's own access row
+     - sram16_slice
+     - RC
+     - not built yet
+
+Estimate of a full run
+======================
+
+The estimate counts every simulation that ``signoff run`` will make once
+the tile lands. The part that is built was timed: the whole run of commit
+e922546 pinned to two cores took 121 to 123 s of wall time and 213 to 216 s
+of user time (Sign-off, section Run time). For every other bench the cost
+is its simulated time times a rate per device scaled from array16's
+measured rate, plus a fixed cost per run scaled the same way. The device
+counts and simulated times are the plan's and are estimates. The C rate is
+6.71 s per ns for 1,632 devices, so about 0.0041 s per ns per device. For a
+cell on RC the estimate gives two figures, one at that C rate and one at
+array16's RC rate of 117.5 s per ns, 0.072 s per ns per device. The truth
+lies between, nearer the first for cells with little supply mesh.
+
+.. list-table:: Estimate in core seconds
+   :header-rows: 1
+
+   * - Item
+     - Netlist
+     - Devices
+     - Runs
+     - Simulated ns per run
+     - At the C rate
+     - At the RC rate
+   * - The run as built: DRC, LVS, extraction, bit-cell benches, array read,
+       bit-cell faults
+     - as built
+     - measured
+     - measured
+     - measured
+     - 215
+     - 215
+   * - Precharge bench
+     - RC
+     - 100
+     - 7 corners
+     - 2
+     - 13
+     - 108
+   * - Write bench
+     - RC
+     - 130
+     - 7 corners
+     - 4
+     - 22
+     - 269
+   * - Offset bench
+     - RC
+     - 40
+     - 40 samples
+     - 10
+     - 86
+     - 1,172
+   * - Decoder bench, 16 addresses
+     - RC
+     - 300
+     - 7 corners
+     - 34
+     - 301
+     - 5,146
+   * - Slice, read_mc
+     - RC
+     - 450
+     - 40 samples
+     - 12
+     - 968
+     - 15,628
+   * - Access bench
+     - C
+     - 3,500
+     - 7 corners
+     - 12
+     - 1,272
+     - 1,272
+   * - Pattern bench
+     - C
+     - 3,500
+     - 7 corners
+     - 55 at ss_slow, 40 elsewhere
+     - 4,309
+     - 4,309
+   * - Droop bench
+     - C
+     - 3,500
+     - 7 corners
+     - 12
+     - 1,272
+     - 1,272
+   * - decap_removed fault, a copy extracted again and the droop bench
+     - C
+     - 3,500
+     - 7 corners
+     - 12
+     - 1,302
+     - 1,302
+   * - DRC, LVS and extraction of the new cells and the tile, and the
+       structural faults bitline_short, sense_enable_open, poly_spacing_cut
+       and guard_ring_broken
+     - none
+     - none
+     - none
+     - none
+     - 450
+     - 450
+   * - Sum without the Liberty arcs check
+     -
+     -
+     -
+     -
+     - 10,210
+     - 31,143
+   * - Liberty arcs check, about 300 tile transients per Liberty corner
+       (Design review of the plan, finding 21)
+     - C
+     - 3,500
+     - 900 at three corners
+     - 6
+     - 85,892
+     - 85,892
+
+Two cores for 60 minutes give 7,200 core seconds, and the plan's warning
+mark of 45 minutes gives 5,400. The estimate passes both.
+
+* Without the Liberty arcs check the run would take about 85 minutes on two
+  cores at the C rate, and about 260 at the RC rate. The pattern bench alone
+  is 4,309 core seconds, and the slice's 40 samples on RC are 968 to 15,628.
+* The Liberty arcs check at tile transients costs 28,631 core seconds at a
+  single Liberty corner, four times the whole budget.
+
+What follows
+------------
+
+The plan answers an estimate past 45 minutes by cutting the cost in the
+benches and in the number of Liberty corners, never by trimming the design
+or moving a locked row (Capsa architecture, section Corners and budgets).
+These are the levers, each to be checked against a reference run to 1% as
+the plan asks.
+
+.. list-table:: Where the cost can be cut
+   :header-rows: 1
+
+   * - Item
+     - Lever
+   * - Pattern, access and droop
+     - Fewer simulated ns per corner: a shorter settled supply ramp, a clock
+       period from each corner's own access time, and reads that share one
+       precharge
+   * - Every tile bench
+     - Solver options and a coarser print step, since device evaluation
+       takes most of a C-only transient
+   * - Slice and decoder
+     - The RC rate of the real cells, which the estimate brackets by a factor
+       of 17, is to be measured as each cell lands
+   * - Liberty arcs check
+     - Fewer Liberty corners, down to one. One corner still passes the
+       budget by four times at tile rates, so the models configuration needs
+       a cheaper netlist or arc-by-arc benches on a part of the tile before
+       step 10 can run in CI.
+
+The estimate is redone with measured rates when the trial tile is timed and
+when each block lands, and the whole run is then timed pinned to two cores.
