@@ -128,7 +128,7 @@ Sign-off results
 
 ``signoff run signoff/sram.toml`` signs off array16 with DRC, LVS and
 extraction on C-only parasitics, and runs its read bench. The figures come
-from the run of commit dc586ff.
+from the ``make test`` run of commit dcb69b9 on a clean clone.
 
 .. list-table:: Sign-off of array16
    :header-rows: 1
@@ -239,7 +239,7 @@ edge, 12.5 ps for the bench's 50 ps.
    * - edge
      - The rise time of the bench's word-line pulses
 
-.. list-table:: Hand delay at tt, on the netlists of the results above
+.. list-table:: Hand delay at tt, in the same run
    :header-rows: 1
 
    * - Term
