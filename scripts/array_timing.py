@@ -114,7 +114,10 @@ def counts(run: Path, top: str = "array16") -> dict:
 
             # Count the VSS resistors, whose pieces are named VSS__something
             if kind == "R" and all(is_vss(mapping.get(net, net)) for net in terminals):
-                ohms = spice_number(words[2], run)
+                try:
+                    ohms = spice.number(words[2], f"{run / 'cells.spice'} {fields[0]}")
+                except spice.SimulationError as error:
+                    raise TimingError(str(error)) from error
                 totals["vss_resistors"] += 1
                 totals["vss_large"] += ohms >= LARGE_OHMS
                 totals["vss_largest"] = max(totals["vss_largest"], ohms)
@@ -125,14 +128,6 @@ def counts(run: Path, top: str = "array16") -> dict:
 
 def is_vss(net: str) -> bool:
     return net == "VSS" or net.startswith("VSS__")
-
-
-def spice_number(text: str, run: Path) -> float:
-    """A plain SPICE number such as 3.2e+04; Magic writes resistors so."""
-    try:
-        return float(text)
-    except ValueError as error:
-        raise TimingError(f"{run / 'cells.spice'}: resistor value {text!r} is not a plain number") from error
 
 
 def timed_deck(deck: str, path: Path) -> str:

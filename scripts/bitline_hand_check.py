@@ -52,8 +52,6 @@ DEFAULTS = ("w", "ng", "z1", "wmin", "pre_layout")
 # Permittivity of free space in F/m, CODATA 2018
 EPSILON_0 = 8.8541878128e-12
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
 ZERO_READ = re.compile(r"^\s*meas\s+tran\s+fall_zero_\S+\s+when\s+v\((\S+?)\)\s*=\s*\S+\s+fall\s*=\s*1\b", re.IGNORECASE)
 PULSE = re.compile(r"^\s*v\S*\s+(\S+)\s+0\s+pulse\s*\(([^)]*)\)", re.IGNORECASE)
 CORNER_SECTION = re.compile(r"^\.lib\s+(\S+)\s*$", re.IGNORECASE)
@@ -131,13 +129,10 @@ class Kit:
 
 def spice_number(text: str, where: str) -> float:
     """A SPICE number such as 0.1005p or 2.88758e-15."""
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise CheckError(f"{where}: {text!r} is not a number")
-    value = float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
-    if not math.isfinite(value):
-        raise CheckError(f"{where}: {text!r} is not finite")
-    return value
+    try:
+        return spice.number(text, where)
+    except spice.SimulationError as error:
+        raise CheckError(str(error)) from error
 
 
 def positive(value: float, name: str) -> float:

@@ -31,8 +31,8 @@ def test_resistor_across_two_nets_is_not_on_vss():
     assert counted["vss_largest"] < 1e12
 
 
-def test_resistor_value_that_is_no_plain_number_fails():
-    with pytest.raises(timing.TimingError, match="not a plain number"):
+def test_resistor_value_that_is_no_number_fails():
+    with pytest.raises(timing.TimingError, match="is not a number"):
         timing.counts(FOLDER / "garbled")
 
 
@@ -69,3 +69,9 @@ def test_transient_time_and_points_are_read(tmp_path):
 def test_missing_or_garbled_transient_time_fails(tmp_path, output):
     with pytest.raises(timing.TimingError):
         timing.read_rusage(output, tmp_path)
+
+
+def test_resistor_with_a_suffix_is_read(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt array16 VSS\nRw0 VSS VSS__a 12k\nRw1 VSS__a VSS__b 9.9k\n.ends array16\n")
+    counted = timing.counts(tmp_path)
+    assert (counted["vss_resistors"], counted["vss_large"], counted["vss_largest"]) == (2, 1, 12e3)

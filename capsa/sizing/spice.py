@@ -15,6 +15,8 @@ SPICEINIT = Path("libs.tech/ngspice/.spiceinit")
 # Every run is bounded; a run that passes this is a failure, never a partial result
 TIMEOUT_SECONDS = 300
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 
@@ -37,6 +39,17 @@ def kit_root() -> Path:
 def model_lines(process: str = "tt") -> list[str]:
     """The .lib line of the lv MOS models at a process corner."""
     return [f".lib {kit_root() / MOS_LIBRARY} mos_{process}"]
+
+
+def number(text: str, where: str) -> float:
+    """A SPICE number such as 0.1005p, 12k or 2.88758e-15; anything else fails naming where."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise SimulationError(f"{where}: {text!r} is not a number")
+    value = float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise SimulationError(f"{where}: {text!r} is not finite")
+    return value
 
 
 def write_spiceinit(folder: Path) -> Path:

@@ -1,4 +1,4 @@
-* A resistor whose value is no plain number
+* A resistor whose value is no number
 .subckt array16 BL[0] VSS
-Rw0 VSS VSS__a 12k
+Rw0 VSS VSS__a many
 .ends array16
