@@ -99,7 +99,7 @@ On C only, most of the transient is the evaluation of the devices, and the
 run has about 4 s of fixed cost besides, most of it reading the netlist and
 finding the operating point. RC costs 16 to 19 times as much per simulated
 ns. The delays differ by about 1% between the two: 48.2 ps against 48.7 ps
-for a zero and 60.8 ps against 61.3 ps for a one at tt (``signoff sim`` of
+for a zero and 60.8 ps against 61.4 ps for a one at tt (``signoff sim`` of
 the same run). A planning probe found the same ratio, 7.5 s against 99 s per
 ns (Design review of the plan, finding 22).
 
