@@ -9,7 +9,13 @@
 #   make plots   butterfly and N-curve plots into build/plots and doc/
 #   make timing  time the array read bench on one thread, outside CI
 
-PYTHON ?= $(firstword $(wildcard .venv/bin/python) python3)
+# Make the virtual environment with the package and its test extra on first
+# use, unless PYTHON names an interpreter of your own
+ifeq ($(origin PYTHON),undefined)
+PYTHON := .venv/bin/python
+ENVIRONMENT := .venv/capsa-installed
+endif
+
 CELLS := bitcell_sym bitcell_asym
 ARRAYS := array16
 SOURCES := $(shell find capsa -name '*.py' -o -name '*.toml')
@@ -25,12 +31,18 @@ LEF := $(CELLS:%=build/lef/%.lef)
 
 all: $(GDS) $(SPICE) $(LEF)
 
+# Install the package into .venv once
+.venv/capsa-installed:
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet ".[test]"
+	touch $@
+
 # Draw every cell of a block, one GDS file per cell, with its SPICE and LEF views
-build/gds/%.parts build/spice/%.spice build/lef/%.lef &: $(SOURCES)
+build/gds/%.parts build/spice/%.spice build/lef/%.lef &: $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) -m capsa.build $* --out build
 
 # Draw an array, which has no LEF view of its own
-build/gds/array%.parts build/spice/array%.spice &: $(SOURCES)
+build/gds/array%.parts build/spice/array%.spice &: $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) -m capsa.build array$* --out build
 
 # Merge the per-cell files of a block into one hierarchy
@@ -43,10 +55,10 @@ views: $(SPICE) $(LEF)
 
 test: unit signoff pending
 
-unit: all
+unit: all | $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all | $(ENVIRONMENT)
 	signoff run signoff/sram.toml
 	$(PYTHON) scripts/area_check.py build/signoff/sram/report.json $(CELLS) $(ARRAYS)
 	$(PYTHON) scripts/leakage_proof.py build/signoff/sram/report.json build/signoff/sram/netlists
@@ -54,7 +66,7 @@ signoff: all
 	$(PYTHON) scripts/bitline_hand_check.py build/signoff/sram/spec/values.csv build/signoff/sram/netlists benches/array_read.sp
 
 # Fit the device models from ngspice DC points, then compare every estimate with ngspice
-sizing:
+sizing: | $(ENVIRONMENT)
 	$(PYTHON) -m capsa.sizing.fit
 	$(PYTHON) -m capsa.sizing.report
 
@@ -62,7 +74,7 @@ sizing:
 # The study draws and extracts each candidate itself. More than four workers slowed
 # each ngspice run here more than they added.
 JOBS ?= 4
-study:
+study: | $(ENVIRONMENT)
 	$(PYTHON) scripts/sizing_study.py reference --jobs $(JOBS) --write
 	$(PYTHON) scripts/sizing_study.py asymmetric --jobs $(JOBS) --write
 

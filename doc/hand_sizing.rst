@@ -131,6 +131,12 @@ but not below 0.15 um. It ranks each kind of move by the zero-state leakage
 it saves and gives the on current the device loses. The tables at the end of
 this guide hold the full ranking.
 
+Changes are ranked to 0.01 pA and equal ones in the device order of the sizing
+table (PUL, PUR, PDL, PDR, PGL, PGR). PDR and PGL are the same device at the
+same bias, so lengthening either raises the zero-state leakage by the same
+figure, and an order taken from the last bits of the floating-point sums
+would differ from one machine to the next.
+
 .. list-table:: What the ranking shows for the zero state, frozen reference
    :header-rows: 1
 

@@ -226,6 +226,26 @@ read margin at the ff, 1.08 V, 85 C crossing is thin. That crossing is no locked
 corner, and a longer PGR would widen it at the cost of ratio1 and of the write
 trip through BLB.
 
+Average over the stored bits
+============================
+
+The asymmetric cell saves leakage only where its bits hold a zero. With ratio0
+and ratio1 its leakage with a zero and with a one stored, over the
+reference's, and f the fraction of bits that hold a zero, it leaks on average
+f times ratio0 plus 1 - f times ratio1 of the reference. That equals the
+reference at the break-even fraction (ratio1 - 1) / (ratio1 - ratio0), and the
+cell leaks less than the reference on average only when more of its bits hold
+a zero.
+
+The technical report "Asymmetric-Cell Caches: Exploiting Bit Value Biases to
+Reduce Leakage Power in Deep-Submicron, High-Performance Caches" measured, in
+its section on the bit-value distribution, about 80% zeros in level-one data
+caches and a little over 60% in instruction caches. The study writes the
+break-even fraction of the chosen cell and the average leakage of both cells
+at 80% and 60% zeros into the section "Average over the stored bits" of the
+tables below, from its own figures at tt_hot. Zero-state leakage alone, which
+leak0_ratio judges, does not tell what the cell costs on a real mix of bits.
+
 Leakage row
 ===========
 

@@ -188,6 +188,30 @@ def test_best_first_holds_in_both_orders():
     assert best_first([large, small])[0] is large
 
 
+def lengthening(device: str, change: float) -> Move:
+    return Move(device, "lengthen", 0.15, 0.26, change, change / 163e-12, -0.35)
+
+
+@pytest.mark.parametrize("changes", [(187.6e-12, 187.6e-12), (187.6e-12, 187.6e-12 * (1 + 1e-15))])
+def test_tie_goes_to_the_device_order_in_both_orders(changes):
+    pdr, pgl = lengthening("PDR", changes[0]), lengthening("PGL", changes[1])
+    print(f"ranking: PDR {changes[0]:.6e} A against PGL {changes[1]:.6e} A")
+    assert [move.device for move in best_first([pgl, pdr])] == ["PDR", "PGL"]
+    assert [move.device for move in best_first([pdr, pgl])] == ["PDR", "PGL"]
+
+
+def test_moves_closer_than_the_resolution_go_to_the_device_order_in_both_orders():
+    pdr, pgl = lengthening("PDR", 187.6002e-12), lengthening("PGL", 187.5998e-12)
+    assert [move.device for move in best_first([pgl, pdr])] == ["PDR", "PGL"]
+    assert [move.device for move in best_first([pdr, pgl])] == ["PDR", "PGL"]
+
+
+def test_moves_further_apart_than_the_resolution_rank_by_change_in_both_orders():
+    pdr, pgl = lengthening("PDR", 187.62e-12), lengthening("PGL", 187.58e-12)
+    assert [move.device for move in best_first([pgl, pdr])] == ["PGL", "PDR"]
+    assert [move.device for move in best_first([pdr, pgl])] == ["PGL", "PDR"]
+
+
 def test_unknown_move_fails(models, table):
     with pytest.raises(ValueError, match="neither"):
         ranking(table["bitcell_sym"], models, 85, "widen")

@@ -120,6 +120,31 @@ def test_worst_of_a_max_row_is_the_greatest_in_either_order(order):
     assert study.worst(row, values)[0] == 0.8
 
 
+@pytest.mark.parametrize("order", [("ff", "fs"), ("fs", "ff")])
+@pytest.mark.parametrize("values", [(125.0, 125.0), (125.0004, 124.9996)])
+def test_tie_of_a_min_row_goes_to_the_first_corner_in_either_order(order, values):
+    row = next(row for row in stability_rows() if row.name == "read_snm1")
+    first, second = sorted(order, key=row.corners.index)
+    given = {first: values[0], second: values[1]}
+    print(f"study: {first} {values[0]} against {second} {values[1]}")
+    assert study.worst(row, {name: given[name] for name in order})[1] == first
+
+
+@pytest.mark.parametrize("order", [("ff", "fs"), ("fs", "ff")])
+def test_values_further_apart_than_the_resolution_pick_the_least_in_either_order(order):
+    row = next(row for row in stability_rows() if row.name == "read_snm1")
+    first, second = sorted(order, key=row.corners.index)
+    given = {first: 125.002, second: 124.998}
+    assert study.worst(row, {name: given[name] for name in order})[1] == second
+
+
+@pytest.mark.parametrize("order", [("tt_hot", "tt"), ("tt", "tt_hot")])
+def test_tie_of_a_max_row_goes_to_the_first_corner_in_either_order(order):
+    row = study.read_rows(limits(), ("leakage",))[0]
+    names = [name for name in row.corners if name in order] or sorted(order)
+    assert study.worst(row, {name: 0.8 for name in order})[1] == names[0]
+
+
 def test_value_not_printed_is_the_worst():
     row = next(row for row in stability_rows() if row.name == "write_trip_bl")
     assert study.worst(row, {"tt": 400.0, "ss": None}) == (None, "ss")
@@ -196,6 +221,39 @@ def test_least_leakage_picks_ratio0_then_ratio1_in_either_order(order):
     first, second = result(6.0, ratio0=0.7001, ratio1=1.1), result(6.0, ratio0=0.6999, ratio1=1.3)
     pair = [first, second]
     assert study.least_leakage([pair[index] for index in order]) is first
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_equal_candidates_go_by_label_in_either_order(order):
+    narrow, wide = result(5.0, ratio0=0.7, pdr=0.15), result(5.0, ratio0=0.7, pdr=0.25)
+    narrow.sizing = study.resized(narrow.sizing, {"PGR": (0.15, 0.2)})
+    wide.sizing = study.resized(wide.sizing, {"PDR": (0.15, 0.13), "PGR": (0.15, 0.3)})
+    first = min((narrow, wide), key=lambda candidate: study.label(candidate.sizing))
+    pair = [narrow, wide]
+    print(f"study: {study.label(narrow.sizing)} against {study.label(wide.sizing)}")
+    assert study.smallest([pair[index] for index in order]) is first
+    assert study.least_leakage([pair[index] for index in order]) is first
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("margins, apart", [((5.0, 5.0), False), ((5.0004, 4.9996), False), ((5.002, 4.998), True)])
+def test_least_margin_ties_go_to_the_row_order_in_either_order(order, margins, apart):
+    rows = [study.Verdict("read_snm0", 120.0, None, 120.0 + margins[0], "ff"),
+            study.Verdict("read_snm1", 120.0, None, 120.0 + margins[1], "ff")]
+    candidate = result(5.0)
+    candidate.verdicts = [rows[index] for index in order]
+    expected = "read_snm1" if apart else candidate.verdicts[0].row
+    assert sizing_study.least_margin(candidate).row == expected
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_record_names_the_lowest_by_label_on_a_tie(order, tmp_path):
+    narrow, wide = result(5.0, 0.6, qualified=False, pdr=0.15), result(5.0, 0.6, qualified=False, pdr=0.25)
+    first = min((narrow, wide), key=lambda candidate: study.label(candidate.sizing))
+    pair = [narrow, wide]
+    path = tmp_path / "record.md"
+    sizing_study.record(path, "leak0_ratio, test attempt", "Two candidates.", [pair[index] for index in order], 0.5)
+    assert f"is 0.600, from {study.label(first.sizing)}" in path.read_text()
 
 
 def test_choices_ignore_candidates_that_miss_a_row():
@@ -314,3 +372,59 @@ def test_extracted_candidate_runs_at_one_corner(tmp_path):
 
     # Equal sides of a symmetric cell give equal figures in both states
     assert figures["read_snm0_mv"] == pytest.approx(figures["read_snm1_mv"], abs=5.0)
+
+
+# Average over the stored bits
+
+
+def test_break_even_of_the_chosen_cell_is_about_ninety_percent():
+    fraction = study.break_even(0.753, 3.15)
+    print(f"study: break-even at {fraction:.4f} zeros")
+    assert fraction == pytest.approx((3.15 - 1) / (3.15 - 0.753))
+    assert 0.89 < fraction < 0.91
+    assert study.break_even_text(0.753, 3.15) == "when more than 89.7% of its bits hold a zero"
+
+
+@pytest.mark.parametrize("ratios", [(3.15, 0.753), (0.753, 6.3), (1.506, 3.15), (0.3765, 3.15)])
+def test_swapped_or_doubled_ratio_moves_the_break_even(ratios):
+    fraction = study.break_even(*ratios)
+    print(f"study: ratios {ratios} break even at {fraction:.4f}")
+    assert not 0.89 < fraction < 0.91
+    assert study.break_even_text(*ratios) != study.break_even_text(0.753, 3.15)
+
+
+def test_break_even_outside_the_fractions_reads_as_every_or_no_fraction():
+    assert study.break_even_text(1.506, 3.15) == "at no fraction of zeros"
+    assert study.break_even_text(0.5, 0.9) == "at every fraction of zeros"
+    assert study.break_even_text(3.15, 1.2) == "at no fraction of zeros"
+    assert study.break_even_text(0.9, 0.5) == "at every fraction of zeros"
+    assert study.break_even_text(3.15, 0.753) == "when fewer than 10.3% of its bits hold a zero"
+
+
+def test_average_ends_at_each_state():
+    assert study.average_ratio(0.753, 3.15, 1.0) == pytest.approx(0.753)
+    assert study.average_ratio(0.753, 3.15, 0.0) == pytest.approx(3.15)
+    assert study.average_ratio(0.753, 3.15, 0.8) == pytest.approx(0.8 * 0.753 + 0.2 * 3.15)
+    assert study.average_ratio(0.753, 3.15, study.break_even(0.753, 3.15)) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("ratios", [(0.0, 3.15), (-0.7, 3.15), (float("nan"), 3.15), ("0.753", 3.15), (0.753, None), (1.0, 1.0)])
+def test_garbled_ratios_fail(ratios):
+    with pytest.raises(study.StudyError):
+        study.break_even(*ratios)
+
+
+@pytest.mark.parametrize("zeros", [-0.01, 1.01, None, True])
+def test_fraction_outside_zero_to_one_fails(zeros):
+    with pytest.raises(study.StudyError, match="fraction"):
+        study.average_ratio(0.753, 3.15, zeros)
+
+
+def test_bit_value_section_quotes_both_cells():
+    chosen = result(10.5, ratio0=0.753, ratio1=3.15)
+    chosen.leakage |= {"leak0_sym_pa": 163.0, "leak1_sym_pa": 163.0, "leak0_asym_pa": 122.7, "leak1_asym_pa": 513.5}
+    text = "\n".join(sizing_study.bit_value_section(chosen))
+    assert "when more than 89.7% of its bits hold a zero" in text
+    assert "1.232 at 80% zeros" in text and "1.712 at 60% zeros" in text
+    assert '"bitcell_sym", "163.0", "163.0", "163.0", "163.0"' in text
+    assert '"bitcell_asym", "122.7", "513.5", "200.9", "279.0"' in text

@@ -13,6 +13,10 @@ LONGEST = 10.0
 LENGTHEN = 2.0
 NARROW = 2.0 / 3.0
 
+# Rank changes to 0.01 pA, then in the sizing table's device order. Moves
+# that tie exactly can differ in their last bits from one machine to the next.
+RESOLUTION = 1e-14
+
 
 @dataclass(frozen=True)
 class Move:
@@ -53,8 +57,8 @@ def moves(sizing: CellSizing, models: dict, temperature: float) -> list[Move]:
 
 
 def best_first(entries: list[Move]) -> list[Move]:
-    """The move that saves most zero-state leakage first."""
-    return sorted(entries, key=lambda entry: entry.leakage_change)
+    """The move that saves most zero-state leakage first, ties in device order."""
+    return sorted(entries, key=lambda entry: (round(entry.leakage_change / RESOLUTION), CELL_DEVICES.index(entry.device), entry.move))
 
 
 def ranking(sizing: CellSizing, models: dict, temperature: float, move: str) -> list[Move]:

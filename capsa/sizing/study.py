@@ -28,6 +28,10 @@ SYMMETRIC = "bitcell_sym"
 LEAKAGE_CORNER = "tt_hot"
 TYPICAL = "tt"
 
+# Compare figures to a thousandth of their unit (1 uV of an SNM, a thousandth
+# of a ratio), then by a fixed order, so a float tie picks alike on every machine
+RESOLUTION = 1e-3
+
 # Bound every extraction, and fail one that runs past it
 EXTRACTION_SECONDS = 300
 
@@ -135,15 +139,23 @@ def sample_points(rows: list[Row], corners: dict) -> list[Corner]:
 
 
 def worst(row: Row, values: dict) -> tuple[float | None, str]:
-    """The worst of a row's values by where they were taken; one not measured is the worst of all."""
+    """The worst of a row's values by where they were taken; one not measured is the worst of all.
+
+    Values that round alike to RESOLUTION go to the first of the row's corners.
+    """
     if not values:
         raise StudyError(f"row {row.name} has no values")
     missing = [where for where, value in values.items() if value is None]
     if missing:
-        return None, missing[0]
-    pick = min if row.least is not None else max
-    where = pick(values, key=lambda name: values[name])
+        return None, min(missing, key=lambda name: place(row, name))
+    sense = 1 if row.least is not None else -1
+    where = min(values, key=lambda name: (sense * round(values[name] / RESOLUTION), place(row, name)))
     return values[where], where
+
+
+def place(row: Row, name: str) -> tuple:
+    """A point's place among a row's corners, then by name, for picks between equal values."""
+    return (row.corners.index(name) if name in row.corners else len(row.corners), name)
 
 
 def judge(rows: list[Row], figures: dict, crossings: tuple[Corner, ...] = CROSSINGS) -> list[Verdict]:
@@ -433,15 +445,15 @@ def evaluate_all(jobs: list, workers: int) -> list:
 
 
 def smallest(results: list) -> Result:
-    """The qualified candidate of least drawn area, then of least gate area."""
+    """The qualified candidate of least drawn area, then of least gate area, then by label."""
     qualified = [result for result in results if result.qualified]
     if not qualified:
         raise StudyError("no candidate meets every stability row")
-    return min(qualified, key=lambda result: (round(result.area_um2, 4), round(gate_area(result.sizing), 6)))
+    return min(qualified, key=lambda result: (round(result.area_um2, 4), round(gate_area(result.sizing), 6), label(result.sizing)))
 
 
 def least_leakage(results: list) -> Result:
-    """The qualified candidate of least zero-state ratio, then of least one-state ratio, then of least area.
+    """The qualified candidate of least zero-state ratio, then of least one-state ratio, then of least area, then by label.
 
     Ratios are compared to three decimals, the precision of the printed figure.
     """
@@ -453,8 +465,48 @@ def least_leakage(results: list) -> Result:
         raise StudyError(f"{missing[0]} has no leakage ratios")
     return min(
         qualified,
-        key=lambda result: (round(result.leakage["ratio0"], 3), round(result.leakage["ratio1"], 3), round(result.area_um2, 4)),
+        key=lambda result: (
+            round(result.leakage["ratio0"], 3),
+            round(result.leakage["ratio1"], 3),
+            round(result.area_um2, 4),
+            label(result.sizing),
+        ),
     )
+
+
+# Average over the stored bits
+
+
+def leakage_ratio(value: float, name: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise StudyError(f"{name} is not a positive number ({value!r})")
+    return float(value)
+
+
+def break_even(ratio0: float, ratio1: float) -> float:
+    """The fraction of stored zeros at which a cell leaks as much as the reference on average."""
+    ratio0, ratio1 = leakage_ratio(ratio0, "ratio0"), leakage_ratio(ratio1, "ratio1")
+    if round(ratio0, 3) == round(ratio1, 3):
+        raise StudyError(f"ratio0 and ratio1 are both {ratio0:.3f}, so the fraction of zeros moves nothing")
+    return (ratio1 - 1) / (ratio1 - ratio0)
+
+
+def average_ratio(ratio0: float, ratio1: float, zeros: float) -> float:
+    """A cell's leakage over the reference's when a fraction zeros of its bits hold a zero."""
+    ratio0, ratio1 = leakage_ratio(ratio0, "ratio0"), leakage_ratio(ratio1, "ratio1")
+    if isinstance(zeros, bool) or not isinstance(zeros, (int, float)) or not 0 <= zeros <= 1:
+        raise StudyError(f"a fraction of zeros must lie from 0 to 1, not {zeros!r}")
+    return zeros * ratio0 + (1 - zeros) * ratio1
+
+
+def break_even_text(ratio0: float, ratio1: float) -> str:
+    """Where a cell leaks less than the reference on average, in words."""
+    fraction = break_even(ratio0, ratio1)
+    more = "more" if ratio0 < ratio1 else "fewer"
+    if fraction <= 0 or fraction >= 1:
+        saves = (fraction <= 0) == (ratio0 < ratio1)
+        return "at every fraction of zeros" if saves else "at no fraction of zeros"
+    return f"when {more} than {fraction:.1%} of its bits hold a zero"
 
 
 def with_name(sizing: CellSizing, cell: str, status: str, reason: str) -> CellSizing:

@@ -53,8 +53,8 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 | signoff | Judges the build. Its last line SIGNOFF PASS is the only sign-off. SIGNOFF OPEN means that every failure is on the pending list, and is not a sign-off. |
 | KLayout, Magic, Netgen | DRC, extraction and LVS, called by signoff |
 | ngspice | The benches, called by signoff, and the hand sizing and leakage proof, which run it themselves |
-| IHP SG13G2 kit | Installed under $PDK_ROOT |
-| Python 3.11 | Install the package with `pip install ".[test]"`, which brings klayout.db, pytest and matplotlib. PDK_ROOT must name the kit folder. `make plots` needs only the `plot` extra besides the package. |
+| IHP SG13G2 kit | Installed under the folder that PDK_ROOT names |
+| Python 3.11 | `python3` with venv and pip. On first use `make` makes .venv and installs the package there with its test extra, which brings klayout.db, pytest and matplotlib. Set PYTHON to use an interpreter of your own instead. |
 
 ## Folders
 
