@@ -7,6 +7,7 @@
 #   make crossings  stability benches at the three crossings, table into doc/
 #   make mc SAMPLES=N  stability benches with N mismatch samples at tt
 #   make plots   butterfly and N-curve plots into build/plots and doc/
+#   make pictures  layout pictures of the primitive samples into doc/
 #   make timing  time the array read bench on one thread, outside CI
 
 # Make the virtual environment with the package and its test extra on first
@@ -17,14 +18,15 @@ ENVIRONMENT := .venv/capsa-installed
 endif
 
 CELLS := bitcell_sym bitcell_asym
+SAMPLES := sample_mos_array sample_tap_strap sample_guard_ring sample_matched_pair sample_decap_array
 ARRAYS := array16
 SOURCES := $(shell find capsa -name '*.py' -o -name '*.toml')
 
-GDS := $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
-SPICE := $(CELLS:%=build/spice/%.spice) $(ARRAYS:%=build/spice/%.spice)
-LEF := $(CELLS:%=build/lef/%.lef)
+GDS := $(CELLS:%=build/gds/%.gds) $(SAMPLES:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
+SPICE := $(CELLS:%=build/spice/%.spice) $(SAMPLES:%=build/spice/%.spice) $(ARRAYS:%=build/spice/%.spice)
+LEF := $(CELLS:%=build/lef/%.lef) $(SAMPLES:%=build/lef/%.lef)
 
-.PHONY: all test unit signoff pending views sizing study extracted crossings mc plots timing clean
+.PHONY: all test unit signoff pending views sizing study extracted crossings mc plots pictures timing clean
 
 # Keep the part lists that the merge reads
 .SECONDARY:
@@ -64,6 +66,7 @@ signoff: all | $(ENVIRONMENT)
 	$(PYTHON) scripts/leakage_proof.py build/signoff/sram/report.json build/signoff/sram/netlists
 	$(PYTHON) scripts/snm_proof.py build/signoff/sram/spec/values.csv build/signoff/sram/netlists
 	$(PYTHON) scripts/bitline_hand_check.py build/signoff/sram/spec/values.csv build/signoff/sram/netlists benches/array_read.sp
+	$(PYTHON) scripts/guard_ring_check.py build/gds/sample_guard_ring.gds 'guard_ring_*'
 
 # Fit the device models from ngspice DC points, then compare every estimate with ngspice
 sizing: | $(ENVIRONMENT)
@@ -95,6 +98,10 @@ mc: all
 # Draw the butterfly and N-curve plots, and the small butterfly of the datasheet
 plots: extracted
 	$(PYTHON) scripts/stability_plots.py build/extracted --folder build/plots --doc doc/butterfly.png
+
+# Draw the layout pictures of the primitive samples into doc/
+pictures: $(SAMPLES:%=build/gds/%.gds)
+	$(PYTHON) scripts/layout_pictures.py $(SAMPLES) --gds build/gds --out doc
 
 # Time the array read bench on the schematic, C-only and RC netlists, outside CI
 timing: all

@@ -5,12 +5,22 @@ import sys
 from pathlib import Path
 
 from capsa.cells.array import BitcellArray
-from capsa.cells.bitcell import Bitcell, BitcellCore
+from capsa.cells.bitcell import Bitcell, BitcellCore, BitcellStrap
+from capsa.cells.samples import DecapSample, GuardRingSample, MatchedPairSample, mos_array_sample, tap_strap_sample
 from capsa.sizing import load_table
 
 GENERATOR = "capsa.build"
 
-CELLS = ("bitcell_sym", "bitcell_asym", "array16")
+CELLS = (
+    "bitcell_sym",
+    "bitcell_asym",
+    "array16",
+    "sample_mos_array",
+    "sample_tap_strap",
+    "sample_guard_ring",
+    "sample_matched_pair",
+    "sample_decap_array",
+)
 
 
 def make_cell(name: str):
@@ -21,6 +31,18 @@ def make_cell(name: str):
     # Array of the tile: 16 rows of 16 data columns and the dummy column
     if name == "array16":
         return BitcellArray("array16", BitcellCore(table["bitcell_asym"]), rows=16, columns=17)
+
+    # Samples of the primitives, sized as the tile uses them
+    if name == "sample_mos_array":
+        return mos_array_sample()
+    if name == "sample_tap_strap":
+        return tap_strap_sample(BitcellStrap(BitcellCore(table["bitcell_asym"])).ties()["substrate"])
+    if name == "sample_guard_ring":
+        return GuardRingSample()
+    if name == "sample_matched_pair":
+        return MatchedPairSample()
+    if name == "sample_decap_array":
+        return DecapSample()
     return Bitcell(table[name])
 
 

@@ -1,11 +1,6 @@
-"""SPICE, GDS and LEF writers shared by all primitives and cells.
+"""SPICE, GDS and LEF writers."""
 
-A Drawing holds one cell in its own klayout.db layout, together with copies of
-the child cells it places. It writes its own cell alone to a GDS file, with
-children kept as references, so that make can merge the files of a hierarchy.
-"""
-
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import klayout.db as kdb
@@ -78,6 +73,14 @@ class Drawing:
 
     def bbox(self) -> kdb.Box:
         return self.cell.bbox()
+
+    def move_to_origin(self) -> kdb.Trans:
+        """Move the cell's shapes, children and ports so its drawn box starts at the origin; return the move."""
+        box = self.bbox()
+        move = kdb.Trans(-box.left, -box.bottom)
+        self.cell.transform(move)
+        self.ports = [replace(port, box=port.box.transformed(move)) for port in self.ports]
+        return move
 
     # GDS view
 

@@ -23,7 +23,11 @@ Configuration
        subcircuit and its LEF from build/, extracted with RC parasitics.
        array16, the tile's array, with its merged GDS and its SPICE
        subcircuit, extracted with C-only parasitics and with no LEF
-       (Bit-cell array, and Budget, section Netlists of each row)
+       (Bit-cell array, and Budget, section Netlists of each row). One
+       sample of each primitive, sample_mos_array, sample_tap_strap,
+       sample_guard_ring, sample_matched_pair and sample_decap_array, each
+       with its merged GDS, its SPICE subcircuit and its LEF, extracted with
+       RC parasitics (Primitives)
    * - Rebuilt views
      - The SPICE and LEF views under views/, compared with the fresh build
    * - Benches
@@ -41,10 +45,12 @@ Configuration
        the bit line's share of the read access (Budget, section Access
        budget)
    * - Faults
-     - weak_access_min_length, meant to fail leak0_ratio, and
-       weak_pulldown_narrow, meant to fail read_snm1. Each is a patch in
+     - weak_access_min_length, meant to fail leak0_ratio,
+       weak_pulldown_narrow, meant to fail read_snm1, and poly_spacing_cut,
+       meant to fail drc on sample_matched_pair. Each is a patch in
        ``tests/faults/`` that signoff applies to a copy of the project, which
-       it then rebuilds with ``make`` (Sizing study, section Faults).
+       it then rebuilds with ``make`` (Sizing study, section Faults, and
+       Primitives, section MatchedPair).
 
 Open items
 ==========
@@ -93,10 +99,17 @@ fails yet, and capsa:bench:mc_make_target, which is built. The step dropped
 capsa:cell:array, capsa:study:trial_array_timing and capsa:study:rc_artifacts,
 which are done (Bit-cell array and Budget).
 
+The primitives step dropped the rows of GuardRing, DecapArray, MatchedPair
+and their samples, which are signed off now, and capsa:fault:poly_spacing_cut,
+which signoff's faults check catches. It narrowed
+capsa:check:guard_ring_continuity to the sense amplifier's ring, since the
+check runs on the GuardRing sample in ``make test``. The lock had gained no
+row since the array step.
+
 Own checks after signoff
 ========================
 
-``make test`` runs four checks of the project's own on the results of
+``make test`` runs five checks of the project's own after
 ``signoff run``. Each fails when its input is missing or can't be read.
 
 .. list-table:: Own checks
@@ -121,6 +134,10 @@ Own checks after signoff
        a hand calculation from the cell's read current and the bit line's
        extracted capacitance (Bit-cell array, section Bit-line delay against
        a hand calculation)
+   * - ``scripts/guard_ring_check.py``
+     - The Activ and the Metal1 of the ring in sample_guard_ring, each of
+       which must form one closed loop (Primitives, section Continuity
+       check)
 
 Run time
 ========

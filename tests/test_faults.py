@@ -1,4 +1,4 @@
-"""Fault patches of the bit cells."""
+"""Fault patches."""
 
 import shutil
 import subprocess
@@ -12,11 +12,15 @@ from conftest import REPO, edited_table
 FAULTS = REPO / "tests" / "faults"
 PATCHES = sorted(FAULTS.glob("*.patch"))
 
-# Device and size that each fault changes, and the row that it is meant to fail
+# Device and size that each sizing fault changes, and the row that it is meant to fail
 CHANGES = {
     "weak_access_min_length": ("PGL", "length", "spec:leak0_ratio"),
     "weak_pulldown_narrow": ("PDR", "width", "spec:read_snm1"),
 }
+SIZING_PATCHES = [patch for patch in PATCHES if patch.stem in CHANGES]
+
+# Drawing faults and the item that each must fail
+DRAWN = {"poly_spacing_cut": "drc:sample_matched_pair"}
 
 
 def patched_copy(folder, patch):
@@ -46,10 +50,11 @@ def sizes_in(folder, table) -> dict:
 
 def test_every_fault_has_a_patch_and_an_entry():
     print(f"faults: {len(PATCHES)} patches in {FAULTS}")
-    assert {patch.stem for patch in PATCHES} == set(CHANGES)
+    assert {patch.stem for patch in PATCHES} == set(CHANGES) | set(DRAWN)
     entries = tomllib.loads((REPO / "signoff" / "sram.toml").read_text())["fault"]
     listed = {entry["patch"]: entry["fails"] for entry in entries}
-    for name, (_, _, fails) in CHANGES.items():
+    expected = {name: fails for name, (_, _, fails) in CHANGES.items()} | DRAWN
+    for name, fails in expected.items():
         assert listed[f"tests/faults/{name}.patch"] == fails
 
 
@@ -58,7 +63,7 @@ def test_patch_says_it_is_a_deliberate_test_bug(patch):
     assert patch.read_text().splitlines()[0].lower().startswith("deliberate test bug")
 
 
-@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+@pytest.mark.parametrize("patch", SIZING_PATCHES, ids=lambda path: path.stem)
 def test_patch_changes_only_its_device(patch, tmp_path):
     print(f"faults: applying {patch.name} to a copy")
     device, size, _ = CHANGES[patch.stem]
@@ -79,7 +84,27 @@ def test_patch_changes_only_its_device(patch, tmp_path):
 
 def test_garbled_patch_does_not_apply(tmp_path):
     garbled = tmp_path / "garbled.patch"
-    garbled.write_text(PATCHES[0].read_text().replace("devices[name] = read_device", "devices[name] = read_nothing"))
+    garbled.write_text((FAULTS / "weak_access_min_length.patch").read_text().replace("devices[name] = read_device", "devices[name] = read_nothing"))
     shutil.copytree(REPO / "capsa", tmp_path / "capsa", ignore=shutil.ignore_patterns("__pycache__"))
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(garbled)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def poly_spacings(folder) -> list[int]:
+    """Widths in nm of every GatPoly space under Gat.b in the matched pair sample drawn by the copy in folder."""
+    code = (
+        "from capsa.cells.samples import MatchedPairSample; from capsa.tech import load_kit; "
+        "kit = load_kit('ihp-sg13g2'); poly = MatchedPairSample().draw().region('GatPoly'); "
+        "print(' '.join(str(pair.distance()) for pair in poly.space_check(kit.value('Gat.b')).each()))"
+    )
+    result = subprocess.run([sys.executable, "-c", code], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return [int(word) for word in result.stdout.split()]
+
+
+def test_poly_spacing_cut_draws_one_space_under_gat_b(tmp_path):
+    print("faults: applying poly_spacing_cut.patch to a copy")
+    assert poly_spacings(REPO) == []
+    spaces = poly_spacings(patched_copy(tmp_path / "copy", FAULTS / "poly_spacing_cut.patch"))
+    print(f"faults: GatPoly spaces under Gat.b in the copy: {spaces} nm")
+    assert spaces == [170]

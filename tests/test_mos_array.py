@@ -140,6 +140,41 @@ def test_nmos_draws_no_psd_or_nwell():
     assert drawing.region("NWell").is_empty()
 
 
+# Metal1 area
+
+# Random draws at review in which a lone array failed M1.d, each with one contact row
+LONE_ARRAYS = [
+    pytest.param(dict(device=PMOS, width=0.38, length=1.78, fingers=3), id="pmos-0.38-1.78-f3"),
+    pytest.param(dict(device=NMOS, width=0.32, length=1.97, fingers=5), id="nmos-0.32-1.97-f5"),
+    pytest.param(dict(device=PMOS, width=0.97, length=1.17, fingers=5, shared_diffusion=False), id="pmos-0.97-1.17-f5-split"),
+]
+
+
+@pytest.mark.parametrize("change", LONE_ARRAYS)
+def test_every_metal1_pad_of_a_lone_array_meets_m1_d(change):
+    mos = array(**change)
+    pads = list(mos.draw().region("Metal1").each())
+    least = min(pad.area() for pad in pads)
+    print(f"mos array: {mos.name}: {len(pads)} pads, least {least} nm2 against M1.d {KIT.value('M1.d')} nm2")
+    assert len(pads) == len(mos.contact_columns())
+    assert least >= KIT.value("M1.d")
+
+
+@pytest.mark.parametrize("change", LONE_ARRAYS)
+def test_pads_left_for_routing_keep_the_contact_height(change):
+    mos = array(pad_area=False, **change)
+    heights = {pad.bbox().height() for pad in mos.draw().region("Metal1").each()}
+    assert heights == {KIT.value("Cnt.a")}
+    assert mos.name.endswith("_routed") and not array(**change).name.endswith("_routed")
+
+
+def test_grown_pads_keep_m1_b_between_columns():
+    mos = array(width=0.32, length=0.13, fingers=4)
+    pads = sorted((pad.bbox() for pad in mos.draw().region("Metal1").each()), key=lambda box: box.left)
+    gaps = [right.left - left.right for left, right in zip(pads, pads[1:])]
+    assert min(gaps) >= KIT.value("M1.b")
+
+
 # SPICE view
 
 @pytest.mark.parametrize(

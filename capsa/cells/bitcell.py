@@ -91,7 +91,7 @@ class BitcellCore:
         arrays = {}
         for name, size in self.sizing.devices.items():
             try:
-                arrays[name] = MosArray(size.device, size.width, size.length, kit=self.kit)
+                arrays[name] = MosArray(size.device, size.width, size.length, pad_area=False, kit=self.kit)
             except RuleError as error:
                 raise RuleError(f"{self.sizing.cell}.{name}: {error}") from error
         return arrays

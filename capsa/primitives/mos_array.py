@@ -1,11 +1,4 @@
-"""MOS finger array with shared diffusion.
-
-In its own frame the channel runs along x: diffusion columns and vertical gate
-fingers alternate from left to right, and the channel spans y from -width/2 to
-width/2. Column 0 is a source, and sources and drains alternate. A finger
-narrower than a contact pad gets dog-bone pads around its contacts, as the
-kit's own devices do.
-"""
+"""MOS finger array."""
 
 from dataclasses import dataclass
 
@@ -25,6 +18,7 @@ class MosArray:
     fingers: int = 1
     shared_diffusion: bool = True
     contact_rows: int = 1
+    pad_area: bool = True
     kit: str = "ihp-sg13g2"
 
     def __post_init__(self):
@@ -114,7 +108,8 @@ class MosArray:
     def name(self) -> str:
         kind = "pmos" if self.is_pmos else "nmos"
         shared = "" if self.shared_diffusion else "_split"
-        return f"mos_{kind}_w{self.width_nm}_l{self.length_nm}_f{self.fingers}_c{self.contact_rows}{shared}"
+        routed = "" if self.pad_area else "_routed"
+        return f"mos_{kind}_w{self.width_nm}_l{self.length_nm}_f{self.fingers}_c{self.contact_rows}{shared}{routed}"
 
     # Positions in the array's own frame
 
@@ -205,10 +200,23 @@ class MosArray:
         half = self.tech.value("Cnt.a") // 2
         endcap = self.tech.value("M1.c1")
         ys = self.contact_ys()
+        reach = self.pad_reach
         for x in self.contact_columns():
             for y in ys:
                 drawing.box("Cont", x - half, y - half, x + half, y + half)
-            drawing.box("Metal1", x - half - endcap, ys[0] - half, x + half + endcap, ys[-1] + half)
+            drawing.box("Metal1", x - half - endcap, -reach, x + half + endcap, reach)
+
+    @property
+    def pad_reach(self) -> int:
+        """Half the height of a column's Metal1 pad, grown across the channel to M1.d with pad_area."""
+        ys = self.contact_ys()
+        reach = ys[-1] + self.tech.value("Cnt.a") // 2
+        if not self.pad_area:
+            return reach
+        width = self.tech.value("Cnt.a") + 2 * self.tech.value("M1.c1")
+        step = 2 * self.tech.grid
+        height = -(-self.tech.value("M1.d") // width)
+        return max(reach, -(-height // step) * step // 2)
 
     def add_implant_and_well(self, drawing: Drawing) -> None:
         if not self.is_pmos:

@@ -2,14 +2,18 @@
 
 Capsa is a Python library of typed layout primitives for the IHP SG13G2 kit and of the memory blocks built from them, for chips that put small SRAMs beside busy logic. Each primitive and cell is a dataclass that writes a SPICE subcircuit, a GDS cell drawn through klayout.db and a LEF abstract from one set of parameters. Every cell is written to its own GDS file, and make merges the files of a block into one hierarchy.
 
-The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read from a dummy bit line. Its bit cells at their final sizes, the hand sizing, the sizing study, the leakage bench, the stability benches and the bit-cell array of the tile with its read bench are built so far.
+The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read from a dummy bit line. The five primitives with a signed-off sample of each, its bit cells at their final sizes, the hand sizing, the sizing study, the leakage bench, the stability benches and the bit-cell array of the tile with its read bench are built so far.
 
 ## What is built
 
 | Part | Kind | State |
 |---|---|---|
-| MosArray | primitive | Drawn and signed off inside both bit cells. No sample of it is signed off on its own yet. |
-| TapStrap | primitive | Drawn and signed off inside both bit cells. No sample of it is signed off on its own yet. |
+| MosArray | primitive | Signed off inside both bit cells and on its own in sample_mos_array |
+| TapStrap | primitive | Signed off inside both bit cells and on its own in sample_tap_strap |
+| GuardRing | primitive | Signed off in sample_guard_ring, a substrate ring round the sense amplifier's input pair |
+| DecapArray | primitive | Signed off in sample_decap_array, the tile's PMOS decap unit. Its capacitance per area is written to the Primitives guide from an ngspice run and checked against the gate oxide capacitance. |
+| MatchedPair | primitive | Signed off in sample_matched_pair, the sense amplifier's bit-line input pair with dummies |
+| guard-ring continuity | own check | The ring's Activ and Metal1 each form one closed loop, run on sample_guard_ring |
 | bitcell_sym | cell | Passes DRC, LVS, extraction and LEF in signoff. The frozen reference, the smallest symmetric cell that meets the stability rows. |
 | bitcell_asym | cell | Passes DRC, LVS, extraction and LEF in signoff, at the final sizes of the sizing study |
 | BitcellArray | array generator | Tiles a core into rows and mirrored columns with tap straps and a VDD bus |
@@ -34,12 +38,13 @@ The tile rows of the specification are still open, because the tile and its benc
 | Command | What it does |
 |---|---|
 | `make` | Builds every GDS, SPICE and LEF view into build/ |
-| `make test` | Runs pytest, then `signoff run signoff/sram.toml`, the area hand check, the leakage proof, the SNM proof and the bit-line hand check, then prints signoff/pending |
+| `make test` | Runs pytest, then `signoff run signoff/sram.toml`, the area hand check, the leakage proof, the SNM proof, the bit-line hand check and the guard-ring continuity check, then prints signoff/pending |
 | `make sizing` | Refits the hand-sizing device models from ngspice and rewrites their tables in doc/ |
 | `make study` | Sizes the reference and then the asymmetric cell on the benches, and rewrites the sizing table, its records and its tables. Not run in CI. |
 | `make crossings` | Runs the butterfly and write-trip benches at three crossings of the datasheet range and rewrites their table in doc/. Not run in CI. |
 | `make mc SAMPLES=N` | Runs the butterfly and write-trip benches through `signoff sim` at tt with N mismatch samples |
 | `make plots` | Draws the butterfly and N-curve plots into build/plots, and the small butterfly of the stability guide into doc/ |
+| `make pictures` | Draws the layout pictures of the primitive samples into doc/ |
 | `make timing` | Times the array read bench on one thread on the schematic, C-only and RC netlists of array16. Not run in CI. |
 
 `make test` stops at the first step that fails. A full run ends in SIGNOFF OPEN while rows of the specification stay open, and CI passes on that verdict only because every failure is on the pending list.
@@ -62,7 +67,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 |---|---|
 | capsa/ | The library. Rule values in tech.py, one module per primitive in primitives/, one per cell in cells/, the sizing table and the hand sizing in sizing/ |
 | benches/ | ngspice decks that signoff runs, one per bench |
-| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator and the array timing |
+| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the guard-ring continuity check, the decap capacitance run and the layout pictures |
 | signoff/ | sram.toml, the locked sram.limits.toml, the pending list and the records of the leakage row's three attempts |
 | views/ | Generated SPICE and LEF views of the signed-off cells, committed with their generator |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for fault patches |
@@ -72,6 +77,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 
 | Title | File |
 |---|---|
+| Primitives | doc/primitives.rst |
 | Bit cells | doc/bitcell.rst |
 | Hand sizing | doc/hand_sizing.rst |
 | Sizing study | doc/sizing_study.rst |
