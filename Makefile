@@ -7,7 +7,8 @@
 #   make crossings  stability benches at the three crossings, table into doc/
 #   make mc SAMPLES=N  stability benches with N mismatch samples at tt
 #   make plots   butterfly and N-curve plots into build/plots and doc/
-#   make pictures  layout pictures of the primitive samples into doc/
+#   make pictures  layout pictures of the primitive samples and the periphery into doc/
+#   make tables  periphery result tables into doc/, after a signoff run
 #   make timing  time the array read bench on one thread, outside CI
 
 # Make the virtual environment with the package and its test extra on first
@@ -19,14 +20,16 @@ endif
 
 CELLS := bitcell_sym bitcell_asym
 SAMPLES := sample_mos_array sample_tap_strap sample_guard_ring sample_matched_pair sample_decap_array
+PERIPHERY := flip_flop precharge write_driver sample_column_pair
 ARRAYS := array16
 SOURCES := $(shell find capsa -name '*.py' -o -name '*.toml')
 
-GDS := $(CELLS:%=build/gds/%.gds) $(SAMPLES:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
-SPICE := $(CELLS:%=build/spice/%.spice) $(SAMPLES:%=build/spice/%.spice) $(ARRAYS:%=build/spice/%.spice)
-LEF := $(CELLS:%=build/lef/%.lef) $(SAMPLES:%=build/lef/%.lef)
+BLOCKS := $(CELLS) $(SAMPLES) $(PERIPHERY)
+GDS := $(BLOCKS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
+SPICE := $(BLOCKS:%=build/spice/%.spice) $(ARRAYS:%=build/spice/%.spice)
+LEF := $(BLOCKS:%=build/lef/%.lef)
 
-.PHONY: all test unit signoff pending views sizing study extracted crossings mc plots pictures timing clean
+.PHONY: all test unit signoff pending views sizing study extracted crossings mc plots pictures tables timing clean
 
 # Keep the part lists that the merge reads
 .SECONDARY:
@@ -99,9 +102,13 @@ mc: all
 plots: extracted
 	$(PYTHON) scripts/stability_plots.py build/extracted --folder build/plots --doc doc/butterfly.png
 
-# Draw the layout pictures of the primitive samples into doc/
-pictures: $(SAMPLES:%=build/gds/%.gds)
-	$(PYTHON) scripts/layout_pictures.py $(SAMPLES) --gds build/gds --out doc
+# Draw the layout pictures of the primitive samples and the periphery into doc/
+pictures: $(SAMPLES:%=build/gds/%.gds) $(PERIPHERY:%=build/gds/%.gds)
+	$(PYTHON) scripts/layout_pictures.py $(SAMPLES) $(PERIPHERY) --gds build/gds --out doc
+
+# Write the periphery's result tables into doc/ from the values of the last signoff run
+tables: | $(ENVIRONMENT)
+	$(PYTHON) scripts/periphery_tables.py build/signoff/sram/spec/values.csv --out doc
 
 # Time the array read bench on the schematic, C-only and RC netlists, outside CI
 timing: all

@@ -6,7 +6,12 @@ from pathlib import Path
 
 from capsa.cells.array import BitcellArray
 from capsa.cells.bitcell import Bitcell, BitcellCore, BitcellStrap
+from capsa.cells.column import ColumnFrame
+from capsa.cells.column_pair import ColumnPair
+from capsa.cells.flip_flop import FlipFlop
+from capsa.cells.precharge import Precharge
 from capsa.cells.samples import DecapSample, GuardRingSample, MatchedPairSample, mos_array_sample, tap_strap_sample
+from capsa.cells.write_driver import WriteDriver
 from capsa.sizing import load_table
 
 GENERATOR = "capsa.build"
@@ -20,6 +25,10 @@ CELLS = (
     "sample_guard_ring",
     "sample_matched_pair",
     "sample_decap_array",
+    "flip_flop",
+    "precharge",
+    "write_driver",
+    "sample_column_pair",
 )
 
 
@@ -43,6 +52,17 @@ def make_cell(name: str):
         return MatchedPairSample()
     if name == "sample_decap_array":
         return DecapSample()
+
+    # Periphery under each column of the asymmetric cores
+    frame = ColumnFrame(BitcellCore(table["bitcell_asym"]))
+    if name == "flip_flop":
+        return FlipFlop(frame)
+    if name == "precharge":
+        return Precharge(frame)
+    if name == "write_driver":
+        return WriteDriver(frame)
+    if name == "sample_column_pair":
+        return ColumnPair("sample_column_pair", BitcellCore(table["bitcell_asym"]))
     return Bitcell(table[name])
 
 

@@ -3,10 +3,10 @@ Budget
 ======
 
 This guide splits the 2.5 ns read access of the specification into shares
-for each stage of the read, gives the measured cost of simulating the array,
-says which rows run on C-only and which on RC parasitics, and estimates what a
-full ``signoff run`` will cost once the tile lands, against 60 minutes on two
-cores.
+for each stage of the read and the clock cycle into its phases. It gives the
+measured cost of simulating the array, says which rows run on C-only and
+which on RC parasitics, and estimates what a full ``signoff run`` will cost
+once the tile lands, against 60 minutes on two cores.
 
 Access budget
 =============
@@ -55,6 +55,47 @@ at ss_slow for a one and 81.8 ps for a zero (Bit-cell array, section Read
 bench). The share leaves room for the tile's own load on each bit line, the
 precharge-equaliser, the write driver and the sense amplifier's inputs, which
 may nearly triple the bit line's capacitance before the share is used up.
+
+Cycle budget
+============
+
+One CLK cycle holds an access while CLK is high and the precharge while CLK is
+low. The target period at ss_slow is 5.0 ns, 200 MHz, with CLK high for
+3.5 ns and low for 1.5 ns. Every share below is judged at every corner, so
+the faster corners keep the same budget with more to spare.
+
+.. list-table:: Shares of the cycle at ss_slow
+   :header-rows: 1
+
+   * - Phase
+     - Share
+     - Held by
+   * - CLK high, the registers capture and the word line rises to 50%
+     - 0.6 ns
+     - The decoder bench, not built yet
+   * - CLK high, a read from the word line at 50% to DOUT at 50%
+     - 2.5 ns
+     - read_access, with the shares of the access budget above
+   * - CLK high, a write from the word line at 50% until the pulled node
+       passes half the supply
+     - 1.0 ns
+     - write_time0 and write_time1 on the write bench
+   * - CLK high, margin after a read
+     - 0.4 ns
+     -
+   * - CLK low, the precharge-equaliser restores both bit lines after a
+       full-swing write, to within 5% of VDD and 10 mV of each other
+     - 1.0 ns
+     - precharge_time on the precharge bench
+   * - CLK low, margin
+     - 0.5 ns
+     -
+
+A read uses the whole CLK high phase. A write needs the decode and its own
+1.0 ns, which leaves 1.9 ns before CLK falls, and the word line of a write
+stays high until CLK falls (Design review of the plan, finding 16). The
+precharge follows the hardest case, a bit line pulled to VSS by a write,
+since a read moves a bit line by a few hundred millivolts only.
 
 Measured rates
 ==============

@@ -72,9 +72,10 @@ Build steps follow Capsa architecture, section Build order.
      - Selective inversion, the 32x32 tile, a tile variant on the reference
        cell and the retention-voltage bench (next release)
 
-Steps 1 to 3 are built, with the final bit-cell sizes of the sizing study. Of
-step 5, the array and its timing are built. They cover findings 22 and 23,
-and parts of findings 15, 17 and 21. The Status column says "built" only where
+Steps 1 to 4 are built, with the final bit-cell sizes of the sizing study. Of
+step 5, the array and its timing, the precharge-equaliser and the write driver
+with its DIN register are built. They cover findings 22 and 23,
+and parts of findings 11, 15, 17, 19 and 21. The Status column says "built" only where
 the covering test or run exists in the project, and "not built yet" for every
 part still to come.
 
@@ -256,9 +257,14 @@ tile, Benches, Own checks beyond signoff and Corners and budgets.
        values. A bench measures the setup and hold times, and the datasheet
        and the Liberty state them.
      - Pattern bench in which ADDR, WE and DIN change right after their hold
-       time, and the setup and hold bench.
+       time, and the setup and hold bench. For DIN alone, the write bench,
+       which changes DIN 0.1 ns after each rising CLK edge and needs both
+       writes to land (Write driver).
      - 5, 7, 9, 10
-     - not built yet
+     - Partly built. The write driver reads DIN only through its
+       edge-triggered register, and the write bench passes at every corner.
+       The ADDR and WE registers, the pattern bench and the setup and hold
+       bench are not built yet.
    * - 12
      - A write fired the sense amplifiers. The written row's dummy cell pulls
        the timing line down, sense enable rises, and DOUT takes the written
@@ -383,7 +389,10 @@ Review of the revision
      - Pattern bench that writes word 0, writes other data to word 15 and
        then reads word 0, and a standby supply-current case with WE high.
      - 5, 7, 9
-     - not built yet
+     - Partly built. The write driver pulls only while its WEN input is high
+       and takes DIN from its register. The control cell that raises WEN
+       only while the registered WE and CLK are high, the pattern bench and
+       the standby case are not built yet.
    * - 20
      - The decap fault doubled the pattern cost. A fault that fails
        supply_collapse re-extracts the tile and reruns the row's bench at

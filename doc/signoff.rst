@@ -27,7 +27,10 @@ Configuration
        sample of each primitive, sample_mos_array, sample_tap_strap,
        sample_guard_ring, sample_matched_pair and sample_decap_array, each
        with its merged GDS, its SPICE subcircuit and its LEF, extracted with
-       RC parasitics (Primitives)
+       RC parasitics (Primitives). The periphery under each column,
+       flip_flop, precharge and write_driver, and the assembly
+       sample_column_pair, each with its merged GDS, its SPICE subcircuit
+       and its LEF, extracted with RC parasitics (Column periphery)
    * - Rebuilt views
      - The SPICE and LEF views under views/, compared with the fresh build
    * - Benches
@@ -38,12 +41,18 @@ Configuration
        (Stability benches). The N-curve bench is not listed, because no row
        judges its figures. The SNM proof runs it. The array read bench
        ``arrayread``, which signoff runs on array16 at every corner
-       (Bit-cell array).
+       (Bit-cell array). The precharge and write benches, which signoff
+       runs at every corner on one column of 16 extracted cells with the
+       extracted precharge-equaliser and write driver
+       (Precharge-equaliser, Write driver).
    * - Rows of the project's own
      - array_bitline_delay0 and array_bitline_delay1, which hold the
        bit-line delays of the array read bench to 300 ps at every corner,
        the bit line's share of the read access (Budget, section Access
-       budget)
+       budget). precharge_time, write_time0 and write_time1, which hold the
+       precharge and each write to 1.0 ns at every corner, and write_flips,
+       which needs both writes of the write bench to land (Budget, section
+       Cycle budget)
    * - Faults
      - weak_access_min_length, meant to fail leak0_ratio,
        weak_pulldown_narrow, meant to fail read_snm1, and poly_spacing_cut,
@@ -105,6 +114,12 @@ which signoff's faults check catches. It narrowed
 capsa:check:guard_ring_continuity to the sense amplifier's ring, since the
 check runs on the GuardRing sample in ``make test``. The lock had gained no
 row since the array step.
+
+The periphery step dropped capsa:cell:precharge and capsa:cell:write_driver,
+which are signed off with their benches. The write driver reads DIN only
+through its register. The WE register and the control cell that make WEN
+stand under capsa:cell:control, and the setup and hold times under
+capsa:bench:setup_hold.
 
 Own checks after signoff
 ========================

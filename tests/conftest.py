@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as kdb
+import pytest
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -17,6 +18,16 @@ if str(REPO) not in sys.path:
 
 from capsa.sizing import TABLE_PATH  # noqa: E402
 from capsa.tech import nm  # noqa: E402
+
+
+@pytest.fixture(scope="session")
+def frame():
+    """The column frame of the asymmetric core, under which the periphery is drawn."""
+    from capsa.cells.bitcell import BitcellCore
+    from capsa.cells.column import ColumnFrame
+    from capsa.sizing import load_table
+
+    return ColumnFrame(BitcellCore(load_table()["bitcell_asym"]))
 
 
 def load_script(name: str):

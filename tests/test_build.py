@@ -98,3 +98,34 @@ def test_merge_fails_on_empty_list(tmp_path):
     result = merge(tmp_path / "merged.gds", listing)
     assert result.returncode != 0
     assert not (tmp_path / "merged.gds").exists()
+
+
+def shapes(drawing) -> dict:
+    """Every layer's merged shapes and texts of one drawn cell, by layer."""
+    result = {}
+    for index in drawing.layout.layer_indexes():
+        info = drawing.layout.get_info(index)
+        region = kdb.Region(drawing.cell.begin_shapes_rec(index)).merged()
+        texts = sorted(str(text) for text in kdb.Texts(drawing.cell.begin_shapes_rec(index)).each())
+        if not region.is_empty() or texts:
+            result[(info.layer, info.datatype)] = (region, texts)
+    return result
+
+
+def test_parts_of_the_same_name_are_drawn_alike():
+    # Every block writes its parts into one folder, so two unlike parts of one name would overwrite each other
+    from capsa.build import CELLS, make_cell
+
+    seen = {}
+    for block in CELLS:
+        cell = make_cell(block)
+        for part in [*cell.parts(), cell]:
+            drawn = shapes(part.draw())
+            if part.name in seen:
+                first_block, first = seen[part.name]
+                assert first.keys() == drawn.keys(), f"{part.name} of {block} differs from that of {first_block}"
+                for layer, (region, texts) in drawn.items():
+                    assert (region ^ first[layer][0]).is_empty() and texts == first[layer][1], f"{part.name} of {block}: layer {layer}"
+            else:
+                seen[part.name] = (block, drawn)
+    print(f"build: {len(seen)} part names over {len(CELLS)} blocks")

@@ -39,6 +39,7 @@ class BitcellArray:
     columns: int
     rows_per_strap: int = 2
     bus_width: float = 0.6
+    label: bool = True
 
     def __post_init__(self):
         for field_name in ("rows", "columns", "rows_per_strap"):
@@ -171,18 +172,18 @@ class BitcellArray:
         for column in range(self.columns):
             for name, x in ((f"BL[{column}]", plan.bitline), (f"BLB[{column}]", plan.mirror_x(plan.bitline))):
                 middle = self.column_x(column, x)
-                drawing.port(name, "Metal2", kdb.Box(middle - half, 0, middle + half, strap))
+                drawing.port(name, "Metal2", kdb.Box(middle - half, 0, middle + half, strap), label=self.label)
 
         # Word lines on the left segment of column 0
         half = rule("M3.a") // 2
         for row in range(self.rows):
             y = self.row_bottom(row) + plan.wl_left
-            drawing.port(f"WL[{row}]", "Metal3", kdb.Box(0, y - half, plan.centre, y + half), direction="INPUT")
+            drawing.port(f"WL[{row}]", "Metal3", kdb.Box(0, y - half, plan.centre, y + half), direction="INPUT", label=self.label)
 
         # Supplies: the bus and the bottom strap's Metal3
         width = self.columns * plan.width
-        drawing.port("VDD", "Metal3", kdb.Box(0, self.bus_bottom, width, self.top), use="POWER")
-        drawing.port("VSS", "Metal3", kdb.Box(0, 0, width, strap), use="GROUND")
+        drawing.port("VDD", "Metal3", kdb.Box(0, self.bus_bottom, width, self.top), use="POWER", label=self.label)
+        drawing.port("VSS", "Metal3", kdb.Box(0, 0, width, strap), use="GROUND", label=self.label)
 
     # Schematic
 
