@@ -218,6 +218,26 @@ The whole ``signoff run signoff/sram.toml`` was timed pinned to two cores with
      - 121.4 s
      - 213.3 s
      - SIGNOFF OPEN
+   * - Primitives, commit a754274
+     - First
+     - 176.8 s
+     - 261.1 s
+     - SIGNOFF OPEN
+   * - Primitives, commit a754274
+     - Second
+     - 165.2 s
+     - 243.4 s
+     - SIGNOFF OPEN
+   * - Periphery, commit bbc6a26
+     - First
+     - 153.9 s
+     - 268.2 s
+     - SIGNOFF OPEN
+   * - Periphery, commit bbc6a26
+     - Second
+     - 153.8 s
+     - 262.3 s
+     - SIGNOFF OPEN
 
 The run of step 2 holds DRC, LVS, extraction and LEF of the two bit cells and
 one leakage bench at tt_hot, which takes about 1 s. The run of step 3 adds the
@@ -228,5 +248,14 @@ copy of the project rebuilt and run on its row, which took 4 s in ``make
 test``. The array step adds array16's DRC, LVS and C-only extraction and
 its read bench at seven corners, about 14 s of one core each, which take
 most of the added 150 core seconds. No tile bench is simulated yet. The
-Budget guide estimates the run once the tile lands. The own checks and the
-unit tests, which ``make test`` runs besides signoff, were not timed apart.
+Budget guide estimates the run once the tile lands.
+
+The primitives step adds the five samples' DRC, LVS, extraction and LEF and
+the poly_spacing_cut fault. While both of its runs took place, the sizing
+study ran on four other cores of the same machine, which shares the memory
+and disk with the pinned cores, so its wall times are the least reliable of
+the table. The periphery step adds flip_flop, precharge, write_driver and
+sample_column_pair, and the precharge and write benches at seven corners,
+14 ngspice runs. Its runs took place with the
+same study on four other cores. The own checks and the unit tests, which
+``make test`` runs besides signoff, were not timed apart.
