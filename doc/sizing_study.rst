@@ -370,9 +370,13 @@ the extraction's match refused it. The generator now runs the gap lines of Q
 and QB to their pull-down drains, which leaves every cell of ordinary sizes
 as it was drawn.
 
-The tables below come from the reference step of ``make study`` (78
-candidates, 15 minutes on four workers) and from the asymmetric step run after
-that repair with the same options (162 candidates, 25 minutes).
+The tables below and the three records come from one whole run of ``make
+study`` with four workers, 78 reference candidates and 162 asymmetric ones in
+50 minutes, while the machine's other four cores ran tests and sign-off runs.
+It ranked ties at the stated resolution, so the pairings record now names the
+PGR of 0.13 um as the least-ratio0 candidate of that attempt. That candidate
+and the one of 0.15 um that an earlier run named leak the same with a zero
+stored, because PGR has no voltage across it in that state.
 
 Tables
 ======

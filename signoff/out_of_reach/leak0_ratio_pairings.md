@@ -8,4 +8,4 @@ PDR width from 0.15 to 0.3 um in 0.03 um steps, each with PGR length over 0.13, 
 
 The least ratio0 of a candidate that meets every row is 0.753 at tt_hot, against at most 0.5, from PUL 0.15/1 PUR 0.15/0.13 PDL 0.15/0.13 PDR 0.18/0.13 PGL 0.15/0.13 PGR 0.15/0.35.
 
-The least ratio0 of any candidate of this attempt is 0.753, from PUL 0.15/1 PUR 0.15/0.13 PDL 0.15/0.13 PDR 0.18/0.13 PGL 0.15/0.13 PGR 0.15/0.15, which misses read_snm1_mv at the crossings 65.7 at ff_1v08_85.
+The least ratio0 of any candidate of this attempt is 0.753, from PUL 0.15/1 PUR 0.15/0.13 PDL 0.15/0.13 PDR 0.18/0.13 PGL 0.15/0.13 PGR 0.15/0.13, which misses read_snm1_mv at the crossings 61.5 at ff_1v08_85.
