@@ -8,7 +8,7 @@
 #   make mc SAMPLES=N  stability benches with N mismatch samples at tt
 #   make plots   butterfly and N-curve plots into build/plots and doc/
 #   make pictures  layout pictures of the primitive samples and the periphery into doc/
-#   make tables  periphery result tables into doc/, after a signoff run
+#   make tables  periphery result tables and the offset histogram into doc/, after a signoff run
 #   make timing  time the array read bench on one thread, outside CI
 
 # Make the virtual environment with the package and its test extra on first
@@ -20,7 +20,7 @@ endif
 
 CELLS := bitcell_sym bitcell_asym
 SAMPLES := sample_mos_array sample_tap_strap sample_guard_ring sample_matched_pair sample_decap_array
-PERIPHERY := flip_flop precharge write_driver sample_column_pair
+PERIPHERY := flip_flop precharge write_driver sample_column_pair sense_amp
 ARRAYS := array16
 SOURCES := $(shell find capsa -name '*.py' -o -name '*.toml')
 
@@ -70,6 +70,7 @@ signoff: all | $(ENVIRONMENT)
 	$(PYTHON) scripts/snm_proof.py build/signoff/sram/spec/values.csv build/signoff/sram/netlists
 	$(PYTHON) scripts/bitline_hand_check.py build/signoff/sram/spec/values.csv build/signoff/sram/netlists benches/array_read.sp
 	$(PYTHON) scripts/guard_ring_check.py build/gds/sample_guard_ring.gds 'guard_ring_*'
+	$(PYTHON) scripts/guard_ring_check.py build/gds/sense_amp.gds 'guard_ring_*'
 
 # Fit the device models from ngspice DC points, then compare every estimate with ngspice
 sizing: | $(ENVIRONMENT)
@@ -106,9 +107,10 @@ plots: extracted
 pictures: $(SAMPLES:%=build/gds/%.gds) $(PERIPHERY:%=build/gds/%.gds)
 	$(PYTHON) scripts/layout_pictures.py $(SAMPLES) $(PERIPHERY) --gds build/gds --out doc
 
-# Write the periphery's result tables into doc/ from the values of the last signoff run
+# Write the periphery's result tables and the offset histogram into doc/ from the values of the last signoff run
 tables: | $(ENVIRONMENT)
 	$(PYTHON) scripts/periphery_tables.py build/signoff/sram/spec/values.csv --out doc
+	$(PYTHON) scripts/offset_histogram.py build/signoff/sram/spec/offset build/signoff/sram/spec/values.csv --out doc/offset_histogram.png
 
 # Time the array read bench on the schematic, C-only and RC netlists, outside CI
 timing: all

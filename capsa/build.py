@@ -11,6 +11,7 @@ from capsa.cells.column_pair import ColumnPair
 from capsa.cells.flip_flop import FlipFlop
 from capsa.cells.precharge import Precharge
 from capsa.cells.samples import DecapSample, GuardRingSample, MatchedPairSample, mos_array_sample, tap_strap_sample
+from capsa.cells.sense_amp import SenseAmp
 from capsa.cells.write_driver import WriteDriver
 from capsa.sizing import load_table
 
@@ -29,6 +30,7 @@ CELLS = (
     "precharge",
     "write_driver",
     "sample_column_pair",
+    "sense_amp",
 )
 
 
@@ -61,6 +63,8 @@ def make_cell(name: str):
         return Precharge(frame)
     if name == "write_driver":
         return WriteDriver(frame)
+    if name == "sense_amp":
+        return SenseAmp(frame)
     if name == "sample_column_pair":
         return ColumnPair("sample_column_pair", BitcellCore(table["bitcell_asym"]))
     return Bitcell(table[name])

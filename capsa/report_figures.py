@@ -1,5 +1,6 @@
 """Figures of a signoff report."""
 
+import csv
 import json
 import math
 from pathlib import Path
@@ -29,12 +30,14 @@ def read_values(values: Path) -> dict:
     values = Path(values)
     if not values.is_file():
         raise ReportError(f"values file {values} is missing")
-    lines = values.read_text().splitlines()
-    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+    with values.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0][:3] != ["row", "where", "value"]:
         raise ReportError(f"values file {values} has no header of row, where and value")
     figures = {}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split(",")
+
+    # Read quoted fields, as signoff quotes a place such as "tt, sigma of 40 samples"
+    for number, fields in enumerate(lines[1:], 2):
         if len(fields) < 3:
             raise ReportError(f"{values}:{number} has fewer than three fields")
         try:

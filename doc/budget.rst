@@ -39,11 +39,13 @@ a slow stage shows up in its own bench before the tile is built.
    * - The sense amplifier resolves
      - 0.4 ns
      - 1.5 ns
-     - The access bench, not built yet
+     - sense_delay0 and sense_delay1 on sense_amp hold this share and the
+       next together, 0.8 ns from SE at 50%, at every corner. The access
+       bench, not built yet, times them in the tile.
    * - DOUT is captured and driven to 50%
      - 0.4 ns
      - 1.9 ns
-     - The access bench, not built yet
+     - sense_delay0 and sense_delay1, with the share above
    * - Margin
      - 0.6 ns
      - 2.5 ns
@@ -214,11 +216,11 @@ architecture, section Corners and budgets).
    * - The precharge and write rows
      - a column of 16 cells with the precharge-equaliser and write driver
      - RC
-     - not built yet
-   * - offset_sigma
+     - built
+   * - offset_sigma and the rows of the sense bench
      - sense_amp
      - RC
-     - not built yet
+     - built
    * - The decoder's wrong_rows
      - row_decoder
      - RC

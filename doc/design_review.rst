@@ -75,7 +75,9 @@ Build steps follow Capsa architecture, section Build order.
 Steps 1 to 4 are built, with the final bit-cell sizes of the sizing study. Of
 step 5, the array and its timing, the precharge-equaliser and the write driver
 with its DIN register are built. They cover findings 22 and 23,
-and parts of findings 11, 15, 17, 19 and 21. The Status column says "built" only where
+and parts of findings 11, 15, 17, 19 and 21. Step 6, the sense amplifier with
+its benches and the continuity check on its ring, is built and covers parts
+of findings 2 and 14. The Status column says "built" only where
 the covering test or run exists in the project, and "not built yet" for every
 part still to come.
 
@@ -115,7 +117,11 @@ Design review of the plan
      - Slice bench for read_mc, the offset bench, and the differential at sense
        enable printed for both values.
      - 6, 7, 9
-     - not built yet
+     - Partly built. The reference pair is 0.15 of the bit-line pair's
+       width, so a zero read keeps 0.85 of BL's fall as net input. The read
+       bench prints both nets at every corner and holds each to 60 mV, and
+       the offset bench runs (Sense amplifier). The slice and read_mc are not
+       built yet.
    * - 3
      - The timing line drove all sixteen sense-amplifier inputs. Their gate
        load slowed the dummy line so much that the access at ss_slow was
@@ -303,9 +309,16 @@ tile, Benches, Own checks beyond signoff and Corners and budgets.
        check holds the smaller one to six times the offset sigma of the
        offset bench.
      - Sense-margin check on the access and offset figures, with its short
-       tests.
+       tests. The offset bench and the read bench's net inputs, which are
+       built.
      - 6, 9
-     - not built yet
+     - Partly built. The offset bench gives a sigma of 18.38 mV on the
+       extracted sense_amp over 40 samples. At the read bench's sense enable,
+       when BLB has fallen 100 mV in a one read, the weighted nets are
+       108.5 mV for a zero and 119.1 mV for a one, 5.9 and 6.5 sigmas, so the
+       tile must fire sense enable when BLB has fallen at least 102 mV (Sense
+       amplifier, section Offset). The access bench and the sense-margin
+       check are not built yet.
    * - 15
      - A 20 ns pattern can't hold six reads of up to 2.5 ns with six writes
        and a supply ramp at ss_slow, and the trimmed-array fallback moved

@@ -70,8 +70,8 @@ millivolts only.
      - 16.1
      - The bit-line hand check of array16 at tt (Bit-cell array)
    * - Sense amplifier input gate
-     - 10.2
-     - The bit-line input pair, 2 um by 0.4 um, at the 12.7 fF/um2 of the
+     - 20.3
+     - The bit-line input pair, 4 um by 0.4 um, at the 12.7 fF/um2 of the
        decap run (Primitives, section DecapArray)
    * - Drains of two precharge devices and the write driver
      - 1.5
@@ -80,17 +80,18 @@ millivolts only.
      - 0.5
      -
    * - In all
-     - 28.3
+     - 38.4
      -
 
 ``scripts/precharge_estimate.py`` runs ngspice on one pull-up of
 0.8 / 0.13 um at ss_slow and takes its current with the drain at VSS, at half
 the supply and at 5% below it: 96.4, 80.2 and 15.2 uA. The line reaches half
-the supply in 0.173 ns at the mean of the first two currents, then closes the
+the supply in 0.235 ns at the mean of the first two currents, then closes the
 last 45% on the linear tail, with the resistance of the last current, in
-0.231 ns, 0.405 ns in all. That leaves more than half of the 1.0 ns share,
-which covers the equaliser's share of the work and a sense amplifier load
-larger than planned. The pull-ups alone set that time, and the equaliser of
+0.314 ns, 0.549 ns in all. That leaves 0.45 ns of the 1.0 ns share, which
+covers the equaliser's share of the work. The sense amplifier's input pair,
+the largest load after the cells, was 2 um wide per half when the pull-up
+was sized and is 4 um now (Sense amplifier). The pull-ups alone set that time, and the equaliser of
 the same size pulls the two lines together while they rise. All three
 devices are one row of one size, so they share their diffusion.
 
@@ -129,5 +130,8 @@ corner.
 
 .. include:: precharge_table.rst
 
-At ss_slow the bench gives 0.421 ns against the hand estimate's 0.405 ns,
-4% apart, and at tt 0.269 ns against 0.271 ns.
+At ss_slow the bench gives 0.513 ns against the hand estimate's 0.549 ns,
+7% apart, and at tt 0.333 ns against 0.367 ns, 10% apart (signoff run
+signoff/sram.toml of make test and ``scripts/precharge_estimate.py`` at each
+corner). The bench loads the column with sample_matched_pair, the sense
+amplifier's input pair as drawn.

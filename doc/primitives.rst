@@ -320,12 +320,13 @@ landing, which Metal1 joins to the source column outside it.
      - bulk, which the cell that places the pair ties
 
 ``sample_matched_pair`` is the sense amplifier's bit-line input pair, NMOS of
-4 fingers of 0.5 / 0.4 um in each half, ``ABBA`` with one dummy at each end,
+4 fingers of 1.0 / 0.4 um in each half, ``ABBA`` with one dummy at each end,
 and a substrate tie below it as port B. Pelgrom's law with the kit's
 mismatch parameter for the lv NMOS (3.9 mV um for the threshold) gives each
-half, 2 um by 0.4 um, a threshold sigma of 3.9 / sqrt(0.8) = 4.4 mV, and the
-pair a sigma of 6.2 mV. That leaves room under the 10 mV of the offset_sigma
-row for the latch. The sense amplifier's offset bench measures the whole.
+half, 4 um by 0.4 um, a threshold sigma of 3.9 / sqrt(1.6) = 3.1 mV, and the
+pair a sigma of 4.4 mV. The sense amplifier's offset bench measures the
+whole amplifier, whose latch sets most of its offset (Sense amplifier,
+section Offset).
 
 .. image:: sample_matched_pair.png
 

@@ -30,7 +30,8 @@ Configuration
        RC parasitics (Primitives). The periphery under each column,
        flip_flop, precharge and write_driver, and the assembly
        sample_column_pair, each with its merged GDS, its SPICE subcircuit
-       and its LEF, extracted with RC parasitics (Column periphery)
+       and its LEF, extracted with RC parasitics (Column periphery). The
+       sense amplifier sense_amp, likewise (Sense amplifier)
    * - Rebuilt views
      - The SPICE and LEF views under views/, compared with the fresh build
    * - Benches
@@ -44,7 +45,10 @@ Configuration
        (Bit-cell array). The precharge and write benches, which signoff
        runs at every corner on one column of 16 extracted cells with the
        extracted precharge-equaliser and write driver
-       (Precharge-equaliser, Write driver).
+       (Precharge-equaliser, Write driver). The read bench ``sense``, which
+       signoff runs at every corner on the extracted sense_amp, and the
+       offset bench ``offset``, which it runs over the 40 mismatch samples
+       of offset_sigma at tt (Sense amplifier).
    * - Rows of the project's own
      - array_bitline_delay0 and array_bitline_delay1, which hold the
        bit-line delays of the array read bench to 300 ps at every corner,
@@ -52,11 +56,17 @@ Configuration
        budget). precharge_time, write_time0 and write_time1, which hold the
        precharge and each write to 1.0 ns at every corner, and write_flips,
        which needs both writes of the write bench to land (Budget, section
-       Cycle budget)
+       Cycle budget). sense_decision0 and sense_decision1, which need each
+       read right, sense_delay0 and sense_delay1, which hold SE to DOUT to
+       0.8 ns, and sense_net0 and sense_net1, which hold the net input at SE
+       to at least 60 mV, all at every corner (Sense amplifier, section Read
+       bench)
    * - Faults
      - weak_access_min_length, meant to fail leak0_ratio,
        weak_pulldown_narrow, meant to fail read_snm1, and poly_spacing_cut,
-       meant to fail drc on sample_matched_pair. Each is a patch in
+       meant to fail drc on sample_matched_pair, and guard_ring_broken,
+       meant to make the guard-ring continuity check on sense_amp print
+       "Activ is open". Each is a patch in
        ``tests/faults/`` that signoff applies to a copy of the project, which
        it then rebuilds with ``make`` (Sizing study, section Faults, and
        Primitives, section MatchedPair).
@@ -121,6 +131,15 @@ through its register. The WE register and the control cell that make WEN
 stand under capsa:cell:control, and the setup and hold times under
 capsa:bench:setup_hold.
 
+The sense-amplifier step dropped capsa:cell:sense_amp, which is signed off
+with its read bench, capsa:bench:offset, which runs now,
+capsa:fault:guard_ring_broken, which signoff's faults check catches, and
+capsa:check:guard_ring_continuity, which runs on both rings in ``make
+test``. It narrowed
+capsa:stretch:offset_sigma to its figure, 18.38 mV against 10 mV. Blocking
+sense enable during writes, which the dropped row named, is the control
+cell's, and stands under capsa:cell:control.
+
 Own checks after signoff
 ========================
 
@@ -150,9 +169,9 @@ Own checks after signoff
        extracted capacitance (Bit-cell array, section Bit-line delay against
        a hand calculation)
    * - ``scripts/guard_ring_check.py``
-     - The Activ and the Metal1 of the ring in sample_guard_ring, each of
-       which must form one closed loop (Primitives, section Continuity
-       check)
+     - The Activ and the Metal1 of the rings in sample_guard_ring and in
+       sense_amp, each of which must form one closed loop (Primitives,
+       section Continuity check, and Sense amplifier, section Layout)
 
 Run time
 ========

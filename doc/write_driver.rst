@@ -78,13 +78,13 @@ BL falls and the cell's node Q is pulled low through its access device.
 Sizing
 ======
 
-The stack must pull a bit line of about 28 fF (Precharge-equaliser, section
+The stack must pull a bit line of about 38 fF (Precharge-equaliser, section
 Sizing) low within the write's 1.0 ns share of CLK high at ss_slow (Budget,
 section Cycle budget), and hold it low against the cell's pull-up through
 its access device. ``scripts/precharge_estimate.py --corner ss_slow`` runs
 ngspice on the stack of two 1.0 / 0.13 um devices with both gates at the
 supply. It draws 119.7 uA with its drain at the supply and 109.7 uA at half
-of it, so it takes the line to half the supply in 0.133 ns. That leaves most
+of it, so it takes the line to half the supply in 0.181 ns. That leaves most
 of the share to the register's delay from CLK and to the cell's own flip. The
 four devices fit on one diffusion of three contact rows inside the column.
 
@@ -128,7 +128,8 @@ share at every corner.
 Without the loading edge the register powered up holding a zero at tt and a
 one at tt_hot, so the first write at tt_hot skipped the register's delay and
 read 0.176 ns against 0.320 ns with it (``signoff sim`` of the write bench at
-both corners).
+both corners, run while the sense amplifier's input pair was 2 um wide per
+half).
 
 .. include:: write_table.rst
 

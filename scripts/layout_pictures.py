@@ -29,6 +29,8 @@ LAYERS = (
     ("Metal1", "#3050d0", 0.4),
     ("Via1", "#101010", 0.9),
     ("Metal2", "#a040c0", 0.35),
+    ("Via2", "#101010", 0.9),
+    ("Metal3", "#e08020", 0.35),
 )
 
 # Longer side of a picture in pixels, drawn at DPI

@@ -17,6 +17,14 @@ TABLES = {
         ("write_time0", "write0_ns", "{:.3f}"),
         ("write_time1", "write1_ns", "{:.3f}"),
     ),
+    "sense_table.rst": (
+        ("sense_decision0", "decision0", "{:.0f}"),
+        ("sense_decision1", "decision1", "{:.0f}"),
+        ("sense_delay0", "delay0_ns", "{:.3f}"),
+        ("sense_delay1", "delay1_ns", "{:.3f}"),
+        ("sense_net0", "net0_mv", "{:.1f}"),
+        ("sense_net1", "net1_mv", "{:.1f}"),
+    ),
 }
 
 

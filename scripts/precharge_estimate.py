@@ -12,9 +12,9 @@ from capsa.sizing import bench, spice  # noqa: E402
 
 # Bit-line load in fF: the column's 16 cells with their wire, from the bit-line
 # hand check of array16 at tt, then the sense amplifier's input gate of
-# 2 um by 0.4 um at 12.7 fF/um2, then the drains of two precharge devices and
+# 4 um by 0.4 um at 12.7 fF/um2, then the drains of two precharge devices and
 # the write driver's upper stack device and the periphery's Metal2
-LOAD_FF = {"cells": 16.1, "sense_input": 10.2, "drains": 1.5, "wire": 0.5}
+LOAD_FF = {"cells": 16.1, "sense_input": 20.3, "drains": 1.5, "wire": 0.5}
 
 # Pull-up size in um
 WIDTH = 0.8

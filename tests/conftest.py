@@ -102,3 +102,18 @@ def has_m_parameter(text: str) -> bool:
 def covers(region: kdb.Region, point: kdb.Point) -> bool:
     """True when the point lies on a polygon of the region, edges included."""
     return any(polygon.inside(point) for polygon in region.each())
+
+
+def printed_figures(output: str) -> dict:
+    """Each name that an ngspice run printed once as a number, with the whole output under "output"."""
+    from capsa.sizing import spice
+
+    figures = {}
+    for name, texts in spice.printed(output).items():
+        if len(texts) != 1:
+            continue
+        try:
+            figures[name] = float(texts[0])
+        except ValueError:
+            continue
+    return figures | {"output": output}

@@ -22,6 +22,9 @@ SIZING_PATCHES = [patch for patch in PATCHES if patch.stem in CHANGES]
 # Drawing faults and the item that each must fail
 DRAWN = {"poly_spacing_cut": "drc:sample_matched_pair"}
 
+# Faults caught by an own check, with the text that the check must print
+CHECKED = {"guard_ring_broken": "Activ is open"}
+
 
 def patched_copy(folder, patch):
     """A copy of the package with one fault patch applied."""
@@ -50,12 +53,15 @@ def sizes_in(folder, table) -> dict:
 
 def test_every_fault_has_a_patch_and_an_entry():
     print(f"faults: {len(PATCHES)} patches in {FAULTS}")
-    assert {patch.stem for patch in PATCHES} == set(CHANGES) | set(DRAWN)
+    assert {patch.stem for patch in PATCHES} == set(CHANGES) | set(DRAWN) | set(CHECKED)
     entries = tomllib.loads((REPO / "signoff" / "sram.toml").read_text())["fault"]
-    listed = {entry["patch"]: entry["fails"] for entry in entries}
+    listed = {entry["patch"]: entry.get("fails") for entry in entries}
     expected = {name: fails for name, (_, _, fails) in CHANGES.items()} | DRAWN
     for name, fails in expected.items():
         assert listed[f"tests/faults/{name}.patch"] == fails
+    says = {entry["patch"]: entry.get("says") for entry in entries}
+    for name, text in CHECKED.items():
+        assert says[f"tests/faults/{name}.patch"] == text
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
@@ -108,3 +114,23 @@ def test_poly_spacing_cut_draws_one_space_under_gat_b(tmp_path):
     spaces = poly_spacings(patched_copy(tmp_path / "copy", FAULTS / "poly_spacing_cut.patch"))
     print(f"faults: GatPoly spaces under Gat.b in the copy: {spaces} nm")
     assert spaces == [170]
+
+
+def ring_check(folder, out) -> subprocess.CompletedProcess:
+    """Draw the sense amplifier with the copy in folder and run the continuity check on its ring."""
+    build = subprocess.run([sys.executable, "-m", "capsa.build", "sense_amp", "--out", str(out)], cwd=folder, capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    merge = [sys.executable, str(REPO / "scripts" / "merge_gds.py"), str(out / "gds" / "sense_amp.gds"), str(out / "gds" / "sense_amp.parts")]
+    assert subprocess.run(merge, capture_output=True, text=True).returncode == 0
+    check = [sys.executable, str(REPO / "scripts" / "guard_ring_check.py"), str(out / "gds" / "sense_amp.gds"), "guard_ring_*"]
+    return subprocess.run(check, capture_output=True, text=True)
+
+
+def test_guard_ring_broken_fails_the_continuity_check_on_the_sense_amplifier(tmp_path):
+    print("faults: checking the sense amplifier's ring, clean and with guard_ring_broken.patch")
+    clean = ring_check(REPO, tmp_path / "clean")
+    assert clean.returncode == 0, clean.stdout
+    faulty = ring_check(patched_copy(tmp_path / "copy", FAULTS / "guard_ring_broken.patch"), tmp_path / "faulty")
+    print(faulty.stdout)
+    assert faulty.returncode == 1
+    assert CHECKED["guard_ring_broken"] in faulty.stdout

@@ -2,7 +2,7 @@
 
 import pytest
 
-from conftest import REPO
+from conftest import REPO, printed_figures
 from capsa.sizing import spice
 
 VDD = 1.2
@@ -24,15 +24,7 @@ def pwl(*points) -> str:
 def run(folder, deck: str, circuit: list[str]) -> dict:
     text = "\n".join(["Stand-in waveforms", f"vdd vdd 0 {VDD:g}", *circuit, control(deck), ".end"])
     output = spice.run(text, folder, "standin")
-    return {name: float(texts[0]) for name, texts in spice.printed(output).items() if len(texts) == 1 and is_number(texts[0])} | {"output": output}
-
-
-def is_number(text: str) -> bool:
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
+    return printed_figures(output)
 
 
 # Precharge bench

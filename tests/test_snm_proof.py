@@ -124,6 +124,14 @@ def test_missing_values_file_fails(tmp_path):
         read_values(tmp_path / "values.csv")
 
 
+def test_quoted_place_with_a_comma_is_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\noffset_sigma,"tt, sigma of 40 samples",18.3767,mV,layout\nhold_snm0,tt,526.65,mV,layout\n')
+    values = read_values(path)
+    print(f"values with a quoted place: {values}")
+    assert values == {("offset_sigma", "tt, sigma of 40 samples"): pytest.approx(18.3767), ("hold_snm0", "tt"): pytest.approx(526.65)}
+
+
 def test_values_file_is_read_by_row_and_place():
     values = read_values(STABILITY / "values.csv")
     assert values[("hold_snm0", "tt")] == pytest.approx(518.2656)

@@ -147,7 +147,7 @@ def tap_strap_sample(tie: TapStrap) -> TiedDevice:
 
 def sense_pair(kit: str = "ihp-sg13g2") -> MatchedPair:
     """The sense amplifier's bit-line input pair."""
-    return MatchedPair(MosArray("sg13_lv_nmos", 0.5, 0.4, 4, kit=kit), "ABBA", 1)
+    return MatchedPair(MosArray("sg13_lv_nmos", 1.0, 0.4, 4, kit=kit), "ABBA", 1)
 
 
 @dataclass(frozen=True)

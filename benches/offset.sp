@@ -1,0 +1,96 @@
+Sense amplifier offset, one mismatch sample
+
+* The latch sense amplifier with BL and BLB held apart by diff about a common
+* level 50 mV below VDD, and D and DB at VDD. Each step is one transient that
+* reads a zero to set DOUT, holds SE low for 1.5 ns as in the CLK-low phase of
+* the cycle budget at ss_slow, then raises SE with the lines at diff and reads
+* DOUT 2.375 ns after SE's 50% crossing. A bisection of diff from -100 mV to
+* +100 mV runs 12 steps after the two ends, 14 transients in all, which leaves
+* an interval of 0.049 mV. The range holds more than four offset sigmas of the
+* drawn amplifier (Sense amplifier guide), so that no sample of the 40 falls
+* outside it. The bench prints offset_mv, the middle of that
+* interval, where DOUT turns from zero to one. A positive offset means BL must
+* stand that much above BLB to read a one after a zero.
+*
+* The ends must read a zero at -100 mV and a one at +100 mV, each within 10% of
+* a rail, or offset_mv is left unprinted. A step inside the range is split at
+* half the supply, since a DOUT still between the rails there only says that
+* diff lies at the offset.
+*
+* The mismatch sample is kept across alterparam and reset, so every step sees
+* the same devices. DOUT carries 5 fF as in the read bench.
+
+* Ask for the statistical models. signoff replaces this line with the corner's own
+* models, and refuses the bench in a row without samples.
+.lib cornerMOSlv.lib mos_tt_mismatch
+
+* Difference BL minus BLB, which the search sets
+.param diff=0
+.param common={vdd-0.05}
+
+* Supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* Amplifier and its load
+xsense bl blb d db se dout vdd vss sense_amp
+cdout dout 0 5f
+
+* A read of a zero with BL 100 mV below BLB at VDD sets DOUT first, so that
+* every step starts from the same state of the DOUT latch, which powers up
+* between the rails.
+* SE falls through 50% at 0.625 ns and stays low 1.5 ns, so that the latch
+* resets as in the tile, and the step's own read follows with SE at 50% at
+* 2.125 ns.
+vse se 0 pwl(0 0 0.1n 0 0.15n {vdd} 0.6n {vdd} 0.65n 0 2.1n 0 2.15n {vdd})
+vbl bl 0 pwl(0 {vdd-0.1} 0.7n {vdd-0.1} 0.8n {common+diff/2})
+vblb blb 0 pwl(0 {vdd} 0.7n {vdd} 0.8n {common-diff/2})
+vd d 0 {vdd}
+vdb db 0 {vdd}
+
+.control
+set noaskquit
+
+* Read the low end
+alterparam diff=-0.1
+reset
+tran 2p 4.6n
+meas tran dout_low find v(dout) at=4.5n
+let supply = v(vdd)[0]
+set low_level = "$&dout_low"
+set supply = "$&supply"
+
+* Read the high end
+alterparam diff=0.1
+reset
+tran 2p 4.6n
+meas tran dout_high find v(dout) at=4.5n
+set high_level = "$&dout_high"
+
+* Bisect only between a clean zero and a clean one
+let low_zero = $low_level lt 0.1*$supply
+let high_one = $high_level gt 0.9*$supply
+if low_zero and high_one
+  set low = -0.1
+  set high = 0.1
+  repeat 12
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    alterparam diff=$middle
+    reset
+    tran 2p 4.6n
+    meas tran dout_middle find v(dout) at=4.5n
+    if dout_middle gt 0.5*$supply
+      set high = $middle
+    else
+      set low = $middle
+    end
+  end
+  let offset_mv = ($low + $high)/2*1000
+  print offset_mv
+else
+  echo "offset: the ends read $low_level V at -100 mV and $high_level V at +100 mV, not a zero and a one, so no offset_mv is printed"
+end
+.endc
+
+.end

@@ -1,0 +1,312 @@
+=================
+Sense amplifier
+=================
+
+``SenseAmp`` in ``capsa/cells/sense_amp.py`` reads one column. It is a
+clocked latch with two NMOS input pairs on one tail, as in section III of
+"Low-Leakage Asymmetric-Cell SRAM". One pair weighs BL against BLB and the
+other, narrower, pair weighs the dummy column's lines D and DB with reversed
+connection. The amplifier sits inside a substrate guard ring, and a latch
+outside the ring holds its decision on DOUT until the next read. The cell is
+two columns wide, so two amplifiers stacked serve a mirrored pair of columns.
+The tile that stacks them is not built yet.
+
+Operation
+=========
+
+While SE is low, four PMOS resets hold the latch nodes A and B and the input
+pairs' drains X and Y at VDD, and the tail is off. The DOUT latch holds its
+value, because A and B both stand high.
+
+When SE rises, the tail conducts and the two pairs discharge X and Y. The side
+whose gates stand higher discharges its node first. The cross-coupled NMOS on
+X and Y and the cross-coupled PMOS then pull that side's latch node to VSS
+and hold the other at VDD. A falls when BL stands above BLB, in a read of a
+one, and sets DOUT to 1. B falls in a read of a zero and clears DOUT to 0.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Use
+   * - BL, BLB
+     - Metal2, down from the top edge at the even column's bit-line positions
+     - Bit lines of the column
+   * - D, DB
+     - Metal3 lines across the full width
+     - Reference lines of the dummy column, shared by every amplifier
+   * - SE
+     - Metal3 line across the full width
+     - Sense enable, high to read, shared by every amplifier
+   * - DOUT
+     - Metal3, at the bottom edge
+     - Read data, held until the next read
+   * - VDD
+     - Metal1 rail across the full width at the bottom edge
+     - Supply, with the rail's well tie
+   * - VSS
+     - Metal1, the guard ring
+     - Ground, the ring being the substrate tie of the amplifier
+
+Schematic
+=========
+
+.. list-table:: Devices, all lv devices with the bulk on VSS or VDD
+   :header-rows: 1
+
+   * - Device
+     - Drain
+     - Gate
+     - Source
+     - Size (um)
+   * - XTAIL
+     - T
+     - SE
+     - VSS
+     - 2 fingers of 0.5 / 0.3
+   * - XINPUT, half A and half B
+     - X, Y
+     - BL, BLB
+     - T
+     - MatchedPair, each half 4 fingers of 1.0 / 0.4, ABBA, one dummy at
+       each end
+   * - XREFERENCE, half A and half B
+     - X, Y
+     - D, DB
+     - T
+     - MatchedPair, each half 4 fingers of 0.15 / 0.4, ABBA, one dummy at
+       each end
+   * - XLATCHNA, XLATCHNB
+     - A, B
+     - B, A
+     - X, Y
+     - 1.0 / 0.2
+   * - XLATCHPA, XLATCHPB
+     - A, B
+     - B, A
+     - VDD
+     - 0.5 / 0.2
+   * - XRESETA, XRESETB, XRESETX, XRESETY
+     - A, B, X, Y
+     - SE
+     - VDD
+     - 0.5 / 0.2
+   * - XDOUT, twelve fingers
+     - 
+     - 
+     - 
+     - 0.5 / 0.13. Two inverters make S = NOT A and R = NOT B, and a NOR
+       latch makes QB = NOR(S, DOUT) and DOUT = NOR(QB, R).
+
+The inverters give A and B one equal load each, whatever the latch holds. A
+NAND latch driven by A and B straight, which an earlier draft used, loads
+them by its state. Scratch runs of the offset bench on that draft's schematic
+at tt, not kept in the project, found a decision that followed the stored
+value: after a zero the amplifier needed BL 58.4 mV above BLB to read a one,
+and after a one it needed BLB 57.1 mV above BL to read a zero.
+
+Weighting of the reference pair
+===============================
+
+The asymmetric cell reads a zero faster than a one. On the bare array at
+ss_slow, BL falls 100 mV in 81.8 ps under a zero and BLB in 104.4 ps under a
+one (Bit-cell array, section Read bench). The dummy column stores the faster
+value, zero, so its line DB falls in every read, and DB drives the pair half
+on the Y side, beside BLB. It pushes towards a one.
+
+With weight w, the reference pair's transconductance over the bit-line
+pair's, the net input in favour of the right decision is
+
+* in a zero read, BLB + w DB less BL + w D, which is (1 - w) of BL's fall
+  when DB falls as fast as BL,
+* in a one read, BL + w D less BLB + w DB, which is BLB's fall plus w of
+  DB's.
+
+With equal weights the zero read would cancel to nothing, which is the case
+of the plan review's finding 2. With the two pairs at the same length and the
+same bias, w is their width ratio, 0.15 / 1.0 = 0.15. The reference pair is
+already at the least Activ width of the kit, so a smaller weight would need a
+longer reference pair or a slower reference line. Sense enable in the read
+bench comes when BLB has fallen 100 mV in a one read. BL has then fallen
+127.6 mV in a zero read, and the nets are 0.85 x 127.6 = 108.5 mV and
+100 + 0.15 x 127.6 = 119.1 mV. The weight that would make both equal is
+0.108, where both would be 113.8 mV, so the drawn weight leaves the zero read
+5.3 mV short of that balance.
+
+Offset
+======
+
+``benches/offset.sp`` holds BL and BLB 50 mV below VDD on average, D and DB at
+VDD, and bisects the difference BL less BLB from -100 mV to +100 mV in 12
+steps, to 0.049 mV. Each step first reads a zero, so that every step starts
+from the same DOUT, then leaves SE low for 1.5 ns, the CLK-low time of the
+cycle budget, and reads. It prints offset_mv, the difference at which DOUT
+turns to a one. Signoff runs it on the extracted cell over the 40 mismatch
+samples of the locked row offset_sigma, whose stretch bound is 10 mV.
+
+.. figure:: offset_histogram.png
+
+   Offsets of the 40 samples, from the offset runs of ``signoff run
+   signoff/sram.toml`` in ``make test``, drawn by ``make tables``
+
+.. list-table:: Offset over the 40 samples at tt, extracted cell, signoff run of make test
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Sigma, offset_sigma
+     - 18.38 mV, against at most 10 mV (stretch row, missed)
+   * - Mean
+     - -2.90 mV
+   * - Least and greatest
+     - -39.23 mV (sample 16) and +33.81 mV (sample 12)
+
+``scripts/offset_histogram.py`` draws the histogram from signoff's own runs
+and fails when its sigma differs from signoff's figure by more than
+0.01 mV.
+
+Estimate against the bench
+--------------------------
+
+``scripts/offset_estimate.py`` reads the kit's mismatch model, which draws
+each lv NMOS threshold with a sigma of 3.9 mV um over the square root of its
+total gate area. The bit-line pair's halves of 4 um by 0.4 um differ by
+4.36 mV, and the reference pair's halves of 0.6 um by 0.4 um by 11.26 mV,
+which counts 1.69 mV at the weight of 0.15. The two pairs give 4.68 mV.
+
+The pairs are not what sets the offset. Scratch runs of the offset bench on
+the schematic at tt, 20 seeds each, with the kit's mismatch switched off
+(mm_ok=0) on every device outside one group, gave these sigmas. Their script
+is not in the project.
+
+.. list-table:: Offset sigma by group of devices with mismatch, schematic at tt, 20 seeds
+   :header-rows: 1
+
+   * - Group
+     - Sigma (mV)
+     - Estimate
+   * - Both input pairs
+     - 5.13
+     - 4.68, the Pelgrom figure above
+   * - Latch NMOS
+     - 24.35
+     - 12.3 for the pair alone, 3.9 mV um over the square root of
+       1.0 um by 0.2 um, times the square root of 2
+   * - Latch PMOS and resets
+     - 2.43
+     -
+   * - Tail and DOUT latch
+     - 2.19
+     -
+
+The pairs agree with the estimate within 10%. The latch NMOS count about
+twice their own threshold spread, so the input stage passes less than its
+input to them. A transient of an earlier draft at tt showed why. X and Y
+parted by about twice the input while they fell, but by the time A and B
+parted, X and Y had fallen near T, the pairs ran in triode and the parting of
+X and Y was gone, so the latch NMOS decided alone. The same scratch runs, 12
+seeds each, tried other sizes. A weaker tail cut the hysteresis of the
+draft but not the spread. Twice the latch NMOS width gave 20.8 and 20.0 mV,
+since a wider latch NMOS carries a larger current error for its smaller
+threshold spread. A longer input pair, 0.8 um, gave 12.3 mV but read a one
+wrong at ss_slow within the bench's 1.0 ns of sense enable. The stretch row
+stays open, with its figure, in signoff/pending.
+
+Six sigmas of 18.38 mV are 110.3 mV. The zero read's 108.5 mV at the read
+bench's sense enable is 5.9 sigmas and the one read's 119.1 mV is 6.5. The
+tile's timing line must therefore fire sense enable a little later than the
+read bench does, when BLB has fallen at least 102 mV in a one read. The
+sense-margin check of the tile, not built yet, holds the access bench to it.
+
+Read bench
+==========
+
+``benches/sense.sp`` reads a zero, a one and a zero from bit-line ramps. The
+lines fall at the bare array's ss_slow rates slowed by the tile's load on each
+bit line, 38.4 fF against the bare array's 16.1 fF (Precharge-equaliser,
+section Sizing), 100 mV in 195.1 ps for the zero line and in 249.0 ps for the
+one line. The amplifier's own input pair is 20.3 fF of that load. ss_slow is the slowest corner of the array read bench, so every
+corner runs at these rates. DB falls at the zero line's rate in every read,
+which the dummy column must match. SE crosses 50% when the one line has
+fallen 100 mV, at the same time in both reads, stays high 1.0 ns and low
+1.5 ns between reads. DOUT carries 5 fF, an estimate of its wire down the tile
+and the output register's input.
+
+The bench prints each decision, DOUT 0.1 ns before SE falls, the delay from
+SE at 50% to DOUT at 50% on the read where DOUT changes, and the net input at
+SE. A read whose DOUT does not cross prints no delay, which fails its row.
+
+.. list-table:: Rows of the project's own on the read bench, judged at every corner on the extracted cell
+   :header-rows: 1
+
+   * - Row
+     - Bound
+     - Share
+   * - sense_decision0, sense_decision1
+     - 0 and 1
+     - Every read right
+   * - sense_delay0, sense_delay1
+     - at most 0.8 ns
+     - The resolve and DOUT shares of the read access, 0.4 ns each (Budget,
+       section Access budget)
+   * - sense_net0, sense_net1
+     - at least 60 mV
+     - Six times the offset_sigma bound of 10 mV
+
+.. include:: sense_table.rst
+
+The nets equal the hand values above at every corner, because the ramps are
+the same at every corner. The tests of the bench check its measures on
+stand-in waveforms against hand values. The slowest read is a one at
+ss_slow, 0.729 ns against 0.8 ns.
+
+Layout
+======
+
+.. figure:: sense_amp.png
+
+   The amplifier, 6.26 um by 28.3 um, drawn by ``make pictures``
+
+From the bottom edge up, the cell holds the VDD rail, the DOUT latch, the
+ring's bottom side and, inside the ring, the latch's well tie, the SE poly
+bar, the PMOS row of latch and resets, the two latch NMOS, the tail, the
+reference pair and the bit-line pair.
+
+* The two pairs stand upright on one centre line, so that their source line T
+  and drain lines X and Y run straight through both on Metal2. Each gate pad
+  leaves sideways on Metal1 to a via. BL comes down to its via on Metal2 at
+  its column position, and BLB steps out to its via above the pair. D and DB
+  rise to their Metal3 lines at the reference pair's height.
+* The tail stands upright under the pairs. Its drain takes T from the pairs'
+  line, its sources run left into the ring, and its gates meet in a bar that
+  a Metal3 riser joins to the SE line.
+* The PMOS row holds, left to right, the columns X, VDD, A, VDD, B, VDD and Y,
+  with the gates SE, B, SE, SE, A and SE. The gates B and A run on up as the
+  gates of the two latch NMOS. The four SE gates run down into a poly bar
+  contacted right of the row. The row and the well tie share one NWell,
+  NW.f clear of the ring.
+* X and Y turn off the pairs' lines above the latch NMOS to their sources,
+  and Metal3 joins them to the outer PMOS columns. A and B rise on Metal3
+  from the PMOS row to the NMOS drains, cross on Metal2 levels to the other
+  side's gates, and run down over the ring to the DOUT latch.
+* The DOUT latch is two pieces of three fingers, left S = NOT A and
+  QB = NOR(S, DOUT), right DOUT = NOR(QB, R) and R = NOT B. Each output rises
+  on Metal3 from its columns to a Metal2 level that reaches its gate.
+
+The right half of the ring beside the pairs is free, about 2.7 um by 17 um.
+The tile may use it for its decap.
+
+The ring is a GuardRing of 0.3 um round an inner box of 5.29 um by
+23.885 um. ``make test`` runs the guard-ring continuity check on it after
+signoff, and the fault guard_ring_broken cuts a 300 nm gap in the ring's right
+side in a copy. Signoff's faults check runs the continuity check on that
+copy, which must print "Activ is open".
+
+Figures and their runs
+======================
+
+The offset, delay and net figures above come from ``signoff run
+signoff/sram.toml`` in ``make test``, on the extracted cell. The group sigmas
+and the NAND draft's figures come from scratch runs on the schematic, as
+their sections say.

@@ -2,7 +2,7 @@
 
 Capsa is a Python library of typed layout primitives for the IHP SG13G2 kit and of the memory blocks built from them, for chips that put small SRAMs beside busy logic. Each primitive and cell is a dataclass that writes a SPICE subcircuit, a GDS cell drawn through klayout.db and a LEF abstract from one set of parameters. Every cell is written to its own GDS file, and make merges the files of a block into one hierarchy.
 
-The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read from a dummy bit line. The five primitives with a signed-off sample of each, its bit cells at their final sizes, the hand sizing, the sizing study, the leakage bench, the stability benches, the bit-cell array of the tile with its read bench, and the precharge-equaliser and write driver under each column with their benches are built so far.
+The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read from a dummy bit line. The five primitives with a signed-off sample of each, its bit cells at their final sizes, the hand sizing, the sizing study, the leakage bench, the stability benches, the bit-cell array of the tile with its read bench, the precharge-equaliser and write driver under each column with their benches, and the latch sense amplifier in its guard ring with its read and offset benches are built so far.
 
 ## What is built
 
@@ -13,7 +13,7 @@ The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read 
 | GuardRing | primitive | Signed off in sample_guard_ring, a substrate ring round the sense amplifier's input pair |
 | DecapArray | primitive | Signed off in sample_decap_array, the tile's PMOS decap unit. Its capacitance per area is written to the Primitives guide from an ngspice run and checked against the gate oxide capacitance. |
 | MatchedPair | primitive | Signed off in sample_matched_pair, the sense amplifier's bit-line input pair with dummies |
-| guard-ring continuity | own check | The ring's Activ and Metal1 each form one closed loop, run on sample_guard_ring |
+| guard-ring continuity | own check | The ring's Activ and Metal1 each form one closed loop, run on sample_guard_ring and on the sense amplifier's ring. The fault guard_ring_broken cuts a gap in a copy and the check catches it. |
 | bitcell_sym | cell | Passes DRC, LVS, extraction and LEF in signoff. The frozen reference, the smallest symmetric cell that meets the stability rows. |
 | bitcell_asym | cell | Passes DRC, LVS, extraction and LEF in signoff, at the final sizes of the sizing study |
 | BitcellArray | array generator | Tiles a core into rows and mirrored columns with tap straps and a VDD bus |
@@ -22,8 +22,11 @@ The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read 
 | precharge | cell | Two PMOS pull-ups and an equaliser under each column. Passes DRC, LVS, extraction and LEF in signoff. |
 | write_driver | cell | The DIN register and the two NMOS stacks that pull BL or BLB low while WEN is high. Passes DRC, LVS, extraction and LEF in signoff. |
 | sample_column_pair | cell | Four rows of two mirrored columns with their precharge-equalisers and write drivers, to show that the cells abut. Passes DRC, LVS, extraction and LEF in signoff. |
+| sense_amp | cell | The latch sense amplifier of two columns' width, its input pair and weighted reference pair in a substrate guard ring, with its DOUT latch. Passes DRC, LVS, extraction and LEF in signoff. |
 | precharge | bench | Restores both bit lines after a full-swing write, judged by signoff at every corner against its share of CLK low |
 | write | bench | Writes each value through the registered driver with DIN changed right after the edge, judged by signoff at every corner on the writes that land and each write's time |
+| sense | bench | Reads a zero, a one and a zero from bit-line ramps, judged by signoff at every corner on each decision, each delay against its share of the read access and each net input |
+| offset | bench | Input-referred offset of the extracted sense amplifier over 40 mismatch samples. Its sigma is 18.38 mV against the stretch bound of 10 mV, so the stretch row stands open. |
 | arrayread | bench | Bit-line delay to 100 mV for a zero and a one on rows 0 and 15 of array16, judged by signoff at every corner against its share of the read access |
 | bit-line hand check | own check | The zero read's bit-line delay at tt against a hand calculation from the cell's read current and the extracted bit-line capacitance |
 | capsa.sizing | hand sizing | Device models fitted from ngspice, cell leakage estimates and the ranking of sizing moves, each estimate checked against ngspice |
@@ -51,7 +54,7 @@ The tile rows of the specification are still open, because the tile and its benc
 | `make mc SAMPLES=N` | Runs the butterfly and write-trip benches through `signoff sim` at tt with N mismatch samples |
 | `make plots` | Draws the butterfly and N-curve plots into build/plots, and the small butterfly of the stability guide into doc/ |
 | `make pictures` | Draws the layout pictures of the primitive samples and the periphery into doc/ |
-| `make tables` | Writes the result tables of the precharge and write benches into doc/ from the values of the last `make test` |
+| `make tables` | Writes the result tables of the precharge, write and sense benches and the offset histogram into doc/ from the last `make test` |
 | `make timing` | Times the array read bench on one thread on the schematic, C-only and RC netlists of array16. Not run in CI. |
 
 `make test` stops at the first step that fails. A full run ends in SIGNOFF OPEN while rows of the specification stay open, and CI passes on that verdict only because every failure is on the pending list.
@@ -74,7 +77,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 |---|---|
 | capsa/ | The library. Rule values in tech.py, one module per primitive in primitives/, one per cell in cells/, the sizing table and the hand sizing in sizing/ |
 | benches/ | ngspice decks that signoff runs, one per bench |
-| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the guard-ring continuity check, the decap capacitance run, the layout pictures, the precharge hand estimate and the periphery result tables |
+| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the guard-ring continuity check, the decap capacitance run, the layout pictures, the precharge hand estimate, the periphery result tables, the offset estimate and the offset histogram |
 | signoff/ | sram.toml, the locked sram.limits.toml, the pending list and the records of the leakage row's three attempts |
 | views/ | Generated SPICE and LEF views of the signed-off cells, committed with their generator |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for fault patches |
@@ -95,6 +98,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 | Precharge-equaliser | doc/precharge.rst |
 | Flip-flop | doc/flip_flop.rst |
 | Write driver | doc/write_driver.rst |
+| Sense amplifier | doc/sense_amp.rst |
 | Budget | doc/budget.rst |
 | Design review | doc/design_review.rst |
 | Sign-off | doc/signoff.rst |
