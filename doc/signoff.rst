@@ -257,6 +257,16 @@ The whole ``signoff run signoff/sram.toml`` was timed pinned to two cores with
      - 153.8 s
      - 262.3 s
      - SIGNOFF OPEN
+   * - Sense amplifier, commit 22432d2
+     - First
+     - 657.6 s
+     - 1259.6 s
+     - SIGNOFF OPEN
+   * - Sense amplifier, commit 22432d2
+     - Second
+     - 649.7 s
+     - 1235.6 s
+     - SIGNOFF OPEN
 
 The run of step 2 holds DRC, LVS, extraction and LEF of the two bit cells and
 one leakage bench at tt_hot, which takes about 1 s. The run of step 3 adds the
@@ -276,5 +286,11 @@ and disk with the pinned cores, so its wall times are the least reliable of
 the table. The periphery step adds flip_flop, precharge, write_driver and
 sample_column_pair, and the precharge and write benches at seven corners,
 14 ngspice runs. Its runs took place with the
-same study on four other cores. The own checks and the unit tests, which
-``make test`` runs besides signoff, were not timed apart.
+same study on four other cores. The sense-amplifier step adds sense_amp's
+DRC, LVS, extraction and LEF, the read bench at seven corners, the offset
+bench over 40 mismatch samples of 14 transients each, the guard_ring_broken
+fault, and the larger input pair as the load of the precharge and write
+benches. The offset bench's 560 transients are most of the added
+simulation, though the benches were not timed apart. Both of its runs took place while ``.ci/run`` ran on a clean clone
+on four other cores. The own checks and the unit tests, which ``make test``
+runs besides signoff, were not timed apart.
