@@ -313,7 +313,7 @@ tile, Benches, Own checks beyond signoff and Corners and budgets.
        built.
      - 6, 9
      - Partly built. The offset bench gives a sigma of 18.38 mV on the
-       extracted sense_amp over 40 samples. At the read bench's sense enable,
+       extracted sense_amp over 40 samples (signoff run of make test). At the read bench's sense enable,
        when BLB has fallen 100 mV in a one read, the weighted nets are
        108.5 mV for a zero and 119.1 mV for a one, 5.9 and 6.5 sigmas, so the
        tile must fire sense enable when BLB has fallen at least 102 mV (Sense

@@ -258,8 +258,8 @@ SE. A read whose DOUT does not cross prints no delay, which fails its row.
 
 The nets equal the hand values above at every corner, because the ramps are
 the same at every corner. The tests of the bench check its measures on
-stand-in waveforms against hand values. The slowest read is a one at
-ss_slow, 0.729 ns against 0.8 ns.
+stand-in waveforms against hand values. The slowest read in the table is a
+one at ss_slow, 0.729 ns against 0.8 ns.
 
 Layout
 ======

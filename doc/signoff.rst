@@ -136,7 +136,8 @@ with its read bench, capsa:bench:offset, which runs now,
 capsa:fault:guard_ring_broken, which signoff's faults check catches, and
 capsa:check:guard_ring_continuity, which runs on both rings in ``make
 test``. It narrowed
-capsa:stretch:offset_sigma to its figure, 18.38 mV against 10 mV. Blocking
+capsa:stretch:offset_sigma to its figure, 18.38 mV against 10 mV in the
+signoff run of ``make test``. Blocking
 sense enable during writes, which the dropped row named, is the control
 cell's, and stands under capsa:cell:control.
 

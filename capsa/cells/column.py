@@ -79,22 +79,23 @@ class ColumnFrame:
         if row.total_length > self.width - 2 * self.margin:
             raise RuleError(f"{parameter} = {value} um: the device row is wider than the column less its margins")
 
-    def tie(self, kind: str) -> TapStrap:
-        """A tie strap across the width, inset so a well tie's NWell stays inside the cell."""
+    def tie(self, kind: str, columns: int = 1) -> TapStrap:
+        """A tie strap across the width of some columns, inset so a well tie's NWell stays inside the cell."""
         inset = max(self.margin, self.rule("NW.e")) if kind == "well" else self.margin
-        return TapStrap(kind, (self.width - 2 * inset) / 1000, kit=self.core.kit)
+        return TapStrap(kind, (columns * self.width - 2 * inset) / 1000, kit=self.core.kit)
 
-    def supply_rail(self, drawing: Drawing, kind: str, bottom: int) -> kdb.Box:
-        """A Metal1 rail across the full width with its tie strap inside; return the rail.
+    def supply_rail(self, drawing: Drawing, kind: str, bottom: int, columns: int = 1) -> kdb.Box:
+        """A Metal1 rail across the full width of some columns with its tie strap inside; return the rail.
 
         A well rail is N+ in an NWell band across the width, a substrate rail P+
         in a pSD band across the width, so both join the neighbours' bands.
         """
-        tie = self.tie(kind)
-        left = (self.width - tie.length_nm) // 2
+        tie = self.tie(kind, columns)
+        width = columns * self.width
+        left = (width - tie.length_nm) // 2
         height = self.rail(kind)
         middle = bottom + height // 2
         drawing.place(tie.draw(), kdb.Trans(left, middle))
         band = tie.draw().region("NWell" if kind == "well" else "pSD").bbox().moved(left, middle)
-        drawing.box("NWell" if kind == "well" else "pSD", 0, band.bottom, self.width, band.top)
-        return drawing.box("Metal1", 0, bottom, self.width, bottom + height)
+        drawing.box("NWell" if kind == "well" else "pSD", 0, band.bottom, width, band.top)
+        return drawing.box("Metal1", 0, bottom, width, bottom + height)

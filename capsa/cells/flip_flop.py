@@ -148,10 +148,13 @@ class FlipFlop:
 
     @property
     def level_offset(self) -> int:
-        """Row centre to the nearest level, Cnt.e clear of either row's Activ and the pad M1.b clear of its pads."""
+        """Row centre to the nearest level of the flip-flop's own rows."""
+        return self.offset_from(self.inverter("sg13_lv_nmos"), self.inverter("sg13_lv_pmos"))
+
+    def offset_from(self, *rows: MosArray) -> int:
+        """Row centre to the nearest level, Cnt.e clear of each row's Activ and the pad M1.b clear of its pads."""
         offsets = []
-        for device in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            row = self.inverter(device)
+        for row in rows:
             offsets.append(row.width_nm // 2 + self.rule("Cnt.e") + self.rule("Cnt.a") // 2)
             offsets.append(row.pad_reach + self.rule("M1.b") + self.pad_height // 2)
         return up(max(offsets), 2 * self.tech.grid)

@@ -8,7 +8,7 @@ from capsa.cells.bitcell import up
 from capsa.cells.column import ColumnFrame
 from capsa.cells.flip_flop import FlipFlop
 from capsa.primitives import GuardRing, MatchedPair, MosArray, TapStrap
-from capsa.tech import RuleError
+from capsa.tech import RuleError, nm
 from capsa.views import Drawing, spice_subckt
 
 GENERATOR = "capsa.cells.sense_amp"
@@ -41,6 +41,9 @@ LOGIC = (
 # Level of each output in the DOUT latch's channel, 0 next to the NMOS row
 LOGIC_LEVELS = {"S": 0, "DOUT": 0, "QB": 1, "R": 1}
 
+# Columns that one amplifier spans, so that two stacked serve a mirrored column pair
+COLUMNS = 2
+
 # Space between the ends of stacked device rows and pairs
 ROW_GAP = 300
 
@@ -67,6 +70,7 @@ class SenseAmp:
     latch_length: float = 0.2
     logic_width: float = 0.5
     length: float = 0.13
+    ring_width: float = 0.3
     label: bool = True
     name: str = "sense_amp"
 
@@ -134,7 +138,7 @@ class SenseAmp:
     @property
     def ring(self) -> GuardRing:
         box = self.ring_inner
-        return GuardRing("substrate", box.width() / 1000, box.height() / 1000, kit=self.kit)
+        return GuardRing("substrate", box.width() / 1000, box.height() / 1000, self.ring_width, kit=self.kit)
 
     @property
     def well_tie(self) -> TapStrap:
@@ -142,32 +146,20 @@ class SenseAmp:
         return TapStrap("well", self.latch_row.total_length / 1000, kit=self.kit)
 
     @property
-    def rail_tie(self) -> TapStrap:
-        """The VDD rail's tie across both columns, inset as the column's own."""
-        inset = (self.frame.width - self.frame.tie("well").length_nm) // 2
-        return TapStrap("well", (2 * self.frame.width - 2 * inset) / 1000, kit=self.kit)
-
-    @property
     def style(self) -> FlipFlop:
         """The column's flip-flop, whose contact, via and tie helpers the DOUT latch shares at the same sizes."""
         return FlipFlop(self.frame, self.logic_width, self.logic_width, self.length, label=False)
-
 
     # Plan across the cell, in nanometres
 
     @property
     def width(self) -> int:
-        """Two columns, so that two amplifiers stacked serve a mirrored column pair."""
-        return 2 * self.frame.width
+        return COLUMNS * self.frame.width
 
     @property
     def ring_left(self) -> int:
         """Inner left edge of the ring, whose pSD keeps the frame's margin."""
-        return self.frame.margin + self.rule("pSD.c1") + self.ring_width
-
-    @property
-    def ring_width(self) -> int:
-        return GuardRing("substrate", 1.0, 1.0, kit=self.kit).width_nm
+        return self.frame.margin + self.rule("pSD.c1") + nm(self.ring_width)
 
     @property
     def via_reach(self) -> int:
@@ -265,12 +257,7 @@ class SenseAmp:
 
     def latch_offset(self) -> int:
         """Row centre to the nearest level of the latch's channel, as the flip-flop spaces its own."""
-        style = self.style
-        offsets = []
-        for row in (self.latch_row, self.latch("sg13_lv_nmos")):
-            offsets.append(row.width_nm // 2 + self.rule("Cnt.e") + self.rule("Cnt.a") // 2)
-            offsets.append(row.pad_reach + self.rule("M1.b") + style.pad_height // 2)
-        return up(max(offsets), 2 * self.tech.grid)
+        return self.style.offset_from(self.latch_row, self.latch("sg13_lv_nmos"))
 
     def plan(self) -> dict:
         """Heights of every row, level and edge from the bottom edge up."""
@@ -288,7 +275,7 @@ class SenseAmp:
 
         # Close the ring above the A and B contacts
         plan["ring_bottom"] = plan["inputs"] + style.pad_height // 2 + rule("M1.b")
-        plan["inner_bottom"] = plan["ring_bottom"] + self.ring_width
+        plan["inner_bottom"] = plan["ring_bottom"] + nm(self.ring_width)
 
         # Stack the well tie, the SE bar and the latch inside the ring
         tie, row = self.well_tie, self.latch_row
@@ -314,7 +301,7 @@ class SenseAmp:
         plan["reference"] = plan["tail"] + tail.total_length + ROW_GAP
         plan["input"] = plan["reference"] + self.reference_pair.row.total_length + ROW_GAP
         plan["inner_top"] = plan["input"] + self.input_pair.row.total_length + RING_CLEARANCE
-        plan["height"] = plan["inner_top"] + self.ring_width + rule("pSD.c1") + self.frame.margin
+        plan["height"] = plan["inner_top"] + nm(self.ring_width) + rule("pSD.c1") + self.frame.margin
         return plan
 
     @property
@@ -338,7 +325,7 @@ class SenseAmp:
         candidates = [
             self.input_pair.row, self.input_pair, self.reference_pair.row, self.reference_pair, self.tail,
             self.latch_row, self.latch("sg13_lv_nmos"), self.logic_row("sg13_lv_pmos"), self.logic_row("sg13_lv_nmos"),
-            self.well_tie, self.rail_tie, self.ring,
+            self.well_tie, self.frame.tie("well", COLUMNS), self.ring,
         ]
         for part in candidates:
             parts.setdefault(part.name, part)
@@ -395,14 +382,7 @@ class SenseAmp:
     # DOUT latch below the ring
 
     def route_supply(self, drawing: Drawing) -> kdb.Box:
-        """The VDD rail along the bottom edge, an N+ tie in an NWell band across both columns."""
-        tie = self.rail_tie
-        height = self.frame.rail("well")
-        left = (self.width - tie.length_nm) // 2
-        drawing.place(tie.draw(), kdb.Trans(left, height // 2))
-        band = tie.draw().region("NWell").bbox().moved(left, height // 2)
-        drawing.box("NWell", 0, band.bottom, self.width, band.top)
-        return drawing.box("Metal1", 0, 0, self.width, height)
+        return self.frame.supply_rail(drawing, "well", 0, COLUMNS)
 
     def place_logic(self, drawing: Drawing, plan: dict) -> None:
         for piece in range(len(LOGIC)):
@@ -466,7 +446,7 @@ class SenseAmp:
             for index, net in enumerate(part.nmos):
                 if net == "VSS":
                     x = self.logic_column(piece, index)
-                    drawing.box("Metal1", x - strip, nmos, x + strip, plan["ring_bottom"] + self.ring_width // 2)
+                    drawing.box("Metal1", x - strip, nmos, x + strip, plan["ring_bottom"] + nm(self.ring_width) // 2)
 
     # Ring
 
@@ -561,7 +541,7 @@ class SenseAmp:
         drawing.box("Metal2", vdd - half2, plan["rail"] - endcap, vdd + half2, plan["tie"] + half2)
 
         # Take A and B down over the ring to their contacts on the DOUT latch
-        turn = plan["ring_bottom"] + self.ring_width // 2
+        turn = plan["ring_bottom"] + nm(self.ring_width) // 2
         for net in ("A", "B"):
             x = self.latch_column(LATCH_COLUMNS.index(net))
             contact = self.input_contact(net)[2]
