@@ -20,7 +20,7 @@ endif
 
 CELLS := bitcell_sym bitcell_asym
 SAMPLES := sample_mos_array sample_tap_strap sample_guard_ring sample_matched_pair sample_decap_array
-PERIPHERY := flip_flop precharge write_driver sample_column_pair sense_amp
+PERIPHERY := flip_flop precharge write_driver sample_column_pair sense_amp row_decoder
 ARRAYS := array16
 SOURCES := $(shell find capsa -name '*.py' -o -name '*.toml')
 

@@ -10,6 +10,7 @@ from capsa.cells.column import ColumnFrame
 from capsa.cells.column_pair import ColumnPair
 from capsa.cells.flip_flop import FlipFlop
 from capsa.cells.precharge import Precharge
+from capsa.cells.row_decoder import RowDecoder
 from capsa.cells.samples import DecapSample, GuardRingSample, MatchedPairSample, mos_array_sample, tap_strap_sample
 from capsa.cells.sense_amp import SenseAmp
 from capsa.cells.write_driver import WriteDriver
@@ -31,6 +32,7 @@ CELLS = (
     "write_driver",
     "sample_column_pair",
     "sense_amp",
+    "row_decoder",
 )
 
 
@@ -40,8 +42,9 @@ def make_cell(name: str):
     table = load_table()
 
     # Array of the tile: 16 rows of 16 data columns and the dummy column
+    array = BitcellArray("array16", BitcellCore(table["bitcell_asym"]), rows=16, columns=17)
     if name == "array16":
-        return BitcellArray("array16", BitcellCore(table["bitcell_asym"]), rows=16, columns=17)
+        return array
 
     # Samples of the primitives, sized as the tile uses them
     if name == "sample_mos_array":
@@ -65,6 +68,10 @@ def make_cell(name: str):
         return WriteDriver(frame)
     if name == "sense_amp":
         return SenseAmp(frame)
+
+    # Row decoder beside the array
+    if name == "row_decoder":
+        return RowDecoder(frame, array)
     if name == "sample_column_pair":
         return ColumnPair("sample_column_pair", BitcellCore(table["bitcell_asym"]))
     return Bitcell(table[name])

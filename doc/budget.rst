@@ -74,7 +74,8 @@ the faster corners keep the same budget with more to spare.
      - Held by
    * - CLK high, the registers capture and the word line rises to 50%
      - 0.6 ns
-     - The decoder bench, not built yet
+     - decoder_delay on row_decoder, at every corner. The slowest is
+       0.372 ns at ss_slow (signoff run of ``make test``), with WLEN on CLK.
    * - CLK high, a read from the word line at 50% to DOUT at 50%
      - 2.5 ns
      - read_access, with the shares of the access budget above

@@ -77,7 +77,8 @@ step 5, the array and its timing, the precharge-equaliser and the write driver
 with its DIN register are built. They cover findings 22 and 23,
 and parts of findings 11, 15, 17, 19 and 21. Step 6, the sense amplifier with
 its benches and the continuity check on its ring, is built and covers parts
-of findings 2 and 14. The Status column says "built" only where
+of findings 2 and 14. Of step 7, the row decoder with its address registers
+and the decoder bench is built and covers part of finding 13. The Status column says "built" only where
 the covering test or run exists in the project, and "not built yet" for every
 part still to come.
 
@@ -297,7 +298,11 @@ tile, Benches, Own checks beyond signoff and Corners and budgets.
      - Decoder bench with wrong_rows at 0, and the row-order check on the
        tile.
      - 7, 8
-     - not built yet
+     - Partly built. The decoder bench steps all 16 addresses through the
+       extracted row_decoder at every corner and gives wrong_rows 0 (signoff
+       run of make test). The faults wordlines_swapped and
+       predecoder_miswired each fail it. The row-order check comes with the
+       tile.
    * - 14
      - The six-sigma sensing margin was never measured. The review's estimate
        with a 10 mV offset sigma and 25 mV left for the weaker value is that

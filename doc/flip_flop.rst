@@ -4,8 +4,10 @@ Flip-flop
 
 ``FlipFlop`` in ``capsa/cells/flip_flop.py`` is the edge-triggered register
 of the tile. It captures D at the rising CLK edge and holds Q and QB for the
-whole cycle. The write driver holds one for DIN, and the row decoder and the
-control cell will use the same cell for ADDR and WE.
+whole cycle. The write driver holds one for DIN, the row decoder four for ADDR, and
+the control cell will use the same cell for WE. With ``master_output`` the
+master's output Y also leaves at the top edge, on Metal3 over the third
+diffusion column. The row decoder decodes it (Row decoder guide).
 
 The cell is a static master-slave flip-flop of clocked inverters. While CLK is
 low the master follows D and the slave holds. While CLK is high the master

@@ -73,6 +73,11 @@ input once its hold time after the rising edge has passed, even while the
 word line is still high. A bench measures the setup and hold times, and the
 datasheet and the Liberty state them.
 
+The row decoder reads the master of each address register, which holds the
+address captured at the rising edge for the whole CLK high phase, and holds
+every word line low while CLK is low, when the masters follow ADDR (Row
+decoder guide, section Schematic).
+
 A latch that is transparent while CLK is low would not serve. Its WE would
 change at the falling edge while the previous cycle's word line and timing
 line are still settling (Design review of the plan, finding 18).

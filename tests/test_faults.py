@@ -25,6 +25,9 @@ DRAWN = {"poly_spacing_cut": "drc:sample_matched_pair"}
 # Faults caught by an own check, with the text that the check must print
 CHECKED = {"guard_ring_broken": "Activ is open"}
 
+# Decoder faults and the bench row that each must fail
+DECODED = {"wordlines_swapped": "spec:decoder_wrong_rows", "predecoder_miswired": "spec:decoder_wrong_rows"}
+
 
 def patched_copy(folder, patch):
     """A copy of the package with one fault patch applied."""
@@ -53,10 +56,10 @@ def sizes_in(folder, table) -> dict:
 
 def test_every_fault_has_a_patch_and_an_entry():
     print(f"faults: {len(PATCHES)} patches in {FAULTS}")
-    assert {patch.stem for patch in PATCHES} == set(CHANGES) | set(DRAWN) | set(CHECKED)
+    assert {patch.stem for patch in PATCHES} == set(CHANGES) | set(DRAWN) | set(CHECKED) | set(DECODED)
     entries = tomllib.loads((REPO / "signoff" / "sram.toml").read_text())["fault"]
     listed = {entry["patch"]: entry.get("fails") for entry in entries}
-    expected = {name: fails for name, (_, _, fails) in CHANGES.items()} | DRAWN
+    expected = {name: fails for name, (_, _, fails) in CHANGES.items()} | DRAWN | DECODED
     for name, fails in expected.items():
         assert listed[f"tests/faults/{name}.patch"] == fails
     says = {entry["patch"]: entry.get("says") for entry in entries}

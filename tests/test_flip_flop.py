@@ -111,3 +111,16 @@ def test_schematic_captures_at_the_rising_edge_only(frame, tmp_path):
 def test_long_gates_leave_no_room_for_the_clock_column(frame):
     with pytest.raises(RuleError, match="wider than"):
         FlipFlop(frame, length=0.3)
+
+
+def test_master_output_leaves_at_the_top_edge(frame):
+    cell = FlipFlop(frame, master_output=True)
+    assert cell.ports == ["D", "CLK", "Q", "QB", "Y", "VDD", "VSS"]
+    port = next(port for port in cell.draw().ports if port.name == "Y")
+    assert port.layer == "Metal3" and port.box.top == cell.height
+    assert port.box.center().x == cell.column_x(2)
+    assert f".subckt {cell.name} D CLK Q QB Y VDD VSS" in cell.spice()
+
+
+def test_plain_register_keeps_its_ports(frame):
+    assert FlipFlop(frame).ports == PORTS

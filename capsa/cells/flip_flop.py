@@ -58,12 +58,16 @@ OUTPUTS = ("Q", "QB")
 
 @dataclass(frozen=True)
 class FlipFlop:
-    """A static master-slave flip-flop of clocked inverters that captures D at the rising CLK edge."""
+    """A static master-slave flip-flop of clocked inverters that captures D at the rising CLK edge.
+
+    With master_output, the master's output Y also leaves at the top edge.
+    """
 
     frame: ColumnFrame
     nmos_width: float = 0.5
     pmos_width: float = 0.5
     length: float = 0.13
+    master_output: bool = False
     label: bool = True
     name: str = "flip_flop"
 
@@ -78,6 +82,15 @@ class FlipFlop:
     @property
     def tech(self):
         return self.frame.tech
+
+    @property
+    def ports(self) -> list[str]:
+        return PORTS[:4] + (["Y"] if self.master_output else []) + PORTS[4:]
+
+    @property
+    def top_outputs(self) -> tuple[str, ...]:
+        """Nets that leave through the top edge."""
+        return OUTPUTS + (("Y",) if self.master_output else ())
 
     def rule(self, name: str) -> int:
         return self.tech.value(name)
@@ -243,7 +256,7 @@ class FlipFlop:
                 middle = f"{prefix}{index}M"
                 devices.append(single.spice_device(f"X{prefix}{index}D", middle, data, supply, supply))
                 devices.append(single.spice_device(f"X{prefix}{index}C", output, clock, middle, supply))
-        return spice_subckt(self.name, PORTS, devices, GENERATOR)
+        return spice_subckt(self.name, self.ports, devices, GENERATOR)
 
     def draw(self) -> Drawing:
         drawing = Drawing(self.name, self.tech)
@@ -362,7 +375,7 @@ class FlipFlop:
                     for x in self.level_xs(index, net)[1]:
                         points.setdefault((net, x), []).append(self.level_y(level, index))
         points[("D", self.data_x)].append(self.data_entry)
-        for net in OUTPUTS:
+        for net in self.top_outputs:
             points[(net, self.output_x(net))].append(self.height)
         points[("CLK", self.clock_x)].append(0)
         return points
@@ -476,7 +489,7 @@ class FlipFlop:
         drawing.port("D", "Metal2", kdb.Box(self.data_x - half2, 0, self.data_x + half2, self.data_entry), direction="INPUT", label=self.label)
         drawing.port("CLK", "Metal3", kdb.Box(self.clock_x - half3, 0, self.clock_x + half3, self.plan()["rows"][0]["nmos"]), direction="INPUT", label=self.label)
         top = self.plan()["rows"][-1]["nmos"]
-        for net in OUTPUTS:
+        for net in self.top_outputs:
             x = self.output_x(net)
             drawing.port(net, "Metal3", kdb.Box(x - half3, top, x + half3, self.height), direction="OUTPUT", label=self.label)
         for kind, rail in rails:

@@ -23,6 +23,8 @@ The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read 
 | write_driver | cell | The DIN register and the two NMOS stacks that pull BL or BLB low while WEN is high. Passes DRC, LVS, extraction and LEF in signoff. |
 | sample_column_pair | cell | Four rows of two mirrored columns with their precharge-equalisers and write drivers, to show that the cells abut. Passes DRC, LVS, extraction and LEF in signoff. |
 | sense_amp | cell | The latch sense amplifier of two columns' width, its input pair and weighted reference pair in a substrate guard ring, with its DOUT latch. Passes DRC, LVS, extraction and LEF in signoff. |
+| row_decoder | cell | Four address registers, two 2-to-4 predecoders and sixteen NAND3 word-line drivers, each word line at its array row's height. Passes DRC, LVS, extraction and LEF in signoff. |
+| decoder | bench | Steps all 16 addresses through the extracted decoder, judged by signoff at every corner on wrong rows and on the delay against its share of the cycle. The faults wordlines_swapped and predecoder_miswired each fail it. |
 | precharge | bench | Restores both bit lines after a full-swing write, judged by signoff at every corner against its share of CLK low |
 | write | bench | Writes each value through the registered driver with DIN changed right after the edge, judged by signoff at every corner on the writes that land and each write's time |
 | sense | bench | Reads a zero, a one and a zero from bit-line ramps, judged by signoff at every corner on each decision, each delay against its share of the read access and each net input |
@@ -77,7 +79,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 |---|---|
 | capsa/ | The library. Rule values in tech.py, one module per primitive in primitives/, one per cell in cells/, the sizing table and the hand sizing in sizing/ |
 | benches/ | ngspice decks that signoff runs, one per bench |
-| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the guard-ring continuity check, the decap capacitance run, the layout pictures, the precharge hand estimate, the periphery result tables, the offset estimate and the offset histogram |
+| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the guard-ring continuity check, the decap capacitance run, the layout pictures, the precharge hand estimate, the periphery result tables, the offset estimate, the offset histogram and the decoder deck's generator |
 | signoff/ | sram.toml, the locked sram.limits.toml, the pending list and the records of the leakage row's three attempts |
 | views/ | Generated SPICE and LEF views of the signed-off cells, committed with their generator |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for fault patches |
@@ -99,6 +101,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 | Flip-flop | doc/flip_flop.rst |
 | Write driver | doc/write_driver.rst |
 | Sense amplifier | doc/sense_amp.rst |
+| Row decoder | doc/row_decoder.rst |
 | Budget | doc/budget.rst |
 | Design review | doc/design_review.rst |
 | Sign-off | doc/signoff.rst |
