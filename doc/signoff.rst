@@ -31,7 +31,9 @@ Configuration
        flip_flop, precharge and write_driver, and the assembly
        sample_column_pair, each with its merged GDS, its SPICE subcircuit
        and its LEF, extracted with RC parasitics (Column periphery). The
-       sense amplifier sense_amp, likewise (Sense amplifier)
+       sense amplifier sense_amp, likewise (Sense amplifier). The row decoder
+       row_decoder, likewise but extracted with C-only parasitics (Row
+       decoder)
    * - Rebuilt views
      - The SPICE and LEF views under views/, compared with the fresh build
    * - Benches
@@ -48,7 +50,9 @@ Configuration
        (Precharge-equaliser, Write driver). The read bench ``sense``, which
        signoff runs at every corner on the extracted sense_amp, and the
        offset bench ``offset``, which it runs over the 40 mismatch samples
-       of offset_sigma at tt (Sense amplifier).
+       of offset_sigma at tt (Sense amplifier). The decoder bench
+       ``decoder``, which signoff runs at every corner on the extracted
+       row_decoder (Row decoder).
    * - Rows of the project's own
      - array_bitline_delay0 and array_bitline_delay1, which hold the
        bit-line delays of the array read bench to 300 ps at every corner,
@@ -60,13 +64,16 @@ Configuration
        read right, sense_delay0 and sense_delay1, which hold SE to DOUT to
        0.8 ns, and sense_net0 and sense_net1, which hold the net input at SE
        to at least 60 mV, all at every corner (Sense amplifier, section Read
-       bench)
+       bench). decoder_wrong_rows, which needs every cycle of the decoder
+       bench right, and decoder_delay, which holds CLK to the word line to
+       0.6 ns, both at every corner (Row decoder, section Decoder bench)
    * - Faults
      - weak_access_min_length, meant to fail leak0_ratio,
        weak_pulldown_narrow, meant to fail read_snm1, and poly_spacing_cut,
        meant to fail drc on sample_matched_pair, and guard_ring_broken,
        meant to make the guard-ring continuity check on sense_amp print
-       "Activ is open". Each is a patch in
+       "Activ is open", and wordlines_swapped and predecoder_miswired,
+       each meant to fail decoder_wrong_rows. Each is a patch in
        ``tests/faults/`` that signoff applies to a copy of the project, which
        it then rebuilds with ``make`` (Sizing study, section Faults, and
        Primitives, section MatchedPair).
@@ -140,6 +147,12 @@ capsa:stretch:offset_sigma to its figure, 18.38 mV against 10 mV in the
 signoff run of ``make test``. Blocking
 sense enable during writes, which the dropped row named, is the control
 cell's, and stands under capsa:cell:control.
+
+The row-decoder step dropped capsa:cell:row_decoder, which is signed off
+with its bench, and capsa:bench:decoder, which runs now at every corner with
+its two faults. The row-order check on the tile stays open as
+capsa:check:row_order, and the registers' setup and hold times under
+capsa:bench:setup_hold.
 
 Own checks after signoff
 ========================
