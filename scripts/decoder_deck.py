@@ -143,25 +143,9 @@ def deck(cell: str, ports: list[str], order: tuple[int, ...] = ORDER) -> str:
         "* Time CLK at 50% to the addressed line at 50% in each cycle, once every cycle is right",
         "if wrong_rows eq 0",
     ]
-    names = []
-    for cycle, address in enumerate(order):
-        start = edge_time(cycle) - EDGE
-        name = f"delay{cycle}"
-        lines.append(f"  meas tran {name} trig v(clk) val=$&half td={start:g}n rise=1 targ v(wl{address}) val=$&half td={start:g}n rise=1")
-        names.append(name)
-    lines += [f"  let delay_ns = {names[0]}*1e9"]
-    for name in names[1:]:
-        lines += [f"  if {name}*1e9 gt delay_ns", f"    let delay_ns = {name}*1e9", "  end"]
+    lines += timed("delay", order, "rise", lambda cycle: edge_time(cycle) - EDGE, "half")
     lines += ["  print delay_ns", "", "  * Time CLK at 50% to the addressed line back under the low level in each cycle"]
-    names = []
-    for cycle, address in enumerate(order):
-        fall = edge_time(cycle) + PERIOD / 2 - EDGE
-        name = f"off{cycle}"
-        lines.append(f"  meas tran {name} trig v(clk) val=$&half td={fall:g}n fall=1 targ v(wl{address}) val=$&low td={fall:g}n fall=1")
-        names.append(name)
-    lines += [f"  let off_ns = {names[0]}*1e9"]
-    for name in names[1:]:
-        lines += [f"  if {name}*1e9 gt off_ns", f"    let off_ns = {name}*1e9", "  end"]
+    lines += timed("off", order, "fall", lambda cycle: edge_time(cycle) + PERIOD / 2 - EDGE, "low")
     lines += [
         "  print off_ns",
         "else",
@@ -172,6 +156,24 @@ def deck(cell: str, ports: list[str], order: tuple[int, ...] = ORDER) -> str:
         "",
     ]
     return "\n".join(lines)
+
+
+def timed(prefix: str, order: tuple[int, ...], edge: str, start, level: str) -> list[str]:
+    """Control lines that time CLK to each cycle's addressed line and keep the slowest as prefix_ns.
+
+    Both the trigger on CLK and the target on the line take the same edge,
+    each looked for from start(cycle) on.
+    """
+    lines, names = [], []
+    for cycle, address in enumerate(order):
+        after = f"td={start(cycle):g}n {edge}=1"
+        name = f"{prefix}{cycle}"
+        lines.append(f"  meas tran {name} trig v(clk) val=$&half {after} targ v(wl{address}) val=$&{level} {after}")
+        names.append(name)
+    lines.append(f"  let {prefix}_ns = {names[0]}*1e9")
+    for name in names[1:]:
+        lines += [f"  if {name}*1e9 gt {prefix}_ns", f"    let {prefix}_ns = {name}*1e9", "  end"]
+    return lines
 
 
 def main(argv=None) -> int:
