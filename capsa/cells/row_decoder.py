@@ -28,10 +28,6 @@ KINDS = {
         "nmos": ("VSS", "in0", "out"),
         "pmos": ("VDD", "in0", "out"),
     },
-    "inverters": {
-        "nmos": ("inner", "in0", "VSS", "inner", "out"),
-        "pmos": ("inner", "in0", "VDD", "inner", "out"),
-    },
     "nand2": {
         "nmos": ("inner", "in0", "stack0", "in1", "VSS", "inner", "out"),
         "pmos": ("VDD", "in0", "inner", "in1", "VDD", "inner", "out"),
@@ -42,8 +38,7 @@ KINDS = {
     },
 }
 
-# Diffusion space kept by a strip's band above and below its rows, half the
-# space between two rows of the array's pitch
+# Diffusion space kept by a predecoder strip's band above and below its rows
 BAND_MARGIN = 345
 
 # Height of a band that holds the substrate and well ties, the array's strap height
@@ -271,7 +266,7 @@ class RowDecoder:
     @property
     def input_x(self) -> int:
         """Centre of each input's gate contact, clear of the last track's vias."""
-        return self.track_x(self.track_nets()[-1]) + TRACK_PITCH + self.rule("M1.b") + 175
+        return self.track_x(self.track_nets()[-1]) + TRACK_PITCH + self.rule("M1.b") + BAR_REACH
 
     @property
     def nmos_right(self) -> int:
@@ -376,7 +371,7 @@ class RowDecoder:
     def tie(self, kind: str) -> TapStrap:
         """A tie across the NMOS diffusions and input contacts, or across the PMOS diffusions inside the NWell."""
         if kind == "substrate":
-            left = self.input_x - 175
+            left = self.input_x - BAR_REACH
             # End pSD.b short of the PMOS implant, which reaches pSD.i left of the PMOS diffusion
             right = self.pmos_left - self.rule("pSD.i") - self.rule("pSD.b") - self.rule("pSD.c1")
             return TapStrap(kind, (right - left) / 1000, kit=self.kit)
@@ -492,14 +487,6 @@ class RowDecoder:
         half = contact // 2 + self.rule("M1.c1")
         return drawing.box("Metal1", centre - reach, y - half, centre + reach, y + half)
 
-    def bar_extent(self, device: str, width: int) -> tuple[int, int]:
-        """Left and right ends of a contact row's Metal1 bar."""
-        contact, space, enclosure = (self.rule(name) for name in ("Cnt.a", "Cnt.b", "Cnt.c"))
-        count = max(1, (width - 2 * enclosure + space) // (contact + space))
-        reach = max((count - 1) * (contact + space) // 2 + contact // 2, BAR_REACH)
-        centre = self.row_centre(device, width)
-        return centre - reach, centre + reach
-
     def column_width(self, strip: Strip, device: str, position: int) -> int:
         """Width under a contact position: the narrower of the fingers beside it."""
         column = position // 2
@@ -588,7 +575,7 @@ class RowDecoder:
         substrate, well = self.tie("substrate"), self.tie("well")
         for tie_bottom in plan["ties"]:
             centre = tie_bottom + TIE_BAND // 2
-            drawing.place(substrate.draw(), kdb.Trans(self.input_x - 175, centre))
+            drawing.place(substrate.draw(), kdb.Trans(self.input_x - BAR_REACH, centre))
             drawing.place(well.draw(), kdb.Trans(self.pmos_left - self.rule("NW.c") + self.rule("NW.e"), centre))
 
     def route_tracks(self, drawing: Drawing) -> None:
