@@ -281,6 +281,16 @@ The whole ``signoff run signoff/sram.toml`` was timed pinned to two cores with
      - 649.7 s
      - 1235.6 s
      - SIGNOFF OPEN
+   * - Row decoder, commit 992b584
+     - First
+     - 1036.6 s
+     - 1950.4 s
+     - SIGNOFF OPEN
+   * - Row decoder, commit 992b584
+     - Second
+     - 987.6 s
+     - 1849.3 s
+     - SIGNOFF OPEN
 
 The run of step 2 holds DRC, LVS, extraction and LEF of the two bit cells and
 one leakage bench at tt_hot, which takes about 1 s. The run of step 3 adds the
@@ -308,3 +318,12 @@ benches. The offset bench's 560 transients are most of the added
 simulation, though the benches were not timed apart. Both of its runs took place while ``.ci/run`` ran on a clean clone
 on four other cores. The own checks and the unit tests, which ``make test``
 runs besides signoff, were not timed apart.
+
+The row-decoder step adds row_decoder's DRC, LVS, C-only extraction and LEF,
+the decoder bench at seven corners, and the faults wordlines_swapped and
+predecoder_miswired, each a copy of the project rebuilt and its bench rerun at
+seven corners. In the runs, spec took 774 s and 722 s and faults 262 s and
+264 s, against the sense-amplifier step's total of about 650 s. The first run
+shared the machine with ``.ci/run`` on a clean clone on cores 0 to 3 for all
+of its time, the second for its first 13 minutes. The runs used the build of
+``make test`` on the tree of that commit.
