@@ -505,8 +505,7 @@ class RowDecoder:
             drawing.box("Metal1", x - BAR_REACH, y - half, x + BAR_REACH, y + half)
 
     def via(self, drawing: Drawing, layer: str, x: int, y: int) -> None:
-        half = self.rule("V1.a" if layer == "Via1" else "V2.a") // 2
-        drawing.box(layer, x - half, y - half, x + half, y + half)
+        self.register.via(drawing, layer, x, y)
 
     def connect_inputs(self, drawing: Drawing, strip: Strip) -> None:
         """Run each input gate left to its contact and join the contact to the input's track on Metal1."""
@@ -602,14 +601,11 @@ class RowDecoder:
             drawing.box("Metal2", x - half2, bottom, x + half2, max(consumers[net]) + endcap)
 
     def stack(self, drawing: Drawing, x: int, y: int, pad: bool = False) -> None:
-        """Via1, a Metal2 pad of M2.d area and Via2 under a Metal3 line, with a Metal1 pad on a tie's thin strip."""
-        self.via(drawing, "Via1", x, y)
+        """The register's via stack under a Metal3 line, with a Metal1 pad on a tie's thin strip."""
+        self.register.stack(drawing, x, y)
         if pad:
             half = self.rule("V1.a") // 2
             drawing.box("Metal1", x - half - self.rule("V1.c1"), y - half - self.rule("V1.c"), x + half + self.rule("V1.c1"), y + half + self.rule("V1.c"))
-        side = up(int(self.rule("M2.d") ** 0.5) + 1, 2 * self.tech.grid)
-        drawing.box("Metal2", x - side // 2, y - side // 2, x + side // 2, y + side // 2)
-        self.via(drawing, "Via2", x, y)
 
     def route_supplies(self, drawing: Drawing) -> dict:
         """Metal3 VSS and VDD lines over the diffusions, stacked down to every supply row, tie and register rail."""
