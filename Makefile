@@ -75,7 +75,7 @@ signoff: all | $(ENVIRONMENT)
 # Fit the device models from ngspice DC points, then compare every estimate with ngspice
 sizing: | $(ENVIRONMENT)
 	$(PYTHON) -m capsa.sizing.fit
-	$(PYTHON) -m capsa.sizing.report
+	$(PYTHON) -m capsa.study.report
 
 # Size the reference, then the asymmetric cell, on the extracted candidates, outside CI
 # The study draws and extracts each candidate itself. More than four workers slowed

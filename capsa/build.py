@@ -13,8 +13,8 @@ from capsa.cells.precharge import Precharge
 from capsa.cells.row_decoder import RowDecoder
 from capsa.cells.samples import DecapSample, GuardRingSample, MatchedPairSample, mos_array_sample, tap_strap_sample
 from capsa.cells.sense_amp import SenseAmp
+from capsa.cells.table import load_table
 from capsa.cells.write_driver import WriteDriver
-from capsa.sizing import load_table
 
 GENERATOR = "capsa.build"
 

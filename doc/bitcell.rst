@@ -102,7 +102,7 @@ Sizes
 =====
 
 The generators read every size from the sizing table in
-``capsa/sizing/table.toml``, which the sizing study writes (Sizing study).
+``capsa/cells/table.toml``, which the sizing study writes (Sizing study).
 bitcell_sym is the frozen reference, the smallest symmetric cell that meets
 the stability rows. bitcell_asym keeps its PDL, PUR and PGL, and has the
 final sizes that the study chose.

@@ -116,7 +116,8 @@ only used for the separate figure of the leakage bench.
 
 .. code-block:: python
 
-   from capsa.sizing import leakage, load_models, load_table
+   from capsa.cells.table import load_table
+   from capsa.sizing import leakage, load_models
 
    models, table = load_models(), load_table()
    zero = leakage(table["bitcell_asym"], models, 85, "zero")
@@ -125,7 +126,7 @@ only used for the separate figure of the leakage bench.
 Which devices to change
 =======================
 
-``capsa.sizing.ranking`` takes the reference cell ``bitcell_sym`` and tries
+``capsa.study.ranking`` takes the reference cell ``bitcell_sym`` and tries
 two moves on each device at 85 C: length doubled, and width cut to two thirds
 but not below 0.15 um. It ranks each kind of move by the zero-state leakage
 it saves and gives the on current the device loses. The tables at the end of
@@ -167,7 +168,7 @@ benches, not by this ranking.
 Check against ngspice
 =====================
 
-``python -m capsa.sizing.report`` runs ngspice on the devices at seven sizes
+``python -m capsa.study.report`` runs ngspice on the devices at seven sizes
 between the grid points, and runs the leakage bench on the schematic views of
 both cells at the corners tt and tt_hot. It runs the bench a second time with
 an off-grid candidate in place of ``bitcell_asym``, so that the cell check

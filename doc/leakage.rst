@@ -165,4 +165,4 @@ Running the bench
 
 You run the bench alone on the extracted cells with
 ``signoff sim signoff/sram.toml leakage --corner tt_hot``. The hand sizing
-also runs it, on the schematic views, through ``capsa.sizing.leakage_bench``.
+also runs it, on the schematic views, through ``capsa.study.leakage_bench``.

@@ -6,7 +6,7 @@ The sizing study chooses the device sizes of both bit cells on the benches
 that sign them off. It sizes the symmetric reference ``bitcell_sym`` first and
 freezes it, then sizes the asymmetric cell ``bitcell_asym`` against it. You run
 it with ``make study`` after a change of the benches, the cell generator or the
-kit's models. It writes the sizing table ``capsa/sizing/table.toml``, the
+kit's models. It writes the sizing table ``capsa/cells/table.toml``, the
 candidate tables at the end of this guide, and the three records of the
 leakage row in ``signoff/out_of_reach/``.
 

@@ -256,7 +256,7 @@ kind of figure a second way.
    * - All four SNMs
      - A search of the largest axis-parallel square in each lobe without
        rotation, from the two curves that the bench wrote
-       (``capsa.sizing.stability.largest_square``), bar 1 mV
+       (``capsa.study.stability.largest_square``), bar 1 mV
      - within 0.003 mV
    * - The kept lobe of a cell that keeps one state
      - The same search on a test cell with a weak PDR and a wide PGR, whose

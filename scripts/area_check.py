@@ -19,8 +19,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from capsa.build import make_cell  # noqa: E402
 from capsa.cells.array import BitcellArray  # noqa: E402
 from capsa.cells.bitcell import Bitcell  # noqa: E402
+from capsa.cells.table import load_table  # noqa: E402
 from capsa.report_figures import read_figures  # noqa: E402
-from capsa.sizing import load_table  # noqa: E402
 
 # Relative tolerance: a few grid steps on a cell of about 3 um by 3 um
 TOLERANCE = 0.005

@@ -22,7 +22,7 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
-from capsa.sizing import spice  # noqa: E402
+from capsa import spice  # noqa: E402
 
 # Netlists timed, with the parasitics of each configuration
 VARIANTS = (("schematic", None), ("c", "c"), ("rc", "rc"))

@@ -11,8 +11,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from capsa import spice  # noqa: E402
 from capsa.report_figures import ReportError, read_values  # noqa: E402
-from capsa.sizing import bench, spice  # noqa: E402
+from capsa.study import bench  # noqa: E402
 
 ROW = "array_bitline_delay0"
 ARRAY = "array16"

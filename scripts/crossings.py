@@ -8,8 +8,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from capsa.sizing import bench, spice, stability, study  # noqa: E402
-from capsa.sizing.bench import CROSSINGS, Corner  # noqa: E402
+from capsa import spice  # noqa: E402
+from capsa.study import bench, stability, study  # noqa: E402
+from capsa.study.bench import CROSSINGS, Corner  # noqa: E402
 
 CELL = "bitcell_asym"
 

@@ -10,9 +10,10 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
+from capsa import spice  # noqa: E402
 from capsa.primitives.decap_array import DecapArray  # noqa: E402
-from capsa.sizing import bench, spice  # noqa: E402
-from capsa.sizing.bench import Corner  # noqa: E402
+from capsa.study import bench  # noqa: E402
+from capsa.study.bench import Corner  # noqa: E402
 
 TABLE = REPO / "doc" / "decap_table.rst"
 LIMITS = REPO / bench.LIMITS

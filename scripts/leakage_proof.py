@@ -7,8 +7,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from capsa import spice  # noqa: E402
 from capsa.report_figures import ReportError, read_figures  # noqa: E402
-from capsa.sizing import bench, leakage_bench, spice  # noqa: E402
+from capsa.study import bench, leakage_bench  # noqa: E402
 
 # Relative agreement of an operating point with its transient average
 TOLERANCE = 0.01

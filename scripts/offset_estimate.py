@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from capsa.sizing import spice  # noqa: E402
+from capsa import spice  # noqa: E402
 
 # Model files of the lv MOS mismatch, under the kit's ngspice models
 PARAMETERS_FILE = "sg13g2_moslv_mismatch.lib"
@@ -97,7 +97,7 @@ def amplifier_pairs() -> tuple[Pair, Pair, float]:
     from capsa.cells.bitcell import BitcellCore
     from capsa.cells.column import ColumnFrame
     from capsa.cells.sense_amp import SenseAmp
-    from capsa.sizing import load_table
+    from capsa.cells.table import load_table
 
     amplifier = SenseAmp(ColumnFrame(BitcellCore(load_table()["bitcell_asym"])))
     bit_line, reference = (half_of(pair) for pair in (amplifier.input_pair, amplifier.reference_pair))

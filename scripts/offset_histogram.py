@@ -14,8 +14,8 @@ from matplotlib.figure import Figure  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from capsa import spice  # noqa: E402
 from capsa.report_figures import ReportError, read_values  # noqa: E402
-from capsa.sizing import spice  # noqa: E402
 
 GENERATOR = "scripts/offset_histogram.py"
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from capsa.sizing import bench  # noqa: E402
+from capsa.study import bench  # noqa: E402
 
 # Rows of each table, with their column headings and number formats
 TABLES = {

@@ -8,7 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from capsa.sizing import bench, spice  # noqa: E402
+from capsa import spice  # noqa: E402
+from capsa.study import bench  # noqa: E402
 
 # Bit-line load in fF: the column's 16 cells with their wire, from the bit-line
 # hand check of array16 at tt, then the sense amplifier's input gate of

@@ -8,8 +8,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from capsa.sizing import bench, spice, study  # noqa: E402
-from capsa.sizing.table import TABLE_PATH, SizingError, load_table, render_table  # noqa: E402
+from capsa import spice  # noqa: E402
+from capsa.cells.table import TABLE_PATH, SizingError, load_table, render_table  # noqa: E402
+from capsa.study import bench, study  # noqa: E402
 
 STABILITY_BENCHES = ("butterfly", "writetrip")
 LEAKAGE_BENCHES = ("leakage",)

@@ -6,8 +6,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from capsa import spice  # noqa: E402
 from capsa.report_figures import ReportError, read_values  # noqa: E402
-from capsa.sizing import bench, spice, stability  # noqa: E402
+from capsa.study import bench, stability  # noqa: E402
 
 # Largest distance in mV between a butterfly crossing and the N-curve crossing it stands for
 TOLERANCE_MV = 1.0

@@ -14,7 +14,8 @@ from matplotlib.patches import Rectangle  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from capsa.sizing import bench, spice, stability  # noqa: E402
+from capsa import spice  # noqa: E402
+from capsa.study import bench, stability  # noqa: E402
 
 CELL = "bitcell_asym"
 CORNER = "tt"

@@ -16,7 +16,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
-from capsa.sizing import TABLE_PATH  # noqa: E402
+from capsa.cells.table import TABLE_PATH  # noqa: E402
 from capsa.tech import nm  # noqa: E402
 
 
@@ -25,7 +25,7 @@ def frame():
     """The column frame of the asymmetric core, under which the periphery is drawn."""
     from capsa.cells.bitcell import BitcellCore
     from capsa.cells.column import ColumnFrame
-    from capsa.sizing import load_table
+    from capsa.cells.table import load_table
 
     return ColumnFrame(BitcellCore(load_table()["bitcell_asym"]))
 
@@ -106,7 +106,7 @@ def covers(region: kdb.Region, point: kdb.Point) -> bool:
 
 def printed_figures(output: str) -> dict:
     """Each name that an ngspice run printed once as a number, with the whole output under "output"."""
-    from capsa.sizing import spice
+    from capsa import spice
 
     figures = {}
     for name, texts in spice.printed(output).items():

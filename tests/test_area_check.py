@@ -8,7 +8,7 @@ from conftest import load_script
 from capsa.build import make_cell
 from capsa.cells.array import BitcellArray
 from capsa.cells.bitcell import Bitcell
-from capsa.sizing import load_table
+from capsa.cells.table import load_table
 
 area_check = load_script("area_check")
 TOLERANCE = area_check.TOLERANCE

@@ -7,7 +7,7 @@ from conftest import covers
 from capsa.build import make_cell
 from capsa.cells.array import BitcellArray, port_names
 from capsa.cells.bitcell import BitcellCore
-from capsa.sizing import load_table
+from capsa.cells.table import load_table
 from capsa.tech import RuleError
 
 LABEL_LAYERS = ["Metal2", "Metal3"]

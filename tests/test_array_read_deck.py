@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from conftest import REPO, load_script
-from capsa.sizing import spice
-from capsa.sizing.bench import Corner, deck as bench_deck
+from capsa import spice
+from capsa.study.bench import Corner, deck as bench_deck
 
 generator = load_script("array_read_deck")
 

@@ -5,7 +5,7 @@ import pytest
 
 from conftest import covers, edited_table, read_subckt, spice_nm
 from capsa.cells.bitcell import PORTS, Bitcell
-from capsa.sizing import load_table
+from capsa.cells.table import load_table
 from capsa.tech import RuleError, nm
 
 CELLS = ["bitcell_sym", "bitcell_asym"]

@@ -5,7 +5,7 @@ import shutil
 import pytest
 
 from conftest import CASES, REPO, load_script
-from capsa.sizing import spice
+from capsa import spice
 
 check = load_script("bitline_hand_check")
 BITLINE = CASES / "bitline"

@@ -10,7 +10,7 @@ import pytest
 from conftest import REPO
 from capsa.build import build
 from capsa.cells.bitcell import Bitcell
-from capsa.sizing import load_table
+from capsa.cells.table import load_table
 
 CELL = "bitcell_sym"
 MERGE = REPO / "scripts" / "merge_gds.py"

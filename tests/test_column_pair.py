@@ -6,7 +6,7 @@ import pytest
 from conftest import has_m_parameter
 from capsa.cells.bitcell import BitcellCore
 from capsa.cells.column_pair import ColumnPair
-from capsa.sizing import load_table
+from capsa.cells.table import load_table
 from capsa.tech import RuleError
 
 

@@ -5,7 +5,8 @@ import copy
 import pytest
 
 from conftest import REPO, load_script, schematic_netlists
-from capsa.sizing import bench, spice, stability
+from capsa import spice
+from capsa.study import bench, stability
 
 crossings = load_script("crossings")
 

@@ -3,7 +3,8 @@
 import pytest
 
 from conftest import REPO, load_script
-from capsa.sizing import bench, spice
+from capsa import spice
+from capsa.study import bench
 
 decap = load_script("decap_capacitance")
 

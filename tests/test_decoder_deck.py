@@ -5,9 +5,9 @@ import re
 import pytest
 
 from conftest import REPO, load_script
+from capsa import spice
 from capsa.cells.row_decoder import BITS, ROWS
-from capsa.sizing import spice
-from capsa.sizing.bench import Corner, deck as bench_deck
+from capsa.study.bench import Corner, deck as bench_deck
 
 generator = load_script("decoder_deck")
 

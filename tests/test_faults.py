@@ -40,7 +40,7 @@ def patched_copy(folder, patch):
 def sizes_in(folder, table) -> dict:
     """Width and length of each device of bitcell_asym, as the copy's reader gives them."""
     code = (
-        "import sys; from capsa.sizing import load_table; "
+        "import sys; from capsa.cells.table import load_table; "
         "cell = load_table(sys.argv[1])['bitcell_asym']; "
         "print(' '.join(f'{name}={size.width},{size.length}' for name, size in cell.devices.items()))"
     )

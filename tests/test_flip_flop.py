@@ -4,8 +4,9 @@ import klayout.db as kdb
 import pytest
 
 from conftest import has_m_parameter, read_subckt
+from capsa import spice
 from capsa.cells.flip_flop import PORTS, FlipFlop
-from capsa.sizing import bench, spice
+from capsa.study import bench
 from capsa.tech import RuleError, load_kit
 
 KIT = load_kit("ihp-sg13g2")

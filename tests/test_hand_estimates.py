@@ -6,12 +6,13 @@ import re
 import pytest
 
 from conftest import REPO
-from capsa.sizing import load_models, load_table
+from capsa.cells.table import load_table
+from capsa.sizing import load_models
 from capsa.sizing.cell import StateError, device_paths, leakage, leakage_paths, levels, peer_sizing
 from capsa.sizing.devices import model_for
-from capsa.sizing.ranking import Move, best_first, ranking
-from capsa.sizing import report
-from capsa.sizing.study import resized
+from capsa.study import report
+from capsa.study.ranking import Move, best_first, ranking
+from capsa.study.study import resized
 
 NETLISTS = [REPO / path for path in report.NETLISTS]
 LIMITS = REPO / "signoff" / "sram.limits.toml"

@@ -5,7 +5,8 @@ import re
 import pytest
 
 from conftest import REPO
-from capsa.sizing import bench, leakage_bench, spice
+from capsa import spice
+from capsa.study import bench, leakage_bench
 
 DECK = REPO / "benches" / "leakage.sp"
 NETLISTS = [REPO / "views" / "bitcell_asym.spice", REPO / "views" / "bitcell_sym.spice"]

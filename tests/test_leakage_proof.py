@@ -6,7 +6,7 @@ import pytest
 
 from conftest import CASES, REPO, load_script
 from capsa.report_figures import ReportError, read_figures
-from capsa.sizing import bench, leakage_bench
+from capsa.study import bench, leakage_bench
 
 proof = load_script("leakage_proof")
 PROOF = CASES / "proof"

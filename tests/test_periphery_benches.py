@@ -3,7 +3,7 @@
 import pytest
 
 from conftest import REPO, printed_figures
-from capsa.sizing import spice
+from capsa import spice
 
 VDD = 1.2
 

@@ -5,7 +5,8 @@ import math
 import pytest
 
 from conftest import load_script
-from capsa.sizing import bench, spice
+from capsa import spice
+from capsa.study import bench
 
 precharge_estimate = load_script("precharge_estimate")
 Drive = precharge_estimate.Drive

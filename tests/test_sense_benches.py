@@ -5,7 +5,7 @@ import re
 import pytest
 
 from conftest import REPO, printed_figures
-from capsa.sizing import spice
+from capsa import spice
 
 VDD = 1.2
 HALF = VDD / 2

@@ -3,7 +3,7 @@
 import pytest
 
 from conftest import CASES
-from capsa.sizing import SizingError, load_table
+from capsa.cells.table import SizingError, load_table
 
 BROKEN = CASES / "sizing"
 

@@ -3,8 +3,9 @@
 import pytest
 
 from conftest import CASES, REPO, load_script, schematic_netlists
+from capsa import spice
 from capsa.report_figures import ReportError, read_values
-from capsa.sizing import bench, spice, stability
+from capsa.study import bench, stability
 
 proof = load_script("snm_proof")
 STABILITY = CASES / "stability"

@@ -1,8 +1,8 @@
-"""Batch ngspice runner of the hand sizing."""
+"""Batch ngspice runner."""
 
 import pytest
 
-from capsa.sizing import spice
+from capsa import spice
 
 RESISTOR_DECK = """Divider
 v1 a 0 1.2

@@ -3,7 +3,8 @@
 import pytest
 
 from conftest import REPO
-from capsa.sizing import bench, spice, stability
+from capsa import spice
+from capsa.study import bench, stability
 
 NETLISTS = [REPO / "views" / "bitcell_asym.spice"]
 CORNER = bench.read_corner("tt", REPO / "signoff" / "sram.limits.toml")

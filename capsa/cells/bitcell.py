@@ -4,9 +4,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
+from capsa.cells.table import CONNECTIONS, CellSizing
 from capsa.primitives import MosArray, TapStrap
-from capsa.sizing import CellSizing
-from capsa.sizing.cell import CONNECTIONS
 from capsa.tech import RuleError, load_kit
 from capsa.views import Drawing, spice_subckt
 

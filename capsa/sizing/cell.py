@@ -2,18 +2,8 @@
 
 from dataclasses import dataclass
 
+from capsa.cells.table import CELL_DEVICES, CONNECTIONS, DEVICE_KIND, CellSizing, DeviceSize
 from capsa.sizing.devices import model_for
-from capsa.sizing.table import CELL_DEVICES, DEVICE_KIND, CellSizing, DeviceSize
-
-# Terminals of each device: drain, gate, source, bulk
-CONNECTIONS = {
-    "PUL": ("Q", "QB", "VDD", "VDD"),
-    "PUR": ("QB", "Q", "VDD", "VDD"),
-    "PDL": ("Q", "QB", "VSS", "VSS"),
-    "PDR": ("QB", "Q", "VSS", "VSS"),
-    "PGL": ("BL", "WL", "Q", "VSS"),
-    "PGR": ("BLB", "WL", "QB", "VSS"),
-}
 
 # Stored nodes of each state, as rail levels
 STATES = {

@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from capsa.sizing import spice
+from capsa import spice
 from capsa.sizing.devices import MODELS_PATH, PARAMETERS, THRESHOLD_CURRENT, DeviceModel, thermal_voltage
 from capsa.tech import DEVICES
 

@@ -1,4 +1,4 @@
-"""Sizing table reader and writer."""
+"""Sizing table and cell connections."""
 
 import math
 import tomllib
@@ -19,6 +19,16 @@ DEVICE_KIND = {
     "PDR": "sg13_lv_nmos",
     "PGL": "sg13_lv_nmos",
     "PGR": "sg13_lv_nmos",
+}
+
+# Terminals of each device: drain, gate, source, bulk
+CONNECTIONS = {
+    "PUL": ("Q", "QB", "VDD", "VDD"),
+    "PUR": ("QB", "Q", "VDD", "VDD"),
+    "PDL": ("Q", "QB", "VSS", "VSS"),
+    "PDR": ("QB", "Q", "VSS", "VSS"),
+    "PGL": ("BL", "WL", "Q", "VSS"),
+    "PGR": ("BLB", "WL", "QB", "VSS"),
 }
 
 STATUSES = ("provisional", "final", "frozen")

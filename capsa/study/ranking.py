@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass, replace
 
+from capsa.cells.table import CELL_DEVICES, DEVICE_KIND, CellSizing
 from capsa.sizing.cell import leakage
 from capsa.sizing.devices import model_for
-from capsa.sizing.table import CELL_DEVICES, DEVICE_KIND, CellSizing
 
 MINIMUM_WIDTH = 0.15
 LONGEST = 10.0

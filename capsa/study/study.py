@@ -9,11 +9,12 @@ import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from capsa import spice
 from capsa.build import write_views
 from capsa.cells.bitcell import Bitcell, LayoutError
-from capsa.sizing import leakage_bench, spice, stability
-from capsa.sizing.bench import CROSSINGS, Corner, sample, sample_name
-from capsa.sizing.table import CELL_DEVICES, CellSizing, DeviceSize
+from capsa.cells.table import CELL_DEVICES, CellSizing, DeviceSize
+from capsa.study import leakage_bench, stability
+from capsa.study.bench import CROSSINGS, Corner, sample, sample_name
 from capsa.tech import RuleError, load_kit
 
 # Paths from the project's root, where make and the scripts run

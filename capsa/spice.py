@@ -1,4 +1,4 @@
-"""Batch ngspice runs for the hand sizing."""
+"""Batch ngspice runs of the own checks."""
 
 import math
 import os

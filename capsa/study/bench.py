@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from capsa.sizing import spice
+from capsa import spice
 
 # Paths from the project's root, where make and the scripts run
 LIMITS = Path("signoff/sram.limits.toml")

@@ -6,16 +6,17 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from capsa import spice
 from capsa.cells.bitcell import Bitcell
-from capsa.sizing import bench, leakage_bench, spice
+from capsa.cells.table import DEVICE_KIND, CellSizing, DeviceSize, load_table
 from capsa.sizing.cell import MECHANISMS, leakage, leakage_paths, peer_sizing
 from capsa.sizing.devices import ModelError, load_models, model_for
 from capsa.sizing.fit import LENGTHS, PROCESS, measure
-from capsa.sizing.ranking import ranking
-from capsa.sizing.table import DEVICE_KIND, CellSizing, DeviceSize, load_table
+from capsa.study import bench, leakage_bench
+from capsa.study.ranking import ranking
 from capsa.tech import DEVICES
 
-GENERATOR = "capsa.sizing.report"
+GENERATOR = "capsa.study.report"
 OUT = Path("doc/hand_sizing_tables.rst")
 
 # Sizes in um between the grid points of the fit, so the check sees the interpolation

@@ -4,8 +4,8 @@ import bisect
 from dataclasses import dataclass
 from pathlib import Path
 
-from capsa.sizing import spice
-from capsa.sizing.bench import Corner, deck
+from capsa import spice
+from capsa.study.bench import Corner, deck
 
 # Paths from the project's root, where make and the scripts run
 BUTTERFLY = Path("benches/butterfly.sp")

@@ -2,9 +2,9 @@
 
 from pathlib import Path
 
-from capsa.sizing import spice
-from capsa.sizing.bench import Corner
-from capsa.sizing.bench import deck as bench_deck
+from capsa import spice
+from capsa.study.bench import Corner
+from capsa.study.bench import deck as bench_deck
 
 # Paths from the project's root, where make and the scripts run
 DECK = Path("benches/leakage.sp")

@@ -1,0 +1,1 @@
+"""Sizing study and its own bench runs."""

@@ -31,7 +31,7 @@ The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read 
 | offset | bench | Input-referred offset of the extracted sense amplifier over 40 mismatch samples. Its sigma is 18.38 mV against the stretch bound of 10 mV in the signoff run of `make test`, so the stretch row stands open. |
 | arrayread | bench | Bit-line delay to 100 mV for a zero and a one on rows 0 and 15 of array16, judged by signoff at every corner against its share of the read access |
 | bit-line hand check | own check | The zero read's bit-line delay at tt against a hand calculation from the cell's read current and the extracted bit-line capacitance |
-| capsa.sizing | hand sizing | Device models fitted from ngspice, cell leakage estimates and the ranking of sizing moves, each estimate checked against ngspice |
+| capsa.sizing | hand sizing | Device models fitted from ngspice and cell leakage estimates. The ranking of sizing moves and the check of each estimate against ngspice are in capsa.study. |
 | sizing study | study | Sizes both cells on the extracted candidates at every corner, the crossings and 40 mismatch samples, and writes the sizing table |
 | leakage | bench | Judged by signoff at tt_hot on the extracted cells. leak0_ratio is 0.753 on the final sizes against at most 0.5, the least that the sizing study found within the stability rows, so the row stands open as out of reach. |
 | leakage proof | own check | Each .op leakage of the bench agrees with a long .tran average |
@@ -77,7 +77,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 
 | Folder | Contents |
 |---|---|
-| capsa/ | The library. Rule values in tech.py, one module per primitive in primitives/, one per cell in cells/, the sizing table and the hand sizing in sizing/ |
+| capsa/ | The library. Rule values in tech.py and the ngspice runner in spice.py. One module per primitive in primitives/, and one per cell in cells/ with the sizing table beside the bit cell. The hand sizing in sizing/, and the sizing study with its benches in study/. Cells and primitives import nothing from sizing/ or study/. |
 | benches/ | ngspice decks that signoff runs, one per bench |
 | scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the guard-ring continuity check, the decap capacitance run, the layout pictures, the precharge hand estimate, the periphery result tables, the offset estimate, the offset histogram and the decoder deck's generator |
 | signoff/ | sram.toml, the locked sram.limits.toml, the pending list and the records of the leakage row's three attempts |
