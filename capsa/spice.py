@@ -61,7 +61,6 @@ def write_spiceinit(folder: Path) -> Path:
 
 def run(deck: str, folder: Path, name: str = "run") -> str:
     """Run one deck in batch mode on one thread and return what it printed."""
-    kit = kit_root()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 

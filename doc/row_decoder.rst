@@ -115,6 +115,7 @@ You size the drivers from this load.
        array16
    * - Total
      - 31 fF at ss_slow
+     - The gates at ss_slow and the wire, 12.7 fF plus 18.2 fF
 
 A lv PMOS of 1 um width gives 100 uA at ss_slow with half the supply across
 it (the same ngspice run). The word-line inverter's 4.0 um PMOS then lifts

@@ -89,7 +89,7 @@ def held_bit_line_deck(level_mv: float, bit_line: str) -> str:
     return "\n".join(
         [
             "Write with a held bit line",
-            f"vdd vdd 0 {{vdd}}",
+            "vdd vdd 0 {vdd}",
             "vss vss 0 0",
             "vwl wl 0 pwl(0 0 1n 0 1.1n {vdd})",
             f"vbl bl 0 {level_mv / 1000 if one else '{vdd}'}",

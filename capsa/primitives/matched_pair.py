@@ -6,7 +6,7 @@ import klayout.db as kdb
 
 from capsa.primitives.mos_array import MosArray
 from capsa.tech import RuleError
-from capsa.views import Drawing, microns, spice_subckt
+from capsa.views import Drawing, spice_subckt
 
 GENERATOR = "capsa.primitives.matched_pair"
 

@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass
 
-import klayout.db as kdb
-
 from capsa.tech import DEVICES, RuleError, load_kit, nm
 from capsa.views import Drawing, microns, spice_subckt
 

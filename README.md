@@ -59,6 +59,8 @@ The tile rows of the specification are still open, because the tile and its benc
 | `make tables` | Writes the result tables of the precharge, write and sense benches and the offset histogram into doc/ from the last `make test` |
 | `make timing` | Times the array read bench on one thread on the schematic, C-only and RC netlists of array16. Not run in CI. |
 
+Besides the unit tests, pytest runs pyflakes over capsa/, scripts/ and tests/, renders every guide in doc/ with docutils, and walks the imports of capsa/cells/ and capsa/primitives/. Each of these fails on any message, warning or import of capsa.sizing or capsa.study.
+
 `make test` stops at the first step that fails. A full run ends in SIGNOFF OPEN while rows of the specification stay open, and CI passes on that verdict only because every failure is on the pending list.
 
 After a change of sizes, run `make views` to copy the fresh SPICE and LEF views into views/. Signoff compares the committed views with the fresh build and fails when they differ.
@@ -71,7 +73,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 | KLayout, Magic, Netgen | DRC, extraction and LVS, called by signoff |
 | ngspice | The benches, called by signoff, and the hand sizing and leakage proof, which run it themselves |
 | IHP SG13G2 kit | Installed under the folder that PDK_ROOT names |
-| Python 3.11 | `python3` with venv and pip. On first use `make` makes .venv and installs the package there with its test extra, which brings klayout.db, pytest and matplotlib. Set PYTHON to use an interpreter of your own instead. |
+| Python 3.11 | `python3` with venv and pip. On first use `make` makes .venv and installs the package there with its test extra, which brings klayout.db, pytest, matplotlib, pillow, pyflakes and docutils. Set PYTHON to use an interpreter of your own instead. |
 
 ## Folders
 
