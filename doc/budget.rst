@@ -357,7 +357,32 @@ lies between, nearer the first for cells with little supply mesh.
      - 85,892
 
 Two cores for 60 minutes give 7,200 core seconds, and the plan's warning
-mark of 45 minutes gives 5,400. The estimate passes both.
+mark of 45 minutes gives 5,400. The estimate exceeds both, as the table
+below shows. It does not fit the budget.
+
+.. list-table:: Estimate against the budget, in core seconds
+   :header-rows: 1
+
+   * - Estimate
+     - Core seconds
+     - Over 7,200 by
+     - Over 5,400 by
+   * - Without the Liberty arcs check, at the C rate
+     - 10,210
+     - 3,010
+     - 4,810
+   * - Without the Liberty arcs check, at the RC rate
+     - 31,143
+     - 23,943
+     - 25,743
+   * - With the Liberty arcs check at three corners, at the C rate
+     - 96,102
+     - 88,902
+     - 90,702
+   * - With the Liberty arcs check at three corners, at the RC rate
+     - 117,035
+     - 109,835
+     - 111,635
 
 * Without the Liberty arcs check the run would take about 85 minutes on two
   cores at the C rate, and about 260 at the RC rate. The pattern bench alone

@@ -6,8 +6,8 @@ This is the project's own table of what the reviews of the plan found, how the
 plan answers each finding, and which test or run covers it. Use it to see
 what each part must keep when you build it, and which rows are still open.
 
-Row N is Design review of the plan, finding N. The four sections below follow
-its four tables, and each severity is the one it gives.
+Row N is Design review of the plan, finding N. The six sections below follow
+its six tables, and each severity is the one it gives.
 
 .. list-table:: Where the findings come from
    :header-rows: 1
@@ -32,11 +32,22 @@ its four tables, and each severity is the one it gives.
      - Section Trial array timing
      - A planning probe placed the asymmetric core as a 16 by 17 array and
        timed it before any periphery existed.
+   * - 24 to 28
+     - Section Review of the read path and budgets
+     - One more reviewer read the revised read path, cells table, benches and
+       budget with the project's measured figures, after the periphery cells
+       were signed off. Nothing was simulated on a tile, dummy column or
+       control cell, since none existed.
+   * - 29 to 31
+     - Section Review of the floor-plan-first order and the changed read path
+     - One more reviewer read the plan and the built cells' guides and ran
+       small ngspice decks on the schematic views of the built cells. No
+       tile, dummy column or control cell existed.
 
-The second review and the review of the revision therefore rest on reading
-and cell-level schematic runs only. No review simulated a tile or a sense
-amplifier, and only the planning probe of findings 22 and 23 simulated an
-extracted netlist.
+The reviews therefore rest on reading, on cell-level schematic runs and, for
+findings 29 to 31, on runs of the built cells' schematic views. No review
+simulated a tile, and only the planning probe of findings 22 and 23
+simulated an extracted netlist.
 
 Build steps follow Capsa architecture, section Build order.
 
@@ -60,15 +71,24 @@ Build steps follow Capsa architecture, section Build order.
      - Sense amplifier in its guard ring with its DOUT latch, the offset
        bench and the continuity check
    * - 7
-     - Row decoder with its address registers and the decoder bench, the
-       dummy column and the control cell
+     - Row decoder with its address registers and the decoder bench
    * - 8
-     - The tile with decap and tap straps
+     - The tile's floor plan with the built cells, its trial checked in DRC
+       and LVS and timed, the one-column trial timed on RC, the largest step
+       of every transient bench, and the core-second allotment of each bench
+       and fault
    * - 9
-     - Access, pattern with droop and power-up, and the slice Monte Carlo
+     - The three attempts at the sense amplifier's offset and the
+       upper-bound sigma, then the dummy column and the control cell drawn
+       to their slots with their own benches
    * - 10
-     - LEF, behavioural Verilog, Liberty by corner and the datasheet
+     - The tile completed with decap, the slice, the row-order check and the
+       structural faults, then access, droop and power-up with the
+       sense-margin check, the pattern, the setup and hold bench, and the
+       slice Monte Carlo
    * - 11
+     - LEF, behavioural Verilog, Liberty by corner and the datasheet
+   * - 12
      - Selective inversion, the 32x32 tile, a tile variant on the reference
        cell and the retention-voltage bench (next release)
 
@@ -77,10 +97,10 @@ step 5, the array and its timing, the precharge-equaliser and the write driver
 with its DIN register are built. They cover findings 22 and 23,
 and parts of findings 11, 15, 17, 19 and 21. Step 6, the sense amplifier with
 its benches and the continuity check on its ring, is built and covers parts
-of findings 2 and 14. Of step 7, the row decoder with its address registers
-and the decoder bench is built and covers part of finding 13. The Status column says "built" only where
-the covering test or run exists in the project, and "not built yet" for every
-part still to come.
+of findings 2 and 14. Step 7, the row decoder with its address registers and
+the decoder bench, is built and covers part of finding 13. Steps 8 to 12 are
+not built. The Status column says "built" only where the covering test or
+run exists in the project, and "not built yet" for every part still to come.
 
 Design review of the plan
 =========================
@@ -105,7 +125,7 @@ Design review of the plan
        the same devices and loading as a data cell.
      - Power-up pattern bench from a VDD ramp with no initial condition on any
        cell node, first read of words 0 and 15 at every corner.
-     - 7, 9
+     - 9, 10
      - not built yet
    * - 2
      - With equal input pairs and a dummy line loaded like a data line, the
@@ -117,7 +137,7 @@ Design review of the plan
        read_mc holds the read over 40 mismatch samples on a one-column slice.
      - Slice bench for read_mc, the offset bench, and the differential at sense
        enable printed for both values.
-     - 6, 7, 9
+     - 6, 9, 10
      - Partly built. The reference pair is 0.15 of the bit-line pair's
        width, so a zero read keeps 0.85 of BL's fall as net input. The read
        bench prints both nets at every corner and holds each to 60 mV, and
@@ -131,7 +151,7 @@ Design review of the plan
      - The timing line drives only the sense-enable inverter. The reference
        lines get their own dummy cells, sized for their load.
      - Access bench printing the delay of each stage at ss_slow.
-     - 7, 9
+     - 9, 10
      - not built yet
    * - 4
      - The planning candidate misses read SNM with a one stored at ff and at
@@ -188,7 +208,7 @@ Design review of the plan
        held by the locked row supply_collapse.
      - The decap_removed fault against supply_collapse, and a short test of the
        figure on a lumped RC case.
-     - 4, 8, 9
+     - 4, 10
      - not built yet
    * - 8
      - The full sign-off can't end within 60 minutes on two cores with 40 ns
@@ -204,7 +224,7 @@ Design review of the plan
        and write-trip benches, and the final sizes with the two cell faults
        took 36.8 to 36.9 s (the runs in the Sign-off guide, section Run
        time).
-     - every step, mainly 8 and 9
+     - every step, mainly 8 to 10
      - built for steps 1 to 3
    * - 9
      - The weak_pulldown_narrow fault can raise read SNM with a one stored,
@@ -267,11 +287,13 @@ tile, Benches, Own checks beyond signoff and Corners and budgets.
        time, and the setup and hold bench. For DIN alone, the write bench,
        which changes DIN 0.1 ns after each rising CLK edge and needs both
        writes to land (Write driver).
-     - 5, 7, 9, 10
+     - 5, 7, 9, 10, 11
      - Partly built. The write driver reads DIN only through its
        edge-triggered register, and the write bench passes at every corner.
-       The ADDR and WE registers, the pattern bench and the setup and hold
-       bench are not built yet.
+       The row decoder captures ADDR in its own registers, and the decoder
+       bench changes ADDR 0.1 ns after every rising edge at every corner.
+       The WE register, the pattern bench and the setup and hold bench are
+       not built yet.
    * - 12
      - A write fired the sense amplifiers. The written row's dummy cell pulls
        the timing line down, sense enable rises, and DOUT takes the written
@@ -283,7 +305,7 @@ tile, Benches, Own checks beyond signoff and Corners and budgets.
      - Pattern bench that counts any DOUT change from the rising edge of a
        write cycle to the next rising edge as an error, and reads a word
        other than the one last written.
-     - 6, 7, 9
+     - 6, 9, 10
      - not built yet
    * - 13
      - No bench used addresses 1 to 14. A predecoder wired to ADDR[2] twice
@@ -297,7 +319,7 @@ tile, Benches, Own checks beyond signoff and Corners and budgets.
        tile netlist.
      - Decoder bench with wrong_rows at 0, and the row-order check on the
        tile.
-     - 7, 8
+     - 7, 10
      - Partly built. The decoder bench steps all 16 addresses through the
        extracted row_decoder at every corner and gives wrong_rows 0 (signoff
        run of make test). The faults wordlines_swapped and
@@ -316,7 +338,7 @@ tile, Benches, Own checks beyond signoff and Corners and budgets.
      - Sense-margin check on the access and offset figures, with its short
        tests. The offset bench and the read bench's net inputs, which are
        built.
-     - 6, 9
+     - 6, 9, 10
      - Partly built. The offset bench gives a sigma of 18.38 mV on the
        extracted sense_amp over 40 samples (signoff run of make test). At the read bench's sense enable,
        when BLB has fallen 100 mV in a one read, the weighted nets are
@@ -338,7 +360,7 @@ tile, Benches, Own checks beyond signoff and Corners and budgets.
      - The timing table of the trial array (Budget guide, section Measured
        rates), which is built. The pattern bench on sram16 with each
        corner's own clock period is not built yet.
-     - 5, 9
+     - 5, 10
      - timing built, pattern not built yet
    * - 16
      - Nothing ended the word line of a write once sense enable was blocked
@@ -347,7 +369,7 @@ tile, Benches, Own checks beyond signoff and Corners and budgets.
      - The word line of a write stays high until CLK falls, so the CLK high
        time bounds the write. The datasheet states that time.
      - Pattern bench at ss_slow with the corner's own clock period.
-     - 7, 9, 10
+     - 9, 10, 11
      - not built yet
    * - 17
      - Nothing said what happens when the sign-off run passes 45 minutes
@@ -391,7 +413,7 @@ Review of the revision
        CLK is high in a read cycle.
      - Pattern bench that counts any DOUT change from a write's rising edge
        to the next as an error, with a read straight after a write.
-     - 5, 6, 7, 9
+     - 5, 6, 7, 9, 10
      - not built yet
    * - 19
      - The write driver was enabled by WE alone, so it pulled against
@@ -406,7 +428,7 @@ Review of the revision
        Standby holds CLK low.
      - Pattern bench that writes word 0, writes other data to word 15 and
        then reads word 0, and a standby supply-current case with WE high.
-     - 5, 7, 9
+     - 5, 9, 10
      - Partly built. The write driver pulls only while its WEN input is high
        and takes DIN from its register. The control cell that raises WEN
        only while the registered WE and CLK are high, the pattern bench and
@@ -422,8 +444,8 @@ Review of the revision
        droop.collapse_mv, with its 165 mV limit unchanged. The pending
        fallback is dropped.
      - Droop bench with the decap_removed fault, and the two-core time of the
-       landing of steps 8 and 9.
-     - 4, 8, 9
+       landing of steps 8 to 10.
+     - 4, 10
      - not built yet
    * - 21
      - The Liberty proof was outside CI and uncounted. The models
@@ -436,7 +458,7 @@ Review of the revision
      - The timing table of the trial array (Budget guide, section Measured
        rates), which is built. The two-core time of the models configuration
        is not built yet.
-     - 5, 10
+     - 5, 11
      - timing built, models time not built yet
 
 Trial array timing
@@ -475,7 +497,7 @@ Trial array timing
        no layout change removes and which does not set the RC cost (Budget
        guide, section RC artifacts). The slice's access row is not built
        yet.
-     - 5, 8, 9
+     - 5, 8, 10
      - built, slice row not built yet
    * - 23
      - The core didn't tile clean. The tap strap's pSD stopped short of each
@@ -495,3 +517,176 @@ Trial array timing
      - 5
      - built
 
+Review of the read path and budgets
+===================================
+
+.. list-table:: Findings 24 to 28
+   :header-rows: 1
+   :widths: 4 22 6 24 22 7 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+     - Build step
+     - Status
+   * - 24
+     - The write enable was CLK and the slave output of the WE register, so
+       for one clock-to-Q after CLK rises the previous cycle's WE and DIN
+       still drive the column. A read after a write starts with the driver
+       pulling a bit line, a dip of 100 mV or more against the 110 mV
+       differential then needed, and a write after a write puts the old DIN
+       into the new row. The write bench drives the enable from a source
+       0.1 ns after CLK, so it can't show this.
+     - high
+     - The control cell takes the write enable and the sense-enable gate from
+       the WE register's master output, which holds the captured value for
+       the whole CLK high phase. A replica of the DIN register's clock-to-Q
+       on the master-output path delays the write enable, and CLK enters the
+       last gate of each enable directly. The falling-edge race is measured
+       like the decoder's.
+     - The control bench, which writes 0 and reads 1, writes 1 and reads 0,
+       and writes twice with opposite data on one column. It prints the
+       errors, sense enable in a write, the bit-line dip before sense enable
+       and the race margin at every corner. The pattern bench.
+     - 9, 10
+     - Not built yet. The flip-flop's master output, which the row decoder
+       already reads, is built.
+   * - 25
+     - The budget could not close. The estimate was 10,200 core seconds plus
+       28,600 for each of three Liberty corners, about 96,000 against 7,200,
+       or 5,400 at the 45-minute mark. The Liberty lever moved only the
+       setup and hold cost, while 16 DOUT bits by two edges by each corner
+       remained.
+     - high
+     - Before the benches of step 9 are written, each bench and fault gets a
+       core-second allotment from the timed rates of the extracted tile and
+       the RC slice, with the Liberty arcs and the setup and hold bench, and
+       the allotments total at most 5,400. The Liberty takes one write and
+       one read vector per DOUT arc. The setup and hold bench runs on the
+       register cell with clock and data loads from the extracted tile.
+     - The allotment table of the Budget guide, the tile and slice rates
+       timed at step 8, and the two-core time of each landing.
+     - 8, 10, 11
+     - Not built yet. The estimate that exceeds the budget is in the Budget
+       guide, section Estimate of a full run.
+   * - 26
+     - The timing line did not track the slower read. Timing cells storing
+       the faster value discharge through the minimum-length PGL, while the
+       one is read through PGR of 0.15 / 0.35 um, whose threshold moves
+       differently with the corner. The ratio of the two currents shifts by
+       about 11% over the corners, which turns 110 mV at sense enable into
+       about 102 mV.
+     - medium
+     - The timing cells read through PGR and PDR, the devices of the slower
+       read. The timing bench prints the ratio of the two read currents, and
+       the sense-margin check runs at every corner and at the crossings.
+     - Timing bench with the current ratio at each corner, and the
+       sense-margin check at the corners and crossings.
+     - 9, 10
+     - not built yet
+   * - 27
+     - Six sigmas taken from a 40-sample sigma are not six sigmas. The upper
+       97.5% bound of an 18.4 mV sample sigma is about 23.6 mV, so 110 mV is
+       only 4.7 sigmas of that bound.
+     - medium
+     - The sense-margin check uses the upper 97.5% chi-square bound of the
+       sampled sigma, about 142 mV of differential at 18.4 mV. The offset
+       bench runs a second 40-sample run and the check takes the larger
+       sigma. Finding 29 moves that run to ff with droop. A run of about
+       1,000 samples is recorded in doc/.
+     - The offset bench at tt and at ff with droop, the record of the long
+       run, and the sense-margin check.
+     - 9, 10
+     - Partly built. The offset bench runs at tt on the extracted sense_amp
+       (18.38 mV, signoff run of make test). The second run, the bound, the
+       long run and the check are not built yet.
+   * - 28
+     - The pattern's clock period came from the access time alone. At fs the
+       PMOS precharge is slowest, so a short CLK low leaves the timing line
+       partly precharged and sense enable fires early. At sf the write of a
+       one can outlast a CLK high set from the read.
+     - medium
+     - At each corner CLK high is the larger of decoder plus access and
+       decoder plus the write of either value. CLK low is the measured
+       precharge of BL, the reference lines and the timing line after a full
+       discharge. Each has a stated margin and both are in the datasheet.
+       The access bench reads after a recovery of the least CLK low from a
+       full discharge.
+     - Pattern bench at every corner with those periods, and the access
+       bench after a write of the opposite value.
+     - 10, 11
+     - not built yet
+
+Review of the floor-plan-first order and the changed read path
+==============================================================
+
+.. list-table:: Findings 29 to 31
+   :header-rows: 1
+   :widths: 4 22 6 24 22 7 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+     - Build step
+     - Status
+   * - 29
+     - The sense-margin sigma came from the conditions with the least offset.
+       Over six seeds the offset was 0.99 of tt at ss_slow with droop, the
+       run that the plan had added, but 1.11 at tt with droop and 1.26 at ff
+       with droop. A tile giving 150 mV at ff then passes a 141.6 mV bound
+       while it holds only about 5.0 bounded sigmas there.
+     - medium
+     - The second 40-sample offset run is at ff with droop and bounce, and
+       the check takes the larger sigma of tt and of that run at every
+       corner and crossing.
+     - The offset bench at tt and at ff with droop, and the sense-margin
+       check.
+     - 9, 10
+     - Partly built. The offset bench runs at tt. The run at ff with droop
+       and the check are not built yet.
+   * - 30
+     - CLK low was measured with the word line off before precharge starts,
+       as the precharge bench does. In the tile the word line stays up
+       0.24 ns at ff to 0.45 ns at ss_slow into CLK low, and the row's cells
+       pull against the precharge. In the tile's order BL recovered 21 to 29%
+       later after a write, and a line pulled by four cells storing a one 58
+       to 96% later. A CLK low set from the bench figure leaves the timing
+       line low at the next rising edge and fires sense enable early.
+     - medium
+     - CLK low is measured in the tile's own order. Precharge starts from the
+       falling CLK while the word line falls through the decoder and the
+       control cell's WLEN, for BL after a write and for the reference and
+       timing lines after a full discharge by their own cells.
+     - Control bench, and the pattern bench at every corner with the
+       measured CLK low.
+     - 9, 10
+     - Not built yet. The precharge bench measures with the word line
+       already off, so its figure does not set CLK low.
+   * - 31
+     - The allotment could not close as planned. The built run, about 1,950
+       core seconds, a second 40-sample offset run, about 975, the pattern
+       at seven corners, about 885 at 3.0 s per ns, and droop, decap_removed
+       and access, about 540, already took about 4,300 of 5,400 before the
+       Liberty, the slice Monte Carlo and the cells still to come. The
+       Liberty's trials run on decks whose step signoff sets itself, and the
+       trial tile was to be timed at the array read bench's 5 ps step, 10.2 s
+       per ns against 3.0 s at 20 ps.
+     - high
+     - The offset bench is cut first, with a named 5 ps step, fewer
+       bisection steps and no repeated reset read, each checked on the sigma
+       to 1%. The trial tile is timed at its benches' own step, and the
+       allotment counts the Liberty per trial as signoff makes them.
+     - The allotment table of the Budget guide, and the two-core time of each
+       landing.
+     - 8
+     - not built yet
+
+The reviewer of findings 29 to 31 also noted, without a failing case, that
+the falling-edge race of the write and sense enables holds only if CLK
+enters their last gate directly. A replica delay in the CLK path of the
+write enable would leave about zero margin when a read is followed by a
+write, so the replica sits on the master-output path.

@@ -2,7 +2,17 @@
 
 Capsa is a Python library of typed layout primitives for the IHP SG13G2 kit and of the memory blocks built from them, for chips that put small SRAMs beside busy logic. Each primitive and cell is a dataclass that writes a SPICE subcircuit, a GDS cell drawn through klayout.db and a LEF abstract from one set of parameters. Every cell is written to its own GDS file, and make merges the files of a block into one hierarchy.
 
-The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read from a dummy bit line. The five primitives with a signed-off sample of each, its bit cells at their final sizes, the hand sizing, the sizing study, the leakage bench, the stability benches, the bit-cell array of the tile with its read bench, the precharge-equaliser and write driver under each column with their benches, and the latch sense amplifier in its guard ring with its read and offset benches are built so far.
+The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read from a dummy bit line. Built so far are the five primitives, the hand sizing, the sizing study, the benches in the table below, and these cells, each of which passes DRC, LVS and extraction in `signoff run signoff/sram.toml`:
+
+- the bit cells bitcell_sym and bitcell_asym at their final sizes
+- one sample of each primitive: sample_mos_array, sample_tap_strap, sample_guard_ring, sample_matched_pair and sample_decap_array
+- the tile's bit-cell array array16
+- the flip-flop flip_flop, the tile's register
+- the precharge-equaliser precharge and the write driver write_driver under each column, and the two-column sample sample_column_pair
+- the latch sense amplifier sense_amp in its guard ring
+- the row decoder row_decoder with its address registers
+
+The run as a whole ends in SIGNOFF OPEN, because the tile and the rows in signoff/pending are still open.
 
 ## What is built
 
