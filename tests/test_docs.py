@@ -20,7 +20,7 @@ def messages(path: Path) -> str:
     if not path.is_file():
         raise RenderError(f"{path} is missing")
     stream = io.StringIO()
-    settings = {"report_level": 2, "halt_level": 5, "warning_stream": stream, "file_insertion_enabled": True}
+    settings = {"report_level": 2, "halt_level": 5, "warning_stream": stream}
     docutils.core.publish_doctree(path.read_text(), source_path=str(path), settings_overrides=settings)
     return stream.getvalue()
 
@@ -60,4 +60,3 @@ def test_include_of_a_missing_file_is_reported(tmp_path):
 def test_missing_guide_fails(tmp_path):
     with pytest.raises(RenderError, match="missing"):
         messages(tmp_path / "nokit.rst")
-

@@ -16,7 +16,6 @@ def pyflakes(*paths) -> subprocess.CompletedProcess:
 def test_pyflakes_reports_nothing():
     print(f"lint: pyflakes over {', '.join(FOLDERS)}")
     result = pyflakes(*FOLDERS)
-    assert "No module named pyflakes" not in result.stderr, result.stderr
     assert result.returncode == 0 and not result.stdout and not result.stderr, result.stdout + result.stderr
 
 

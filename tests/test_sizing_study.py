@@ -313,18 +313,16 @@ def test_table_renders_and_reads_back(tmp_path):
         quoted('a "quoted" reason')
 
 
-
 @pytest.mark.parametrize("trailing", [[], [""], ["", "  "]])
 def test_tables_close_each_section_with_one_blank_line(tmp_path, trailing):
     path = tmp_path / "tables.rst"
-    body = sizing_study.csv_table("Values", ["A"], [["1"]])
-    while body and not body[-1].strip():
-        body.pop()
+    body = [".. csv-table:: Values", '   :header: "A"', "", '   "1"']
     sizing_study.write_tables(path, [("First", [*body, *trailing]), ("Second", body)])
     lines = path.read_text().split("\n")
-    first = lines.index("Second")
-    assert lines[first - 2:first] == ['   "1"', ""]
+    second = lines.index("Second")
+    assert lines[second - 2:second] == ['   "1"', ""]
     assert lines[-2:] == ['   "1"', ""]
+
 
 def test_record_of_an_attempt(tmp_path):
     path = tmp_path / "record.md"

@@ -3,8 +3,7 @@
 from pathlib import Path
 
 from capsa import spice
-from capsa.study.bench import Corner
-from capsa.study.bench import deck as bench_deck
+from capsa.study.bench import Corner, deck as bench_deck
 
 # Paths from the project's root, where make and the scripts run
 DECK = Path("benches/leakage.sp")
