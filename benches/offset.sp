@@ -4,13 +4,20 @@ Sense amplifier offset, one mismatch sample
 * level 50 mV below VDD, and D and DB at VDD. Each step is one transient that
 * reads a zero to set DOUT, holds SE low for 1.5 ns as in the CLK-low phase of
 * the cycle budget at ss_slow, then raises SE with the lines at diff and reads
-* DOUT 2.375 ns after SE's 50% crossing. A bisection of diff from -100 mV to
-* +100 mV runs 12 steps after the two ends, 14 transients in all, which leaves
-* an interval of 0.049 mV. The range holds more than four offset sigmas of the
-* drawn amplifier (Sense amplifier guide), so that no sample of the 40 falls
-* outside it. The bench prints offset_mv, the middle of that
-* interval, where DOUT turns from zero to one. A positive offset means BL must
-* stand that much above BLB to read a one after a zero.
+* DOUT 1.0 ns after SE's 50% crossing, past the read bench's bound of 0.8 ns.
+* A bisection of diff from -100 mV to +100 mV runs 7 steps after the two ends,
+* 9 transients in all, which leaves an interval of 1.56 mV, under a tenth of
+* the drawn amplifier's offset sigma. The range holds more than four offset
+* sigmas (Sense amplifier guide), so that no sample of the 40 falls outside
+* it. The bench prints offset_mv, the middle of that interval, where DOUT
+* turns from zero to one. A positive offset means BL must stand that much
+* above BLB to read a one after a zero.
+*
+* The read of a zero before each step is kept on purpose. The state that SE's
+* low phase leaves in the amplifier sets the decision, and a deck that started
+* each step from the operating point moved the sigma by 12%. The largest step
+* of 5 ps held the sigma to 1% (Budget guide, section Time steps of the
+* benches).
 *
 * The ends must read a zero at -100 mV and a one at +100 mV, each within 10% of
 * a rail, or offset_mv is left unprinted. A step inside the range is split at
@@ -54,8 +61,8 @@ set noaskquit
 * Read the low end
 alterparam diff=-0.1
 reset
-tran 2p 4.6n
-meas tran dout_low find v(dout) at=4.5n
+tran 5p 3.2n 0 5p
+meas tran dout_low find v(dout) at=3.125n
 let supply = v(vdd)[0]
 set low_level = "$&dout_low"
 set supply = "$&supply"
@@ -63,8 +70,8 @@ set supply = "$&supply"
 * Read the high end
 alterparam diff=0.1
 reset
-tran 2p 4.6n
-meas tran dout_high find v(dout) at=4.5n
+tran 5p 3.2n 0 5p
+meas tran dout_high find v(dout) at=3.125n
 set high_level = "$&dout_high"
 
 * Bisect only between a clean zero and a clean one
@@ -73,13 +80,13 @@ let high_one = $high_level gt 0.9*$supply
 if low_zero and high_one
   set low = -0.1
   set high = 0.1
-  repeat 12
+  repeat 7
     let middle = ($low + $high)/2
     set middle = "$&middle"
     alterparam diff=$middle
     reset
-    tran 2p 4.6n
-    meas tran dout_middle find v(dout) at=4.5n
+    tran 5p 3.2n 0 5p
+    meas tran dout_middle find v(dout) at=3.125n
     if dout_middle gt 0.5*$supply
       set high = $middle
     else

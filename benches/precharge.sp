@@ -50,7 +50,9 @@ vwl0 wl0 0 pwl(0 0 0.7n 0 0.75n {vdd} 2.0n {vdd} 2.05n 0)
 
 .control
 set noaskquit
-tran 2p 4.3n
+* Run at the largest step that held every figure to 1% (Budget guide,
+* section Time steps of the benches)
+tran 10p 4.3n 0 10p
 
 * Levels from the supply
 let supply = v(vdd)[0]

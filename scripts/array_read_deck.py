@@ -27,8 +27,9 @@ PULSE = 0.45
 EDGE = 0.05
 RESTORE = 0.3
 
-# Print step in ps, which also bounds the time step
-STEP = 5
+# Print step and largest time step in ps, which the step study held within 1%
+# of the delays at 5 ps (Budget guide, section Time steps of the benches)
+STEP = 10
 
 # Precharge pull-up of each bit line
 PRECHARGE_WIDTH = "1u"
@@ -117,7 +118,7 @@ def deck(rows: int, columns: int, cell: str) -> str:
         "",
         ".control",
         "set noaskquit",
-        f"tran {STEP}p {stop:g}n",
+        f"tran {STEP}p {stop:g}n 0 {STEP}p",
         "",
         "* Levels from the supply",
         "let supply = v(vdd)[0]",

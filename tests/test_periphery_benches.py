@@ -7,8 +7,9 @@ from capsa import spice
 
 VDD = 1.2
 
-# Time step of the decks' transients, in ns
-STEP_NS = 0.002
+# Tolerance of a stand-in's measured time in ns. The stand-ins' corners are
+# breakpoints of the transient, so it holds at the decks' 10 ps and 50 ps steps.
+TOLERANCE_NS = 0.004
 
 
 def control(deck: str) -> str:
@@ -51,14 +52,14 @@ def test_precharge_time_ends_when_the_low_line_is_within_10_mv(tmp_path):
     figures = precharge(tmp_path, rise(2.35, 2.75), f"{VDD:g}")
     expected = settle_ns(2.35, 2.75, VDD - 0.01)
     print(f"precharge stand-in: {figures['precharge_ns']:.4f} ns, expected {expected:.4f} ns")
-    assert figures["precharge_ns"] == pytest.approx(expected, abs=2 * STEP_NS)
+    assert figures["precharge_ns"] == pytest.approx(expected, abs=TOLERANCE_NS)
 
 
 @pytest.mark.parametrize("late", ["bl", "blb"])
 def test_precharge_time_follows_the_later_line_in_either_order(tmp_path, late):
     slow, fast = rise(2.35, 2.75), rise(2.35, 2.55)
     figures = precharge(tmp_path, slow if late == "bl" else fast, fast if late == "bl" else slow)
-    assert figures["precharge_ns"] == pytest.approx(settle_ns(2.35, 2.75, VDD - 0.01), abs=2 * STEP_NS)
+    assert figures["precharge_ns"] == pytest.approx(settle_ns(2.35, 2.75, VDD - 0.01), abs=TOLERANCE_NS)
 
 
 @pytest.mark.parametrize("written, printed", [(0.055, True), (0.065, False)])
@@ -104,14 +105,14 @@ def test_both_writes_land_with_their_own_times(tmp_path):
     figures = write(tmp_path, node(1.325, 4.425, VDD), node(1.325, 4.425, 0.0))
     print(f"write stand-in: flips {figures['flips']:g}, {figures['write0_ns']:.4f} and {figures['write1_ns']:.4f} ns")
     assert figures["flips"] == 2
-    assert figures["write0_ns"] == pytest.approx(1.325 - WORD_LINE_NS[0], abs=2 * STEP_NS)
-    assert figures["write1_ns"] == pytest.approx(4.425 - WORD_LINE_NS[1], abs=2 * STEP_NS)
+    assert figures["write0_ns"] == pytest.approx(1.325 - WORD_LINE_NS[0], abs=TOLERANCE_NS)
+    assert figures["write1_ns"] == pytest.approx(4.425 - WORD_LINE_NS[1], abs=TOLERANCE_NS)
 
 
 def test_unequal_write_times_are_not_swapped(tmp_path):
     figures = write(tmp_path, node(1.225, 4.525, VDD), node(1.225, 4.525, 0.0))
-    assert figures["write0_ns"] == pytest.approx(0.1, abs=2 * STEP_NS)
-    assert figures["write1_ns"] == pytest.approx(0.4, abs=2 * STEP_NS)
+    assert figures["write0_ns"] == pytest.approx(0.1, abs=TOLERANCE_NS)
+    assert figures["write1_ns"] == pytest.approx(0.4, abs=TOLERANCE_NS)
 
 
 @pytest.mark.parametrize("first, second, flips", [(1.325, None, 1), (None, None, 0)])

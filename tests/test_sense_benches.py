@@ -10,8 +10,9 @@ from capsa import spice
 VDD = 1.2
 HALF = VDD / 2
 
-# Time step of the read bench's transient, in ns
-STEP_NS = 0.002
+# Tolerance of a stand-in's measured time in ns. The stand-ins' corners are
+# breakpoints of the transient, so it holds at the deck's 50 ps step.
+TOLERANCE_NS = 0.004
 
 # Sense enable of the read bench at 50%, rising and falling, for its three reads in ns
 SE_RISE = (0.3835, 2.8835, 5.3835)
@@ -105,8 +106,8 @@ def test_reads_give_decisions_delays_and_nets(tmp_path):
     print(f"read stand-in: decisions {figures['decision0']:g} and {figures['decision1']:g}, "
           f"delays {figures['delay0_ns']:.4f} and {figures['delay1_ns']:.4f} ns, nets {figures['net0_mv']:.2f} and {figures['net1_mv']:.2f} mV")
     assert figures["decision0"] == 0 and figures["decision1"] == 1
-    assert figures["delay1_ns"] == pytest.approx(3.2 - SE_RISE[1], abs=2 * STEP_NS)
-    assert figures["delay0_ns"] == pytest.approx(5.8 - SE_RISE[2], abs=2 * STEP_NS)
+    assert figures["delay1_ns"] == pytest.approx(3.2 - SE_RISE[1], abs=TOLERANCE_NS)
+    assert figures["delay0_ns"] == pytest.approx(5.8 - SE_RISE[2], abs=TOLERANCE_NS)
     assert figures["net1_mv"] == pytest.approx(net_mv(LINES, 1), abs=0.01)
     assert figures["net0_mv"] == pytest.approx(net_mv(LINES, 2), abs=0.01)
 
@@ -115,8 +116,8 @@ def test_reads_give_decisions_delays_and_nets(tmp_path):
 def test_unequal_delays_are_not_swapped(tmp_path, rise, fall):
     figures = read(tmp_path, [sense_enable(), *lines(), output(rise, fall)])
     print(f"read stand-in: delay1 {figures['delay1_ns']:.4f} ns, delay0 {figures['delay0_ns']:.4f} ns")
-    assert figures["delay1_ns"] == pytest.approx(rise - SE_RISE[1], abs=2 * STEP_NS)
-    assert figures["delay0_ns"] == pytest.approx(fall - SE_RISE[2], abs=2 * STEP_NS)
+    assert figures["delay1_ns"] == pytest.approx(rise - SE_RISE[1], abs=TOLERANCE_NS)
+    assert figures["delay0_ns"] == pytest.approx(fall - SE_RISE[2], abs=TOLERANCE_NS)
 
 
 @pytest.mark.parametrize("order", ["given", "swapped"])
@@ -159,7 +160,7 @@ def test_output_that_stays_high_gives_no_zero_delay_and_a_wrong_zero(tmp_path):
     print(f"read stand-in, DOUT left high: decision0 {figures['decision0']:g}")
     assert figures["decision0"] == 1
     assert "delay0_ns" not in figures
-    assert figures["delay1_ns"] == pytest.approx(3.2 - SE_RISE[1], abs=2 * STEP_NS)
+    assert figures["delay1_ns"] == pytest.approx(3.2 - SE_RISE[1], abs=TOLERANCE_NS)
 
 
 def test_output_high_before_the_one_read_gives_no_one_delay(tmp_path):
@@ -205,8 +206,9 @@ def test_weight_of_the_deck_is_the_amplifier_weight(frame):
 
 # Offset bench
 
-# Bisection interval after the bench's 12 steps over 200 mV
-RESOLUTION_MV = 200 / 2 ** 12
+# Bisection interval after the bench's steps over 200 mV
+BISECTION_STEPS = int(re.search(r"^\s*repeat (\d+)$", deck_text("offset.sp"), re.MULTILINE).group(1))
+RESOLUTION_MV = 200 / 2 ** BISECTION_STEPS
 
 
 def offset(folder, comparator: str, dropped: tuple = ()) -> dict:
@@ -229,7 +231,7 @@ def test_search_finds_a_placed_offset(tmp_path, placed):
     figures = offset(tmp_path, comparator(placed))
     print(f"offset stand-in: placed {placed:+.2f} mV, found {figures['offset_mv']:+.4f} mV")
     assert figures["offset_mv"] == pytest.approx(placed, abs=RESOLUTION_MV)
-    assert len(spice.printed(figures["output"])["dout_middle"]) == 12
+    assert len(spice.printed(figures["output"])["dout_middle"]) == BISECTION_STEPS
 
 
 @pytest.mark.parametrize("placed, printed", [(99.9, True), (100.1, False), (-99.9, True), (-100.1, False)])

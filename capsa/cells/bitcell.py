@@ -1,6 +1,7 @@
 """6T bit cells."""
 
 from dataclasses import dataclass, field
+from functools import cached_property
 
 import klayout.db as kdb
 
@@ -101,6 +102,11 @@ class BitcellCore:
     # Plan
 
     def plan(self) -> CorePlan:
+        return self.planned
+
+    # Plan the core once, since an array, its straps and the periphery ask for it thousands of times
+    @cached_property
+    def planned(self) -> CorePlan:
         plan = CorePlan()
         devices = self.devices()
         self.plan_strips_along_y(plan, devices)
