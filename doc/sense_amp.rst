@@ -138,12 +138,15 @@ Offset
 ======
 
 ``benches/offset.sp`` holds BL and BLB 50 mV below VDD on average, D and DB at
-VDD, and bisects the difference BL less BLB from -100 mV to +100 mV in 12
-steps, to 0.049 mV. Each step first reads a zero, so that every step starts
-from the same DOUT, then leaves SE low for 1.5 ns, the CLK-low time of the
-cycle budget, and reads. It prints offset_mv, the difference at which DOUT
-turns to a one. Signoff runs it on the extracted cell over the 40 mismatch
-samples of the locked row offset_sigma, whose stretch bound is 10 mV.
+VDD, and bisects the difference BL less BLB from -100 mV to +100 mV in 7
+steps, to 1.56 mV, under a tenth of the sigma. Each step first reads a zero,
+so that every step starts from the same DOUT, then leaves SE low for 1.5 ns,
+the CLK-low time of the cycle budget, and reads DOUT 1.0 ns after SE rises.
+It prints offset_mv, the difference at which DOUT turns to a one. The step
+count, the read time and the bench's 5 ps time step come from the step study
+(Budget guide, section Time steps of the benches). Signoff runs it on the
+extracted cell over the 40 mismatch samples of the locked row offset_sigma,
+whose stretch bound is 10 mV.
 
 .. figure:: offset_histogram.png
 
