@@ -65,14 +65,21 @@ if bl_written gt 0.05*supply
   echo "precharge: BL stood at $&bl_written V before precharge, not a full-swing write, so no time is printed"
 else
 
-  * Find the last time either line is low or the two differ, once they end settled
-  let outside = (v(bl) lt 0.95*supply) + (v(blb) lt 0.95*supply) + (abs(v(bl) - v(blb)) gt 0.01)
-  let settled = outside eq 0
-  meas tran final find settled at=4.29n
-  if final lt 0.5
+  * Take the least margin of the three settling conditions
+  * A continuous margin, unlike a 0/1 flag, places the settling time between
+  * time points, so the figure does not move with the time step.
+  let bl_margin = v(bl) - 0.95*supply
+  let blb_margin = v(blb) - 0.95*supply
+  let match_margin = 0.01 - abs(v(bl) - v(blb))
+  let line_margin = (bl_margin + blb_margin - abs(bl_margin - blb_margin))/2
+  let margin = (line_margin + match_margin - abs(line_margin - match_margin))/2
+
+  * Find the last time the margin turns positive, once it ends positive
+  meas tran final find margin at=4.29n
+  if final lt 0
     echo "precharge: the lines were not within 5% of the supply and 10 mV of each other by the end of the run"
   else
-    meas tran settled_at when settled=0.5 rise=last
+    meas tran settled_at when margin=0 rise=last
     let precharge_ns = (settled_at - pchb_fall)*1e9
     print precharge_ns
   end

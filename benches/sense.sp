@@ -53,7 +53,7 @@ vdb db 0 pwl(0 {vdd} 0.1345n {vdd} 0.6345n {vdd-zero_drop} 1.45n {vdd-zero_drop}
 set noaskquit
 * Run at the largest step that held every figure to 1% (Budget guide,
 * section Time steps of the benches)
-tran 50p 6.6n 0 50p
+tran 20p 6.6n 0 20p
 
 * Levels from the supply
 let supply = v(vdd)[0]

@@ -59,7 +59,7 @@ vdin din 0 pwl(0 {vdd} 0.45n {vdd} 0.5n 0 1.125n 0 1.15n {vdd} 4.125n {vdd} 4.15
 set noaskquit
 * Run at the largest step that held every figure to 1% (Budget guide,
 * section Time steps of the benches)
-tran 50p 6.5n 0 50p
+tran 20p 6.5n 0 20p
 
 * Levels from the supply
 let supply = v(vdd)[0]

@@ -8,7 +8,7 @@ from capsa import spice
 VDD = 1.2
 
 # Tolerance of a stand-in's measured time in ns. The stand-ins' corners are
-# breakpoints of the transient, so it holds at the decks' 10 ps and 50 ps steps.
+# breakpoints of the transient, so it holds at the decks' 10 ps and 20 ps steps.
 TOLERANCE_NS = 0.004
 
 

@@ -11,7 +11,7 @@ VDD = 1.2
 HALF = VDD / 2
 
 # Tolerance of a stand-in's measured time in ns. The stand-ins' corners are
-# breakpoints of the transient, so it holds at the deck's 50 ps step.
+# breakpoints of the transient, so it holds at the deck's 20 ps step.
 TOLERANCE_NS = 0.004
 
 # Sense enable of the read bench at 50%, rising and falling, for its three reads in ns
