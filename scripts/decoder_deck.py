@@ -29,8 +29,9 @@ PERIOD = 3.0
 EDGE = 0.05
 ADDRESS_DELAY = 0.1
 
-# Print step in ps, which also bounds the time step
-STEP = 20
+# Print step and largest time step in ps, which the step study held within 1%
+# of the delay at 20 ps (Budget guide, section Time steps of the benches)
+STEP = 25
 
 # Load of each word line from the array's row: the access gates of its 17
 # cells, PGL and PGR each lumped into one kit NMOS with source and drain at
@@ -116,7 +117,7 @@ def deck(cell: str, ports: list[str], order: tuple[int, ...] = ORDER) -> str:
         "",
         ".control",
         "set noaskquit",
-        f"tran {STEP}p {stop:g}n",
+        f"tran {STEP}p {stop:g}n 0 {STEP}p",
         "",
         "* Levels from the supply",
         "let supply = v(vdd)[0]",
