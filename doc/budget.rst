@@ -108,8 +108,9 @@ at tt through ``signoff sim`` on the schematic, on the C-only extraction and
 on the RC extraction, and then runs each prepared deck again in ngspice on
 one thread (``set num_threads=1``; ngspice loads devices on several OpenMP
 threads otherwise). It reads ngspice's own time of the transient analysis.
-The bench simulates 1.5 ns in 341 time points with ``.option klu``. The
-figures come from the run of commit e922546, twice in a row.
+The bench simulated 1.5 ns in 341 time points with ``.option klu``, at its
+earlier step of 5 ps, before it moved to 10 ps (section Time steps of the
+benches). The figures come from the run of commit e922546, twice in a row.
 
 .. list-table:: Cost of the array read bench on one thread (commit e922546)
    :header-rows: 1
@@ -409,8 +410,9 @@ the plan asks.
        period from each corner's own access time, and reads that share one
        precharge
    * - Every tile bench
-     - Solver options and a coarser print step, since device evaluation
-       takes most of a C-only transient
+     - Solver options and the largest step that holds every figure to 1%,
+       as the benches built so far now name (section Time steps of the
+       benches), since device evaluation takes most of a C-only transient
    * - Slice and decoder
      - The RC rate of the real cells, which the estimate brackets by a factor
        of 17, is to be measured as each cell lands
@@ -422,3 +424,231 @@ the plan asks.
 
 The estimate is redone with measured rates when the trial tile is timed and
 when each block lands, and the whole run is then timed pinned to two cores.
+
+Time steps of the benches
+=========================
+
+ngspice caps its internal time step at the print step when the ``tran`` line
+names no largest step, so the earlier ``tran 2p 6.6n`` of the sense bench
+took at least 3,300 time points however quiet the waveforms were. Each
+transient bench now names its largest step. It is the largest step that was
+tried at which every figure that a row of the specification reads from the
+bench moved by at most 1% against the bench's earlier deck, at all seven
+corners, where the plan asks for tt and ss_slow.
+
+The table gives the runs of ``scripts/step_study.py`` on commit b71dc71, and
+on commit 334d48e for the decoder. Core seconds are ngspice's CPU time on one
+thread, summed over the seven corners for the corner benches and over the 40
+mismatch samples at tt for the offset bench, with six runs at a time on an
+eight-core machine. The same decks timed twice differ by up to 10%, as the
+decoder's earlier deck did, 73.8 s on commit b71dc71 and 81.1 s on commit
+334d48e.
+
+.. list-table:: Time step of each bench against its earlier deck
+   :header-rows: 1
+
+   * - Bench
+     - Earlier deck
+     - Deck now
+     - Largest change at tt
+     - Largest change at ss_slow
+     - Largest change at the seven corners
+     - Core seconds, earlier
+     - Core seconds, now
+   * - Sense
+     - ``tran 2p 6.6n``
+     - ``tran 20p 6.6n 0 20p``
+     - 0.111%, delay1_ns
+     - 0.087%, delay0_ns
+     - 0.119%, delay1_ns at sf
+     - 15.4
+     - 3.5
+   * - Write
+     - ``tran 2p 6.5n``
+     - ``tran 20p 6.5n 0 20p``
+     - 0.464%, write0_ns
+     - 0.468%, write0_ns
+     - 0.492%, write0_ns at ss
+     - 37.6
+     - 8.2
+   * - Precharge
+     - ``tran 2p 4.3n``
+     - ``tran 10p 4.3n 0 10p``
+     - 0.157%
+     - 0.075%
+     - 0.397% at tt_hot
+     - 24.3
+     - 7.9
+   * - Array read
+     - ``tran 5p 1.5n``
+     - ``tran 10p 1.5n 0 10p``
+     - 0.531%, delay0_ps
+     - 0.394%, delay0_ps
+     - 0.561%, delay0_ps at ff
+     - 98.8
+     - 63.2
+   * - Decoder
+     - ``tran 20p 49n``
+     - ``tran 25p 49n 0 25p``
+     - 0.540%
+     - 0.266%
+     - 0.540% at tt
+     - 81.1
+     - 67.2
+   * - Offset, 40 samples at tt
+     - 14 transients of ``tran 2p 4.6n``
+     - 9 transients of ``tran 5p 3.2n 0 5p``
+     - 0.269% of the sigma, no sign changed
+     - not run there
+     - not run there
+     - 773.5
+     - 162.9
+   * - Leakage
+     - ``tran 10n 2u``
+     - unchanged
+     - 0.000%
+     - 0.000%
+     - 0.000%
+     - 2.2
+     - 2.2
+
+Together the six changed benches took 1,030.7 core seconds before and 312.9
+now. The offset bench runs twice in the finished run, at tt and at ff with
+droop, so its cut counts twice there.
+
+The bench with a single figure shows no figure name. The leakage rows read
+the operating point, not the transient, which only cross-checks them, so no
+step of its 2 us transient moves a row. A step of 100 ns left every row
+unchanged at every corner and saved 0.3 core seconds, and the deck was left
+as it was.
+
+Steps that held and were not taken
+----------------------------------
+
+Three benches held at a larger step than the one taken, each for a saving of
+about a core second per run of seven corners.
+
+.. list-table:: Larger steps that held
+   :header-rows: 1
+
+   * - Bench
+     - Step that held
+     - Largest change
+     - Core seconds
+     - Why the smaller step stands
+   * - Sense
+     - 30 ps
+     - 0.977%, delay1_ns at fs
+     - 3.1
+     - within 0.03% of the bound
+   * - Write
+     - 40 ps
+     - 0.715%, write0_ns at ss
+     - 7.0
+     - 30 ps moved by 1.077% at ss, so the change does not grow steadily
+       with the step and 40 ps holding is not a margin
+   * - Precharge
+     - 20 ps
+     - 0.875% at ff
+     - 5.8
+     - the earlier deck's own resolution is 1 ps, 0.42% at ff, which leaves
+       20 ps no margin that the comparison can show
+
+Steps that moved
+----------------
+
+.. list-table:: Candidates that moved a figure by more than 1%
+   :header-rows: 1
+
+   * - Bench
+     - Candidate
+     - Largest change
+     - Corners past 1%
+   * - Sense
+     - 50 ps
+     - 2.345%, delay1_ns at sf
+     - 4 of 7
+   * - Write
+     - 30 ps
+     - 1.077%, write0_ns at ss
+     - 1 of 7
+   * - Write
+     - 50 ps
+     - 1.244%, write0_ns at ss
+     - 1 of 7
+   * - Array read
+     - 20 ps
+     - 1.981%, delay0_ps at ss
+     - 7 of 7
+   * - Decoder
+     - 30 ps
+     - 1.126% at sf
+     - 2 of 7
+   * - Decoder
+     - 40 ps
+     - 1.859% at ff
+     - 5 of 7
+   * - Offset, no read of a zero before each step
+     - ``benches/studies/offset_from_operating_point.sp``
+     - 12.348% of the sigma, no sign changed
+     - tt, the only corner run
+
+The deck that starts each offset step from the operating point took 90.2
+core seconds for the 40 samples. It shows that the state which SE's low
+phase leaves in the amplifier sets its decision, so the read of a zero before
+each step stays.
+
+The offset bench
+----------------
+
+The offset bench took three cuts. Its largest step is 5 ps. Its bisection
+runs 7 steps in place of 12, which leaves an interval of 1.56 mV in place of
+0.049 mV, under a tenth of the sigma. Each step reads DOUT 1.0 ns after SE's
+50% crossing, past the read bench's bound of 0.8 ns, so a transient ends at
+3.2 ns in place of 4.6 ns. The sigma of the 40 samples moved from 18.3767 mV
+to 18.3272 mV, and no sample's offset changed sign.
+
+The precharge measure
+---------------------
+
+The earlier precharge bench read the settling time from a flag that was 1
+while both lines stood within 5% of the supply and 10 mV of each other, so
+the time fell midway between two time points and moved with the step. Run
+at 10 ps, that deck moved by 1.544% at sf, in a run of the study on commit
+334d48e at sf, tt and ss_slow. The bench now reads the same condition as a margin, the
+least of the three distances to its bounds, and finds where that margin last
+turns positive. The margin is continuous, so ngspice places the time between
+time points. The earlier deck, with its flag at 2 ps, stays the reference.
+
+Running the study
+-----------------
+
+``scripts/step_study.py`` prepares each deck through ``signoff sim`` at each
+corner, or at each mismatch sample with ``--samples``, runs each prepared
+netlist again in ngspice on one thread, and compares every figure that the
+rows read with the reference deck's. It writes ``study.csv`` into the folder
+of the bench, with the largest change of each candidate at each corner, its
+core seconds and whether it holds. For a Monte Carlo bench it compares the
+sigma and counts the samples whose sign changed.
+
+You name candidates as other decks, or as print and largest steps that the
+study writes into a copy of the reference. The runs in the tables above were
+these.
+
+.. code-block:: text
+
+   python scripts/step_study.py sense --reference OLD/sense.sp \
+       --deck chosen=benches/sense.sp --step 10p,10p --step 30p,30p \
+       --step 50p,50p --corner tt --corner ff --corner ss --corner fs \
+       --corner sf --corner tt_hot --corner ss_slow --jobs 6
+   python scripts/step_study.py offset --reference OLD/offset.sp \
+       --deck chosen=benches/offset.sp \
+       --deck no_reset=benches/studies/offset_from_operating_point.sp \
+       --samples 40 --corner tt --jobs 6
+
+OLD holds each bench's deck of commit ea84a82, taken with ``git show``. The
+write bench ran with ``--step`` at 30, 40 and 50 ps, the array read bench at
+20 ps, the decoder at 25, 30 and 40 ps against its own deck, and the leakage
+bench at 100 ns. The precharge bench's candidates at 5 ps and 20 ps are the
+deck of commit b71dc71 with its ``tran`` line changed, since the reference
+keeps the earlier measure.
