@@ -128,7 +128,8 @@ Sign-off results
 
 ``signoff run signoff/sram.toml`` signs off array16 with DRC, LVS and
 extraction on C-only parasitics, and runs its read bench. The figures come
-from the ``make test`` run of commit dcb69b9 on a clean clone.
+from the ``make test`` run of ``.ci/run`` of commit 334d48e on a clean clone,
+pinned to two cores.
 
 .. list-table:: Sign-off of array16
    :header-rows: 1
@@ -171,26 +172,26 @@ change of the array, run it and commit both.
      - Zero, delay0_ps
      - One, delay1_ps
    * - tt
-     - 48.2
-     - 60.8
+     - 47.9
+     - 60.6
    * - ff
-     - 39.9
-     - 49.6
-   * - ss
-     - 60.5
-     - 77.8
-   * - fs
-     - 44.0
-     - 55.0
-   * - sf
-     - 54.2
-     - 68.6
-   * - tt_hot
+     - 39.7
      - 49.5
-     - 65.7
+   * - ss
+     - 60.2
+     - 77.5
+   * - fs
+     - 43.7
+     - 54.8
+   * - sf
+     - 53.9
+     - 68.4
+   * - tt_hot
+     - 49.3
+     - 65.5
    * - ss_slow
-     - 81.8
-     - 104.4
+     - 81.5
+     - 104.1
 
 The rows array_bitline_delay0 and array_bitline_delay1 hold each figure to
 300 ps at every corner, the share of the 2.5 ns read access that the Budget
@@ -261,9 +262,9 @@ edge, 12.5 ps for the bench's 50 ps.
    * - Hand delay
      - 46.27 ps
    * - Signoff's array_bitline_delay0
-     - 48.20 ps
+     - 47.94 ps
    * - Ratio
-     - 1.042
+     - 1.036
 
 The check passes when signoff's figure is 0.95 to 1.2 times the hand delay.
 Over the seven corners the ratio ran from 0.99 at ff to 1.08 at ss. What the

@@ -652,3 +652,67 @@ write bench ran with ``--step`` at 30, 40 and 50 ps, the array read bench at
 bench at 100 ns. The precharge bench's candidates at 5 ps and 20 ps are the
 deck of commit b71dc71 with its ``tran`` line changed, since the reference
 keeps the earlier measure.
+
+The test suite's own cost
+-------------------------
+
+``pytest --durations=10`` ran on a clean clone of each commit, pinned to two
+cores with ``taskset -c 0,1``. On commit ea84a82, before the step study, 1,009
+tests passed in 100.9 s. On commit 334d48e, 1,033 passed in 49.4 s.
+
+.. list-table:: Ten slowest tests on commit 334d48e, two cores
+   :header-rows: 1
+
+   * - Test
+     - Phase
+     - Seconds
+     - On commit ea84a82
+   * - test_build, parts_of_the_same_name_are_drawn_alike
+     - call
+     - 5.82
+     - 27.91
+   * - test_row_decoder, word_lines_leave_at_the_array_rows
+     - setup
+     - 4.01
+     - 23.28
+   * - test_sizing_models, fit_reproduces_the_committed_models
+     - call
+     - 2.78
+     - 2.51
+   * - test_sizing_study, extracted_candidate_runs_at_one_corner
+     - call
+     - 2.30
+     - 2.01
+   * - test_crossings, run_on_the_schematic_cell
+     - call
+     - 1.66
+     - 1.95
+   * - test_stability_plots, plots_of_the_schematic_cell
+     - call
+     - 1.57
+     - under 1.15
+   * - test_stability_benches, trip_agrees_with_a_held_bit_line_transient,
+       BLB
+     - call
+     - 1.40
+     - under 1.15
+   * - test_stability_benches, trip_agrees_with_a_held_bit_line_transient,
+       BL
+     - call
+     - 1.35
+     - under 1.15
+   * - test_hand_estimates, every_device_estimate_agrees_with_ngspice
+     - setup
+     - 1.17
+     - 1.51
+   * - test_stability_benches, lost_read_state_has_no_square_and_no_margin
+     - setup
+     - 1.05
+     - under 1.15
+
+The two slowest drew the bit-cell core's plan again for every cell that an
+array, its straps and the periphery place. The core now plans itself once
+and keeps the plan. No test of the ten repeats a simulation that ``signoff
+run`` makes. The sizing study's test runs the symmetric reference in the
+asymmetric cell's slot, the crossings and plots run the schematic cell, and
+the trip test holds a bit line in a transient that signoff does not run.

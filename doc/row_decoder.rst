@@ -189,7 +189,7 @@ after it, as the write bench changes DIN. WLEN is tied to CLK.
        slowest of the 16 cycles
      - None, printed for the precharge that follows
 
-.. list-table:: Results on the C-only extraction (signoff run of ``make test``)
+.. list-table:: Results on the C-only extraction (signoff run of ``make test`` in ``.ci/run`` of commit 334d48e)
    :header-rows: 1
 
    * - Corner
@@ -198,40 +198,41 @@ after it, as the write bench changes DIN. WLEN is tied to CLK.
      - off_ns
    * - tt
      - 0
-     - 0.239
-     - 0.289
+     - 0.240
+     - 0.290
    * - ff
      - 0
-     - 0.198
-     - 0.242
+     - 0.199
+     - 0.243
    * - ss
      - 0
      - 0.289
-     - 0.350
+     - 0.351
    * - fs
      - 0
-     - 0.246
-     - 0.286
+     - 0.247
+     - 0.284
    * - sf
      - 0
-     - 0.232
-     - 0.293
+     - 0.233
+     - 0.296
    * - tt_hot
      - 0
      - 0.244
-     - 0.299
+     - 0.300
    * - ss_slow
      - 0
-     - 0.372
-     - 0.447
+     - 0.373
+     - 0.448
 
-The largest figure, 0.372 ns at ss_slow, leaves 0.228 ns of the 0.6 ns share.
+The largest figure, 0.373 ns at ss_slow, leaves 0.227 ns of the 0.6 ns share.
 In the tile WLEN comes from the control cell, and its own delay after CLK adds
 to the word line's rise.
 
 The bench runs on C-only parasitics, as the array's does. A signoff run on a
 configuration that differs from ``signoff/sram.toml`` only in taking RC
-parasitics for row_decoder (run here, not committed) gave wrong_rows 0 at
+parasitics for row_decoder, at the bench's earlier step of 20 ps (a
+configuration that is not committed), gave wrong_rows 0 at
 every corner and delays 2.7% (ss_slow, 0.383 ns) to 4.3% (ff, 0.207 ns) longer
 than on C only. That run took 154 s of spec time against 19 s for C only.
 

@@ -153,17 +153,17 @@ whose stretch bound is 10 mV.
    Offsets of the 40 samples, from the offset runs of ``signoff run
    signoff/sram.toml`` in ``make test``, drawn by ``make tables``
 
-.. list-table:: Offset over the 40 samples at tt, extracted cell, signoff run of make test
+.. list-table:: Offset over the 40 samples at tt, extracted cell, signoff run of make test in .ci/run of commit 334d48e
    :header-rows: 1
 
    * - Figure
      - Value
    * - Sigma, offset_sigma
-     - 18.38 mV, against at most 10 mV (stretch row, missed)
+     - 18.33 mV, against at most 10 mV (stretch row, missed)
    * - Mean
-     - -2.90 mV
+     - -2.97 mV
    * - Least and greatest
-     - -39.23 mV (sample 16) and +33.81 mV (sample 12)
+     - -39.84 mV (sample 16) and +33.59 mV (sample 12)
 
 ``scripts/offset_histogram.py`` draws the histogram from signoff's own runs
 and fails when its sigma differs from signoff's figure by more than
@@ -216,7 +216,7 @@ threshold spread. A longer input pair, 0.8 um, gave 12.3 mV but read a one
 wrong at ss_slow within the bench's 1.0 ns of sense enable. The stretch row
 stays open, with its figure, in signoff/pending.
 
-Six sigmas of 18.38 mV are 110.3 mV. The zero read's 108.5 mV at the read
+Six sigmas of 18.33 mV are 110.0 mV. The zero read's 108.5 mV at the read
 bench's sense enable is 5.9 sigmas and the one read's 119.1 mV is 6.5. The
 tile's timing line must therefore fire sense enable a little later than the
 read bench does, when BLB has fallen at least 102 mV in a one read. The

@@ -327,3 +327,41 @@ seven corners. In the runs, spec took 774 s and 722 s and faults 262 s and
 shared the machine with ``.ci/run`` on a clean clone on cores 0 to 3 for all
 of its time, the second for its first 13 minutes. The runs used the build of
 ``make test`` on the tree of that commit.
+
+Time of make test on two cores
+------------------------------
+
+``.ci/run``, which runs ``make test`` after checking the tools, was timed on a
+clean clone with an empty HOME, pinned to two cores with ``taskset -c 0,1``,
+on a machine with nothing else running. The first row is the run that the
+time-step study started from, the second the run after it (Budget guide,
+section Time steps of the benches).
+
+.. list-table:: .ci/run on a clean clone, two cores
+   :header-rows: 1
+
+   * - Commit
+     - Wall
+     - User
+     - pytest
+     - spec
+     - faults
+     - Verdict
+   * - c71a771
+     - 23 min 38 s
+     - 2,413 s
+     - 188 s
+     - 849 s
+     - 290 s
+     - SIGNOFF OPEN
+   * - 334d48e
+     - 6 min 34 s
+     - 628 s
+     - 51 s
+     - 188 s
+     - 114 s
+     - SIGNOFF OPEN
+
+The pytest, spec and faults columns are wall times, pytest's as it printed
+them and the others as signoff printed them. The run of commit 334d48e also
+took 17 s for DRC, 12 s for LVS and 12 s for extraction.
