@@ -332,10 +332,13 @@ Time of make test on two cores
 ------------------------------
 
 ``.ci/run``, which runs ``make test`` after checking the tools, was timed on a
-clean clone with an empty HOME, pinned to two cores with ``taskset -c 0,1``,
-on a machine with nothing else running. The first row is the run that the
-time-step study started from, the second the run after it (Budget guide,
-section Time steps of the benches).
+clean clone with an empty HOME, pinned to two cores with ``taskset -c 0,1``.
+The run of commit 334d48e had the eight-core machine to itself. What else ran
+beside the run of commit c71a771 is not recorded. The first row is the run before
+the repairs and the time-step study, and the second the run after them
+(Budget guide, section Time steps of the benches). The benches of commit
+c71a771 ran at the same steps as those of commit ea84a82, which the study
+took as its reference.
 
 .. list-table:: .ci/run on a clean clone, two cores
    :header-rows: 1
