@@ -1,17 +1,8 @@
 Sense amplifier offset, one mismatch sample
 
-* The latch sense amplifier with BL and BLB held apart by diff about a common
-* level 50 mV below VDD, and D and DB at VDD. Each step is one transient that
-* reads a zero to set DOUT, holds SE low for 1.5 ns as in the CLK-low phase of
-* the cycle budget at ss_slow, then raises SE with the lines at diff and reads
-* DOUT 1.0 ns after SE's 50% crossing, past the read bench's bound of 0.8 ns.
-* A bisection of diff from -100 mV to +100 mV runs 7 steps after the two ends,
-* 9 transients in all, which leaves an interval of 1.56 mV, under a tenth of
-* the drawn amplifier's offset sigma. The range holds more than four offset
-* sigmas (Sense amplifier guide), so that no sample of the 40 falls outside
-* it. The bench prints offset_mv, the middle of that interval, where DOUT
-* turns from zero to one. A positive offset means BL must stand that much
-* above BLB to read a one after a zero.
+* Bisect diff, BL less BLB, from -100 mV to +100 mV in 7 steps after the two
+* ends, and print offset_mv, where DOUT turns from zero to one after a zero
+* (Sense amplifier guide, section Offset).
 *
 * The read of a zero before each step is kept on purpose. The state that SE's
 * low phase leaves in the amplifier sets the decision, and a deck that started

@@ -141,12 +141,14 @@ Offset
 VDD, and bisects the difference BL less BLB from -100 mV to +100 mV in 7
 steps, to 1.56 mV, under a tenth of the sigma. Each step first reads a zero,
 so that every step starts from the same DOUT, then leaves SE low for 1.5 ns,
-the CLK-low time of the cycle budget, and reads DOUT 1.0 ns after SE rises.
-It prints offset_mv, the difference at which DOUT turns to a one. The step
-count, the read time and the bench's 5 ps time step come from the step study
-(Budget guide, section Time steps of the benches). Signoff runs it on the
-extracted cell over the 40 mismatch samples of the locked row offset_sigma,
-whose stretch bound is 10 mV.
+the CLK-low time of the cycle budget, and reads DOUT 1.0 ns after SE rises. It
+prints offset_mv, the difference at which DOUT turns to a one. A positive
+offset means that BL must stand that much above BLB to read a one after a
+zero. The range of 100 mV each way holds more than five sigmas, so no sample
+of the 40 falls outside it. The step count, the read time and the bench's 5 ps
+time step come from the step study (Budget guide, section Time steps of the
+benches). Signoff runs it on the extracted cell over the 40 mismatch samples
+of the locked row offset_sigma, whose stretch bound is 10 mV.
 
 .. figure:: offset_histogram.png
 
