@@ -69,6 +69,8 @@ The tile rows of the specification are still open, because the tile and its benc
 | `make tables` | Writes the result tables of the precharge, write and sense benches and the offset histogram into doc/ from the last `make test` |
 | `make timing` | Times the array read bench on one thread on the schematic, C-only and RC netlists of array16. Not run in CI. |
 
+You compare a bench's time step with its earlier deck with `python scripts/step_study.py BENCH`, which the Budget guide describes in its section Time steps of the benches. It is not run in CI.
+
 Besides the unit tests, pytest runs pyflakes over capsa/, scripts/ and tests/, renders every guide in doc/ with docutils, and walks the imports of capsa/cells/ and capsa/primitives/. Each of these fails on any message, warning or import of capsa.sizing or capsa.study.
 
 `make test` stops at the first step that fails. A full run ends in SIGNOFF OPEN while rows of the specification stay open, and CI passes on that verdict only because every failure is on the pending list.
@@ -91,7 +93,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 |---|---|
 | capsa/ | The library. Rule values in tech.py and the ngspice runner in spice.py. One module per primitive in primitives/, and one per cell in cells/ with the sizing table beside the bit cell. The hand sizing in sizing/, and the sizing study with its benches in study/. Cells and primitives import nothing from sizing/ or study/. |
 | benches/ | ngspice decks that signoff runs, one per bench |
-| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the guard-ring continuity check, the decap capacitance run, the layout pictures, the precharge hand estimate, the periphery result tables, the offset estimate, the offset histogram and the decoder deck's generator |
+| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the guard-ring continuity check, the decap capacitance run, the layout pictures, the precharge hand estimate, the periphery result tables, the offset estimate, the offset histogram, the decoder deck's generator and the time-step study |
 | signoff/ | sram.toml, the locked sram.limits.toml, the pending list and the records of the leakage row's three attempts |
 | views/ | Generated SPICE and LEF views of the signed-off cells, committed with their generator |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for fault patches |
