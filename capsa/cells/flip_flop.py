@@ -475,14 +475,24 @@ class FlipFlop:
         drawing.box("Metal3", x - half, rails[1] - endcap, x + half, rails[3] + endcap)
 
     def add_wells(self, drawing: Drawing) -> None:
-        """Widen each PMOS row's well to the full width, from its rail to NW.c past the channel-side Activ."""
+        """Widen each PMOS row's well to the full width, from its rail to NW.c past the channel-side Activ.
+
+        Each row's pSD is carried to the left edge too, since the rows start
+        NW.c from that edge and leave the implant closer to it than half of
+        pSD.b. Two cells that meet at their left edges then share one implant.
+        """
         plan = self.plan()
         row = self.inverter("sg13_lv_pmos")
+        implant = row.draw().region("pSD").bbox()
         for index, stage in enumerate(STAGES):
             y = plan["rows"][index]["pmos"]
             rail = plan["rails"][index] if stage.flipped else plan["rails"][index + 1]
             edge = y + row.half_height + self.rule("NW.c") if stage.flipped else y - row.half_height - self.rule("NW.c")
             drawing.box("NWell", 0, rail, self.width, edge)
+
+            # Carry the implant to the left edge
+            placed = implant.moved(self.row_left, y)
+            drawing.box("pSD", 0, placed.bottom, placed.right, placed.top)
 
     def add_ports(self, drawing: Drawing, rails: list) -> None:
         half3, half2 = self.rule("M3.a") // 2, self.rule("M2.a") // 2
