@@ -13,6 +13,7 @@ from capsa.cells.precharge import Precharge
 from capsa.cells.row_decoder import RowDecoder
 from capsa.cells.samples import DecapSample, GuardRingSample, MatchedPairSample, mos_array_sample, tap_strap_sample
 from capsa.cells.sense_amp import SenseAmp
+from capsa.cells.sram16 import Tile
 from capsa.cells.table import load_table
 from capsa.cells.write_driver import WriteDriver
 
@@ -35,11 +36,18 @@ CELLS = (
     "row_decoder",
 )
 
+# Floor-plan trials, which are built and checked outside CI and not signed off
+TRIALS = ("sram16_trial",)
+
 
 def make_cell(name: str):
-    if name not in CELLS:
-        raise SystemExit(f"capsa.build: no generator for cell {name!r}; cells are {', '.join(CELLS)}")
+    if name not in CELLS + TRIALS:
+        raise SystemExit(f"capsa.build: no generator for cell {name!r}; cells are {', '.join(CELLS + TRIALS)}")
     table = load_table()
+
+    # Tile floor plan with the built cells and empty slots
+    if name == "sram16_trial":
+        return Tile(name, BitcellCore(table["bitcell_asym"]))
 
     # Array of the tile: 16 rows of 16 data columns and the dummy column
     array = BitcellArray("array16", BitcellCore(table["bitcell_asym"]), rows=16, columns=17)

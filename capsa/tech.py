@@ -75,6 +75,10 @@ SG13G2_LAYERS = {
         Layer("Metal4", 50, 0),
         Layer("Metal4.pin", 50, 2),
         Layer("Metal4.text", 50, 25),
+        Layer("Via4", 66, 0),
+        Layer("Metal5", 67, 0),
+        Layer("Metal5.pin", 67, 2),
+        Layer("Metal5.text", 67, 25),
         Layer("NWell", 31, 0),
             ]
 }
@@ -145,6 +149,17 @@ SG13G2_RULES = {
         Rule("M4.b", 210, "5.17 Min. Metal4 space or notch"),
         Rule("M4.c", 5, "5.17 Min. Metal4 enclosure of Via3"),
         Rule("M4.c1", 50, "5.17 Min. Metal4 endcap enclosure of Via3"),
+        Rule("V3.c", 5, "5.20 Min. Metal3 enclosure of Via3"),
+        Rule("V3.c1", 50, "5.20 Min. Metal3 endcap enclosure of Via3"),
+        Rule("V4.a", 190, "5.20 Min. and max. Via4 width"),
+        Rule("V4.b", 220, "5.20 Min. Via4 space"),
+        Rule("V4.c", 5, "5.20 Min. Metal4 enclosure of Via4"),
+        Rule("V4.c1", 50, "5.20 Min. Metal4 endcap enclosure of Via4"),
+        Rule("M5.a", 200, "5.17 Min. Metal5 width"),
+        Rule("M5.b", 210, "5.17 Min. Metal5 space or notch"),
+        Rule("M5.c", 5, "5.17 Min. Metal5 enclosure of Via4"),
+        Rule("M5.c1", 50, "5.17 Min. Metal5 endcap enclosure of Via4"),
+        Rule("M5.e", 240, "5.17 Min. space of Metal5 lines wider than 0.39 um with a parallel run over 1 um"),
         Rule("LU.a", 20000, "7.2 Max. space from P+Activ inside NWell to an NWell tie"),
         Rule("LU.b", 20000, "7.2 Max. space from N+Activ inside PWell to a substrate tie"),
     ]

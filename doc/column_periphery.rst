@@ -33,9 +33,47 @@ The frame
        or pSD band across the full width, so that it joins the neighbours'
 
 From the array down, a column holds the precharge-equaliser
-(Precharge-equaliser) and the write driver (Write driver). The sense
-amplifier will sit between them once it is built, with BL and BLB running
-through it.
+(Precharge-equaliser), the sense stack of its column pair and the write
+driver (Write driver).
+
+Sense stack
+===========
+
+``SenseStack`` in ``capsa/cells/sense_stack.py`` holds the two sense
+amplifiers of a mirrored column pair, 6.26 um wide and 60.43 um tall. The
+upper amplifier reads the even column as drawn. The lower one is mirrored
+about the pair's centre, so that its inputs fall on the odd column's bit
+lines. Every bit line enters at the top edge and leaves at the bottom edge on
+Metal2, and passes the amplifiers on Metal4, which they leave free. A via
+stack from Metal2 to Metal4 joins the lines in a band above the upper
+amplifier, in a band between the two and in a band under the lower one.
+
+.. list-table:: Ports of the sense stack
+   :header-rows: 1
+
+   * - Port
+     - Layer and edge
+     - Use
+   * - BL[0], BLB[0], BL[1], BLB[1]
+     - Metal2 at the top and the bottom edge, at the columns' bit-line
+       positions
+     - Bit lines from the precharge-equaliser above to the write driver
+       below
+   * - DOUT[0], DOUT[1]
+     - Metal4 at the bottom edge, 3.40 um and 2.86 um from the left edge
+     - Read data of each column, which the tile carries on down past the
+       write driver
+   * - SE, D, DB
+     - Metal3 lines across the full width, one of each per amplifier
+     - Sense enable and the reference lines, which the tile joins
+   * - VDD, VSS
+     - Each amplifier's Metal1 rail and the bottom side of its ring
+     - Supplies, which the tile's straps join
+
+The two amplifiers' SE, D, DB, VDD and VSS lines stand at different heights
+and are not joined inside the stack. The tile joins them. DOUT leaves each
+amplifier 870 nm from the write driver's Metal4 strap positions, so the tile
+can run it past the driver on Metal4.
 
 The sample
 ==========

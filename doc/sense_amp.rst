@@ -9,7 +9,7 @@ other, narrower, pair weighs the dummy column's lines D and DB with reversed
 connection. The amplifier sits inside a substrate guard ring, and a latch
 outside the ring holds its decision on DOUT until the next read. The cell is
 two columns wide, so two amplifiers stacked serve a mirrored pair of columns.
-The tile that stacks them is not built yet.
+``SenseStack`` stacks them (Column periphery, section Sense stack).
 
 Operation
 =========
