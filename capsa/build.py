@@ -37,7 +37,7 @@ CELLS = (
 )
 
 # Floor-plan trials, which are built and checked outside CI and not signed off
-TRIALS = ("sram16_trial",)
+TRIALS = ("sram16_trial", "sram16_slice_trial")
 
 
 def make_cell(name: str):
@@ -48,6 +48,8 @@ def make_cell(name: str):
     # Tile floor plan with the built cells and empty slots
     if name == "sram16_trial":
         return Tile(name, BitcellCore(table["bitcell_asym"]))
+    if name == "sram16_slice_trial":
+        return Tile(name, BitcellCore(table["bitcell_asym"]), data_columns=2)
 
     # Array of the tile: 16 rows of 16 data columns and the dummy column
     array = BitcellArray("array16", BitcellCore(table["bitcell_asym"]), rows=16, columns=17)

@@ -56,19 +56,28 @@ class Tile:
     The row decoder stands left of the array with its row origin on the
     array's bottom edge. Under each data column lie, from the array down, the
     precharge-equaliser, the column pair's sense stack and the write driver.
-    The dummy column's cells are column 16 of the array, and its periphery
+    The dummy column's cells are the array's last column, and its periphery
     slot spans that column and one column pair beyond it. The control slot
-    lies under the decoder.
+    lies under the decoder. A slice keeps every array column, so that its word
+    lines carry the tile's load, and periphery under its data columns only.
     """
 
     name: str
     core: BitcellCore
     rows: int = 16
     data_columns: int = 16
+    array_columns: int = 17
 
     def __post_init__(self):
         if self.data_columns < 2 or self.data_columns % 2:
             raise RuleError(f"{self.name}: data_columns = {self.data_columns}: sense stacks serve columns in pairs")
+        if self.array_columns < self.data_columns + 1:
+            raise RuleError(f"{self.name}: array_columns = {self.array_columns}: the array needs the data columns and the dummy column")
+
+    @property
+    def dummy_column(self) -> int:
+        """The dummy column is the array's last, where the word lines end."""
+        return self.array_columns - 1
 
     @property
     def tech(self):
@@ -83,7 +92,7 @@ class Tile:
     @cached_property
     def array(self) -> BitcellArray:
         """The data columns and the dummy column, unlabelled under the tile's name."""
-        return BitcellArray(f"{self.name}_array", self.core, self.rows, self.data_columns + 1, label=False)
+        return BitcellArray(f"{self.name}_array", self.core, self.rows, self.array_columns, label=False)
 
     @cached_property
     def decoder(self) -> RowDecoder:
@@ -134,7 +143,7 @@ class Tile:
 
     @property
     def width(self) -> int:
-        return self.column_x(self.data_columns + 1) + 2 * self.frame.width
+        return self.column_x(self.array_columns) + 2 * self.frame.width
 
     @property
     def height(self) -> int:
@@ -152,7 +161,7 @@ class Tile:
         driver, stack = self.write_driver, self.sense_stack
         stack_y = driver.height
         precharge_y = stack_y + stack.height
-        left = self.column_x(self.data_columns)
+        left = self.column_x(self.dummy_column)
         half2, half3 = rule("M2.a") // 2, rule("M3.a") // 2
 
         # Control cell under the decoder
@@ -167,8 +176,9 @@ class Tile:
                 control_pins.append(Pin(f"column {port.name}", port.layer, kdb.Box(self.array_x - half3, port.box.bottom, self.array_x, port.box.top)))
         control = Slot("control", kdb.Box(0, 0, self.array_x, self.decoder_y), "CLK buffer, WE register, precharge and word-line enable, write enable and sense-enable gate", tuple(control_pins))
 
-        # Dummy column's periphery under column 16 and one pair beyond it
-        dummy_pins = [Pin(name, "Metal2", kdb.Box(left + x - half2, self.array_y - half2, left + x + half2, self.array_y)) for name, x in (("BL[16]", self.frame.bitline), ("BLB[16]", self.frame.bitline_bar))]
+        # Dummy column's periphery under the last column and one pair beyond it
+        names = (f"BL[{self.dummy_column}]", f"BLB[{self.dummy_column}]")
+        dummy_pins = [Pin(name, "Metal2", kdb.Box(left + x - half2, self.array_y - half2, left + x + half2, self.array_y)) for name, x in zip(names, (self.frame.bitline, self.frame.bitline_bar))]
         for port in self.drawn["sense_stack"].ports:
             if port.name in ("SE", "D", "DB") and port.layer == "Metal3":
                 box = port.box.moved(0, stack_y)
@@ -182,7 +192,7 @@ class Tile:
 
     def decap_areas(self) -> list[kdb.Box]:
         """Boxes kept for decap: right of the array, above the dummy column's slot."""
-        return [kdb.Box(self.column_x(self.data_columns + 1), self.array_y, self.width, self.height)]
+        return [kdb.Box(self.column_x(self.array_columns), self.array_y, self.width, self.height)]
 
     # Layout
 
@@ -370,6 +380,11 @@ class Tile:
         pad = rule("M4.a") // 2 + rule("M4.c1")
         drawing.box("Metal4", x - pad, y - pad, self.array_x + edge, y + pad)
 
+    @property
+    def rail_end(self) -> int:
+        """Least distance of a Via1 centre from a rail's end, for its endcap."""
+        return self.tech.value("V1.a") // 2 + self.tech.value("V1.c1")
+
     @staticmethod
     def mark(regions: dict, boxes: list[tuple[str, kdb.Box]]) -> None:
         """Add drawn shapes to the regions that later searches must clear."""
@@ -414,7 +429,7 @@ class Tile:
             if best is not None and abs(offset) > best[0]:
                 break
             column = x + offset
-            if not rail.left + PAD <= column <= rail.right - PAD:
+            if not rail.left + self.rail_end <= column <= rail.right - self.rail_end:
                 continue
             for sign in (1, -1):
                 far = y + sign * (longest + end)
@@ -467,7 +482,7 @@ class Tile:
         regions = {name: region & window for name, region in regions.items()}
         for step in sorted(range(-limit, limit + 1), key=lambda value: (abs(value), value)):
             site = kdb.Point(x + step * SEARCH_STEP, y)
-            if not rail.left + PAD // 2 <= site.x <= rail.right - PAD // 2:
+            if not rail.left + self.rail_end <= site.x <= rail.right - self.rail_end:
                 continue
             clear = True
             for shape_layer, box in self.stack_boxes(layer, site):
@@ -520,7 +535,7 @@ class Tile:
 
         # Dummy column's bit lines, which its slot will take
         for port in self.drawn["array"].ports:
-            if port.name in (f"BL[{self.data_columns}]", f"BLB[{self.data_columns}]"):
+            if port.name in (f"BL[{self.dummy_column}]", f"BLB[{self.dummy_column}]"):
                 drawing.port(port.name, port.layer, port.box.moved(self.array_x, self.array_y))
 
     # Schematic
@@ -529,7 +544,7 @@ class Tile:
     def ports(self) -> list[str]:
         addresses = [f"ADDR[{bit}]" for bit in range(4)]
         data = [f"DIN[{column}]" for column in range(self.data_columns)] + [f"DOUT[{column}]" for column in range(self.data_columns)]
-        dummy = [f"BL[{self.data_columns}]", f"BLB[{self.data_columns}]", "D", "DB", "SE", "PCHB"]
+        dummy = [f"BL[{self.dummy_column}]", f"BLB[{self.dummy_column}]", "D", "DB", "SE", "PCHB"]
         return addresses + ["DECODER_CLK", "WLEN", "CLK", "WEN"] + data + dummy + ["VDD", "VSS"]
 
     def spice(self) -> str:
