@@ -114,10 +114,10 @@ def shapes(drawing) -> dict:
 
 def test_parts_of_the_same_name_are_drawn_alike():
     # Every block writes its parts into one folder, so two unlike parts of one name would overwrite each other
-    from capsa.build import CELLS, make_cell
+    from capsa.build import CELLS, TRIALS, make_cell
 
     seen = {}
-    for block in CELLS:
+    for block in CELLS + TRIALS:
         cell = make_cell(block)
         for part in [*cell.parts(), cell]:
             drawn = shapes(part.draw())
@@ -128,4 +128,4 @@ def test_parts_of_the_same_name_are_drawn_alike():
                     assert (region ^ first[layer][0]).is_empty() and texts == first[layer][1], f"{part.name} of {block}: layer {layer}"
             else:
                 seen[part.name] = (block, drawn)
-    print(f"build: {len(seen)} part names over {len(CELLS)} blocks")
+    print(f"build: {len(seen)} part names over {len(CELLS + TRIALS)} blocks")
