@@ -10,6 +10,7 @@
 #   make pictures  layout pictures of the primitive samples and the periphery into doc/
 #   make tables  periphery result tables and the offset histogram into doc/, after a signoff run
 #   make timing  time the array read bench on one thread, outside CI
+#   make trial   build the tile's floor-plan trials and check them in DRC, LVS and extraction, outside CI
 
 # Make the virtual environment with the package and its test extra on first
 # use, unless PYTHON names an interpreter of your own
@@ -29,7 +30,7 @@ GDS := $(BLOCKS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds)
 SPICE := $(BLOCKS:%=build/spice/%.spice) $(ARRAYS:%=build/spice/%.spice)
 LEF := $(BLOCKS:%=build/lef/%.lef)
 
-.PHONY: all test unit signoff pending views sizing study extracted crossings mc plots pictures tables timing clean
+.PHONY: all test unit signoff pending views sizing study extracted crossings mc plots pictures tables timing trial clean
 
 # Keep the part lists that the merge reads
 .SECONDARY:
@@ -111,6 +112,11 @@ pictures: $(SAMPLES:%=build/gds/%.gds) $(PERIPHERY:%=build/gds/%.gds)
 tables: | $(ENVIRONMENT)
 	$(PYTHON) scripts/periphery_tables.py build/signoff/sram/spec/values.csv --out doc
 	$(PYTHON) scripts/offset_histogram.py build/signoff/sram/spec/offset build/signoff/sram/spec/values.csv --out doc/offset_histogram.png
+
+# Build the tile's floor-plan trials and check them, outside CI
+TRIALS := sram16_trial sram16_slice_trial
+trial: $(TRIALS:%=build/gds/%.gds) $(TRIALS:%=build/spice/%.spice)
+	signoff run signoff/trial.toml --only drc,lvs,pex
 
 # Time the array read bench on the schematic, C-only and RC netlists, outside CI
 timing: all

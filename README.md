@@ -68,6 +68,7 @@ The tile rows of the specification are still open, because the tile and its benc
 | `make pictures` | Draws the layout pictures of the primitive samples and the periphery into doc/ |
 | `make tables` | Writes the result tables of the precharge, write and sense benches and the offset histogram into doc/ from the last `make test` |
 | `make timing` | Times the array read bench on one thread on the schematic, C-only and RC netlists of array16. Not run in CI. |
+| `make trial` | Builds the tile's floor-plan trials, sram16_trial and sram16_slice_trial, and checks them with `signoff run signoff/trial.toml --only drc,lvs,pex`. Not run in CI. |
 
 You compare a bench's time step with its earlier deck with `python scripts/step_study.py BENCH`, which the Budget guide describes in its section Time steps of the benches. It is not run in CI.
 
