@@ -2,15 +2,14 @@
 The sram16 tile (planned)
 ===========================
 
-Of this tile, the two bit cells and the bit-cell array are built. The array
-generator in ``capsa/cells/array.py`` draws ``array16``, 16 rows by 17
-columns of the asymmetric core with a tap strap below the first row and above
-every row pair and a VDD bus on Metal3 along the top, as the guide Bit-cell
-array describes, and the guide Budget gives the budget of the read access and
-of the CI run. Nothing else of the tile is built. This guide describes the
-tile as Capsa architecture lays it out in section The tile, with the rules of
-Design review of the plan. No figure of the tile has been measured, and none
-is given here beyond the limits of its rows.
+This guide describes the tile as Capsa architecture lays it out in section
+The tile, with the rules of Design review of the plan. The bit cells, the
+array, the column periphery, the sense stack and the row decoder are built
+and drawn into the tile's floor plan, ``Tile`` in ``capsa/cells/sram16.py``.
+The control cell and the dummy column's periphery are not built, and the
+floor plan keeps an empty slot for each. The floor plan is built as the
+trial ``sram16_trial``, which is checked outside CI and not signed off, and
+no figure of the tile's specification rows has been measured yet.
 
 Design
 ======
@@ -125,6 +124,166 @@ timing line down, and that line is still low just after CLK falls.
 
 In standby you hold CLK low, so precharge is on, every word line is low and
 the write driver is off.
+
+Floor plan
+==========
+
+The row decoder stands left of the array with its row origin on the array's
+bottom edge, so each word line leaves the decoder at the height of its row
+and meets the array's word line by abutment. Under each data column lie,
+from the array down, the precharge-equaliser, the sense stack of its column
+pair and the write driver. Bit lines run on Metal2 from the array through
+the precharge-equaliser and the sense stack into the write driver. DOUT
+leaves each sense stack on Metal4 and runs past the write drivers to the
+bottom edge, beside DIN. The dummy column's cells are the array's last
+column, column 16.
+
+.. list-table:: Blocks of the floor plan, origin at the decoder's bottom left
+   :header-rows: 1
+
+   * - Block
+     - Place
+     - Size
+   * - Row decoder
+     - x 0, y 29.60 um
+     - 27.695 um by 96.15 um
+   * - Array, 16 rows by 17 columns
+     - x 27.695 um, y 80.00 um
+     - 53.21 um by 45.75 um
+   * - Write drivers, one per data column
+     - y 0
+     - 3.13 um by 17.36 um each
+   * - Sense stacks, one per column pair
+     - y 17.36 um
+     - 6.26 um by 60.43 um each
+   * - Precharge-equalisers, one per data column
+     - y 77.79 um
+     - 3.13 um by 2.21 um each
+   * - Control slot
+     - x 0, y 0
+     - 27.695 um by 29.60 um
+   * - Dummy-column slot
+     - x 77.775 um, y 0
+     - 9.39 um by 80.00 um
+   * - Decap area
+     - x 80.905 um, y 80.00 um
+     - 6.26 um by 45.75 um
+
+The floor plan is 87.165 um wide and 125.75 um tall, 10,961 um2, or
+42.8 um2 for each of its 256 bits. The kit's own single-port SRAM macros
+give, from their datasheets, 8.57 um2 a bit for the smallest, 256 words of
+8 bits, and 3.59 um2 a bit for the largest, 8,192 words of 32 bits. A tile
+of 256 bits spends most of its area on the periphery of its 16 columns and
+on the decoder, where a macro of thousands of bits shares them.
+
+.. list-table:: Area a bit against the kit's single-port macros
+   :header-rows: 1
+
+   * - Block
+     - Bits
+     - Area, um2
+     - um2 a bit
+   * - sram16 floor plan
+     - 256
+     - 10,961
+     - 42.8
+   * - RM_IHPSG13_1P_256x8_c3_bm_bist
+     - 2,048
+     - 17,546.88
+     - 8.57
+   * - RM_IHPSG13_1P_64x64_c2_bm_bist
+     - 4,096
+     - 50,489.13
+     - 12.33
+   * - RM_IHPSG13_1P_1024x16_c2_bm_bist
+     - 16,384
+     - 79,673.73
+     - 4.86
+   * - RM_IHPSG13_1P_8192x32_c4
+     - 262,144
+     - 939,914.93
+     - 3.59
+
+Slots
+-----
+
+Each slot is a box that the cell drawn into it must fill, with the pins
+that it must meet. ``Tile.slots()`` gives both.
+
+.. list-table:: Slots of the floor plan
+   :header-rows: 1
+
+   * - Slot
+     - Holds
+     - Must meet
+   * - Control, 27.695 um by 29.60 um under the decoder
+     - The CLK buffer, the WE register, the precharge and word-line enable,
+       and the write-enable and sense-enable gate
+     - At its top edge, the decoder's ADDR[0] to ADDR[3] and WLEN on Metal2
+       and its CLK on Metal3, which it drives or carries up from the tile's
+       bottom edge. At its right edge, the write drivers' CLK on Metal3 at
+       y 0.105 um to 0.405 um and WEN on Metal3 at y 15.06 um to 15.36 um.
+   * - Dummy column, 9.39 um by 80.00 um under column 16 and one column
+       pair beyond it
+     - The reference cells for D and DB, the timing line's precharge and
+       the sense-enable threshold inverter
+     - At its top edge, BL[16] and BLB[16] on Metal2 at the column's
+       bit-line positions. At its left edge, PCHB on Metal1 at y 79.53 um,
+       and SE, D and DB on Metal3, one of each at the upper amplifiers'
+       heights and one at the lower amplifiers'.
+
+PCHB and SE reach the column periphery only from the dummy-column slot,
+since the decoder stands beside the sense stacks and the precharge row. The
+control cell therefore sends them to that slot. The tile joins the two rows'
+SE, D and DB lines on Metal5 inside the first column pair, so the slot's
+cells may take either height.
+
+Supplies and decap
+------------------
+
+The supply straps run on Metal5, 800 nm wide, over the whole height at each
+column-pair boundary. Counted from the array's left edge, VDD straps stand
+on the even boundaries and VSS straps on the odd ones. Each strap drops a via stack onto every rail that it crosses where
+the stack's pads clear the cells' own wiring. Where a rail leaves no room
+under the strap, a Metal2 riser takes the stack up or down to a clear site
+within a column pair, and a Metal5 jog returns to the strap. Each VSS strap
+also lands on the array's Metal4 VSS straps beside it at every tap strap.
+The decoder's VDD line joins the array's VDD bus on Metal3, and its VSS line
+joins the array's first Metal4 VSS strap.
+
+The sense stacks' rings are VSS rails of their own pair, and each ring is
+joined through its top side, since the lower ring's bottom side leaves no
+room for a riser. The area right of the array, above the dummy-column slot,
+is kept for decap. The free right half of each amplifier's ring, about
+2.7 um by 17 um, is kept for decap too (Sense amplifier, section Layout).
+
+The trials
+----------
+
+``make trial`` builds two trials and checks them with ``signoff run
+signoff/trial.toml --only drc,lvs,pex``, a configuration that
+``signoff/sram.toml`` does not include and CI does not run.
+
+.. list-table:: Trials of the floor plan
+   :header-rows: 1
+
+   * - Trial
+     - What it holds
+     - Extraction
+   * - sram16_trial
+     - The floor plan as above
+     - C only, as the tile will be signed off
+   * - sram16_slice_trial
+     - The same floor plan with one column pair of periphery. The array
+       keeps all 17 columns, so that each word line carries the tile's
+       load, and the other columns' bit lines are left open.
+     - RC, as the slice's Monte Carlo will run
+
+The slice keeps one column pair, not one column, because a sense stack
+serves two columns. Both trials pass DRC, LVS and extraction in the run of
+commit 7bae904. The tile's extraction holds 3,046 devices and 11,493
+capacitors, and the slice's 2,052 devices, 23,361 resistors and 27,346
+capacitors.
 
 Specification rows of the tile
 ==============================
