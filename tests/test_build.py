@@ -116,16 +116,20 @@ def test_parts_of_the_same_name_are_drawn_alike():
     # Every block writes its parts into one folder, so two unlike parts of one name would overwrite each other
     from capsa.build import CELLS, TRIALS, make_cell
 
-    seen = {}
+    # Find the names that more than one block draws
+    owners = {}
     for block in CELLS + TRIALS:
         cell = make_cell(block)
         for part in [*cell.parts(), cell]:
+            owners.setdefault(part.name, []).append((block, part))
+    shared = {name: parts for name, parts in owners.items() if len(parts) > 1}
+
+    # Compare each shared part with its first drawing
+    for name, parts in shared.items():
+        first_block, first = parts[0][0], shapes(parts[0][1].draw())
+        for block, part in parts[1:]:
             drawn = shapes(part.draw())
-            if part.name in seen:
-                first_block, first = seen[part.name]
-                assert first.keys() == drawn.keys(), f"{part.name} of {block} differs from that of {first_block}"
-                for layer, (region, texts) in drawn.items():
-                    assert (region ^ first[layer][0]).is_empty() and texts == first[layer][1], f"{part.name} of {block}: layer {layer}"
-            else:
-                seen[part.name] = (block, drawn)
-    print(f"build: {len(seen)} part names over {len(CELLS + TRIALS)} blocks")
+            assert first.keys() == drawn.keys(), f"{name} of {block} differs from that of {first_block}"
+            for layer, (region, texts) in drawn.items():
+                assert (region ^ first[layer][0]).is_empty() and texts == first[layer][1], f"{name} of {block}: layer {layer}"
+    print(f"build: {len(owners)} part names over {len(CELLS + TRIALS)} blocks, {len(shared)} drawn by more than one")
