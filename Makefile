@@ -9,7 +9,7 @@
 #   make plots   butterfly and N-curve plots into build/plots and doc/
 #   make pictures  layout pictures of the primitive samples and the periphery into doc/
 #   make tables  periphery result tables and the offset histogram into doc/, after a signoff run
-#   make timing  time the array read bench on one thread, outside CI
+#   make timing  time the array and tile read benches on one thread, outside CI
 #   make trial   build the tile's floor-plan trials and check them in DRC, LVS and extraction, outside CI
 
 # Make the virtual environment with the package and its test extra on first
@@ -118,9 +118,11 @@ TRIALS := sram16_trial sram16_slice_trial
 trial: $(TRIALS:%=build/gds/%.gds) $(TRIALS:%=build/spice/%.spice)
 	signoff run signoff/trial.toml --only drc,lvs,pex
 
-# Time the array read bench on the schematic, C-only and RC netlists, outside CI
-timing: all
+# Time the array read bench on the schematic, C-only and RC netlists, and the
+# tile read bench on the trial tile's C-only netlist, outside CI
+timing: all build/gds/sram16_trial.gds build/spice/sram16_trial.spice
 	$(PYTHON) scripts/array_timing.py --folder build/timing
+	$(PYTHON) scripts/tile_timing.py --folder build/timing/tile
 
 pending:
 	@echo "Open items (signoff/pending):"
