@@ -148,6 +148,52 @@ for a zero and 60.8 ps against 61.4 ps for a one at tt (``signoff sim`` of
 the same run). A planning probe found the same ratio, 7.5 s against 99 s per
 ns (Design review of the plan, finding 22).
 
+The trial tile
+--------------
+
+``make timing`` also reads the trial tile ``sram16_trial`` (Tile plan,
+section Floor plan) at tt with ``scripts/tile_timing.py``. The bench
+``benches/tile_read.sp`` raises word lines 0 and 15 in turn through the
+decoder from precharged bit lines, with bench sources in place of the
+control cell and the dummy column, and reads every column's DOUT. It runs on
+the C-only extraction, prepared by ``signoff sim`` and run again in ngspice on
+one thread at the bench's step of 10 ps and at 5 ps. The figures come from
+the run of commit 997cda9.
+
+.. list-table:: Cost of the tile read bench on one thread (commit 997cda9)
+   :header-rows: 1
+
+   * - Step
+     - Nodes
+     - Elements
+     - Transient, s
+     - Time points
+     - Seconds per simulated ns
+     - Wall time of the run, s
+   * - 10 ps
+     - 1,171
+     - 3,046 MOS, 11,493 C
+     - 29.27
+     - 563
+     - 5.94
+     - 56.8
+   * - 5 ps
+     - 1,171
+     - 3,046 MOS, 11,493 C
+     - 57.96
+     - 1,060
+     - 11.76
+     - 86.4
+
+The bench simulates 4.93 ns. Every figure moved by at most 0.100% between the
+two steps, so the tile's benches can run at 10 ps. About 28 s of each run
+lies outside the transient, mostly the operating point, which ngspice finds
+by gmin stepping. The tile's bit lines fall 100 mV in 87 ps to 93 ps for a
+zero and 112 ps to 119 ps for a one, about twice the bare array's delays,
+since the periphery loads each line. DOUT turns 294 ps to 320 ps after SE
+for a zero, and 545 ps to 672 ps for a one, slower than the sense bench's
+468 ps at tt. Why the one is slower in the tile is not yet known.
+
 RC artifacts
 ============
 
@@ -192,8 +238,9 @@ the mesh itself.
 Netlists of each row
 ====================
 
-Every cell but the arrays is extracted with RC parasitics. array16 and the
-tile sram16 are extracted with C only, which costs a sixteenth of RC per
+Every cell but the arrays and the row decoder is extracted with RC
+parasitics. array16, row_decoder and the tile sram16 are extracted with C
+only, which costs a sixteenth of RC per
 simulated ns and moves the bit-line delay by about 1%. sram16_slice keeps RC,
 and its access is an own row held to the same 2.5 ns, so the difference
 between RC and C on the read path is measured on every run (Capsa
@@ -223,10 +270,10 @@ architecture, section Corners and budgets).
      - sense_amp
      - RC
      - built
-   * - The decoder's wrong_rows
+   * - decoder_wrong_rows and decoder_delay
      - row_decoder
-     - RC
-     - not built yet
+     - C
+     - built
    * - read_access, pattern, supply_collapse, and the decap_removed fault
      - sram16
      - C
