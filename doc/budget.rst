@@ -192,7 +192,14 @@ by gmin stepping. The tile's bit lines fall 100 mV in 87 ps to 93 ps for a
 zero and 112 ps to 119 ps for a one, about twice the bare array's delays,
 since the periphery loads each line. DOUT turns 294 ps to 320 ps after SE
 for a zero, and 545 ps to 672 ps for a one, slower than the sense bench's
-468 ps at tt. Why the one is slower in the tile is not yet known.
+468 ps at tt with 5 fF. In the tile each DOUT carries its wire besides the
+bench's 5 fF. The even columns' DOUT runs from the upper amplifier past the
+lower one on Metal4 and carries 15.2 fF of extracted wire, against 5.8 fF
+for the odd columns, and the even columns read a one in 666 ps to 672 ps
+against 545 ps. The rise of the amplifier's DOUT latch therefore slows with
+its load. At ss_slow, where the sense bench already takes 0.740 ns, the even
+columns would pass the DOUT share of 0.8 ns unless DOUT is buffered at the
+amplifier or routed lighter. The tile read ran at tt only.
 
 RC artifacts
 ============
