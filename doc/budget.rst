@@ -197,9 +197,10 @@ bench's 5 fF. The even columns' DOUT runs from the upper amplifier past the
 lower one on Metal4 and carries 15.2 fF of extracted wire, against 5.8 fF
 for the odd columns, and the even columns read a one in 666 ps to 672 ps
 against 545 ps. The rise of the amplifier's DOUT latch therefore slows with
-its load. At ss_slow, where the sense bench already takes 0.740 ns, the even
-columns would pass the DOUT share of 0.8 ns unless DOUT is buffered at the
-amplifier or routed lighter. The tile read ran at tt only.
+its load. The tile read ran at tt only. Scaled by the tile's ratio at tt,
+672 ps over 468 ps, the sense bench's 0.740 ns at ss_slow becomes about
+1.06 ns, past the DOUT share of 0.8 ns, so DOUT needs a buffer at the
+amplifier or a lighter route before the access bench can pass.
 
 RC artifacts
 ============
