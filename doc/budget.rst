@@ -199,8 +199,9 @@ for the odd columns, and the even columns read a one in 666 ps to 672 ps
 against 545 ps. The rise of the amplifier's DOUT latch therefore slows with
 its load. The tile read ran at tt only. Scaled by the tile's ratio at tt,
 672 ps over 468 ps, the sense bench's 0.740 ns at ss_slow becomes about
-1.06 ns, past the DOUT share of 0.8 ns, so DOUT needs a buffer at the
-amplifier or a lighter route before the access bench can pass.
+1.06 ns, past the 0.8 ns from SE at 50% that the resolve and DOUT shares
+give it, and into the access budget's margin. A buffer on DOUT at the
+amplifier, or a lighter route, would keep the shares.
 
 RC artifacts
 ============
