@@ -292,194 +292,182 @@ architecture, section Corners and budgets).
      - RC
      - not built yet
 
-Estimate of a full run
-======================
+Allotment of the finished run
+=============================
 
-The estimate counts every simulation that ``signoff run`` will make once
-the tile lands. The part that is built was timed: the whole run of commit
-e922546 pinned to two cores took 121 to 123 s of wall time and 213 to 216 s
-of user time (Sign-off, section Run time). For every other bench the cost
-is its simulated time times a rate per device scaled from array16's
-measured rate, plus a fixed cost per run scaled the same way. The device
-counts and simulated times are the plan's and are estimates. The C rate is
-6.71 s per ns for 1,632 devices, so about 0.0041 s per ns per device. For a
-cell on RC the estimate gives two figures, one at that C rate and one at
-array16's RC rate of 117.5 s per ns, 0.072 s per ns per device. The truth
-lies between, nearer the first for cells with little supply mesh.
+Each check, bench, Monte Carlo and fault of the finished ``signoff run``
+gets an allotment in core seconds. Two cores for 60 minutes give 7,200 core
+seconds, and the plan's warning mark of 45 minutes gives 5,400, which the
+allotments must not pass (Capsa architecture, section Corners and budgets).
+A bench is written to its allotment, and its timed run is recorded beside
+it.
 
-.. list-table:: Estimate in core seconds
+What is built is measured. ``.ci/run`` of commit 334d48e, pinned to two
+cores, took 394 s of wall time, so it holds 788 core seconds of the budget
+(Sign-off, section Time of make test on two cores). Signoff printed these
+wall times for its checks in that run.
+
+.. list-table:: Checks of the built part, wall time on two cores (commit 334d48e)
+   :header-rows: 1
+
+   * - Check
+     - Wall time, s
+   * - pytest
+     - 51.0
+   * - drc, lvs and pex
+     - 16.6, 12.2 and 12.2
+   * - lef and rebuilt
+     - 0.6 and 0.4
+   * - spec, every bench of the built cells
+     - 188.3
+   * - faults, six copies rebuilt and run
+     - 113.8
+
+Every bench to come on the tile is costed at the trial tile's measured rate
+on C only, 27.5 s of fixed cost per run and 5.94 s per simulated ns at the
+10 ps step (section Measured rates). Every Monte Carlo sample of the slice is
+costed at the slice trial's measured rate on RC, 78.3 s of fixed cost and
+60.34 s per simulated ns at 10 ps. The simulated ns of each bench are the
+plan's, since the benches are not written yet.
+
+.. list-table:: Allotment in core seconds
    :header-rows: 1
 
    * - Item
      - Netlist
-     - Devices
      - Runs
      - Simulated ns per run
-     - At the C rate
-     - At the RC rate
-   * - The run as built: DRC, LVS, extraction, bit-cell benches, array read,
-       bit-cell faults
+     - Core seconds
+   * - The built part, pytest and the build included, measured
      - as built
      - measured
      - measured
-     - measured
-     - 215
-     - 215
-   * - Precharge bench
-     - RC
-     - 100
-     - 7 corners
-     - 2
-     - 13
-     - 108
-   * - Write bench
-     - RC
-     - 130
-     - 7 corners
-     - 4
-     - 22
-     - 269
-   * - Offset bench
-     - RC
-     - 40
-     - 40 samples
-     - 10
-     - 86
-     - 1,172
-   * - Decoder bench, 16 addresses
-     - RC
-     - 300
-     - 7 corners
-     - 34
-     - 301
-     - 5,146
-   * - Slice, read_mc
-     - RC
-     - 450
-     - 40 samples
+     - 788
+   * - Access bench, ss_slow only
+     - sram16, C
+     - 1
      - 12
-     - 968
-     - 15,628
-   * - Access bench
-     - C
-     - 3,500
-     - 7 corners
-     - 12
-     - 1,272
-     - 1,272
-   * - Pattern bench
-     - C
-     - 3,500
-     - 7 corners
+     - 99
+   * - Pattern bench, every corner
+     - sram16, C
+     - 7
      - 55 at ss_slow, 40 elsewhere
-     - 4,309
-     - 4,309
-   * - Droop bench
-     - C
-     - 3,500
-     - 7 corners
+     - 1,945
+   * - Droop bench, every corner
+     - sram16, C
+     - 7
      - 12
-     - 1,272
-     - 1,272
-   * - decap_removed fault, a copy extracted again and the droop bench
-     - C
-     - 3,500
-     - 7 corners
+     - 692
+   * - decap_removed fault, a copy rebuilt and extracted and the droop bench
+     - sram16, C
+     - 7
      - 12
-     - 1,302
-     - 1,302
-   * - DRC, LVS and extraction of the new cells and the tile, and the
-       structural faults bitline_short, sense_enable_open, poly_spacing_cut
-       and guard_ring_broken
-     - none
-     - none
-     - none
-     - none
-     - 450
-     - 450
-   * - Sum without the Liberty arcs check
-     -
-     -
-     -
-     -
-     - 10,210
-     - 31,143
-   * - Liberty arcs check, about 300 tile transients per Liberty corner
-       (Design review of the plan, finding 21)
-     - C
-     - 3,500
-     - 900 at three corners
+     - 737
+   * - Power-up bench, every corner
+     - sram16, C
+     - 7
      - 6
-     - 85,892
-     - 85,892
+     - 442
+   * - Offset bench at ff with droop, 40 samples
+     - sense_amp, RC
+     - 40
+     - 3.2 in 9 transients
+     - 163
+   * - Timing and control benches, every corner
+     - the dummy column and the control cell, RC
+     - 14
+     - about 10
+     - 100
+   * - Setup and hold of the register cell, by bisection
+     - flip_flop, RC
+     - about 120
+     - about 5
+     - 60
+   * - DRC, LVS, extraction and LEF of the new cells and the tile
+     - none
+     - none
+     - none
+     - 60
+   * - Structural faults bitline_short and sense_enable_open, each a copy
+       rebuilt and checked in LVS
+     - none
+     - 2
+     - none
+     - 100
+   * - Sum without the slice and the Liberty
+     -
+     -
+     -
+     - 5,186
+   * - Slice Monte Carlo, read_mc, 40 samples
+     - sram16_slice, RC
+     - 40
+     - 4.93
+     - 15,031
+   * - Liberty of the models configuration, one corner
+     - sram16, C
+     - about 215 trials
+     - about 18
+     - 28,900
 
-Two cores for 60 minutes give 7,200 core seconds, and the plan's warning
-mark of 45 minutes gives 5,400. The estimate exceeds both, as the table
-below shows. It does not fit the budget.
+The offset row is the 162.9 core seconds that the 40 samples took at tt in
+the step study (section Time steps of the benches). The rows for the timing
+and control benches, the register's setup and hold, the new cells' checks
+and the structural faults are allotments for benches and cells not drawn
+yet, sized from the cost of the built cells of like size.
 
-.. list-table:: Estimate against the budget, in core seconds
-   :header-rows: 1
+The Liberty row counts the trials that the models configuration makes on
+the tile at one corner. There is a capacitance trial for each of the 22
+inputs (ADDR, WE, DIN and CLK), and an energy trial for each of the 38 pins.
+There are three leakage states, and the 16 DOUT arcs, rising and falling, at
+one grid point and one between points, make 64 trials. Setup and hold of the
+21 registered inputs, each at its bound and 30% short of it, make 84, and
+the CLK pulse widths 4. Each trial replays a vector path of about three
+vectors of 6 ns. Signoff sets its own time step, and the row assumes the
+tile's 10 ps rate.
 
-   * - Estimate
-     - Core seconds
-     - Over 7,200 by
-     - Over 5,400 by
-   * - Without the Liberty arcs check, at the C rate
-     - 10,210
-     - 3,010
-     - 4,810
-   * - Without the Liberty arcs check, at the RC rate
-     - 31,143
-     - 23,943
-     - 25,743
-   * - With the Liberty arcs check at three corners, at the C rate
-     - 96,102
-     - 88,902
-     - 90,702
-   * - With the Liberty arcs check at three corners, at the RC rate
-     - 117,035
-     - 109,835
-     - 111,635
+The sum without the slice and the Liberty comes to 5,186 core seconds, under
+the 5,400 mark by 214. The slice's 40 samples on RC add 15,031, and one
+Liberty corner adds about 28,900. With the slice the run needs 20,217 core
+seconds, 14,817 over the mark and 13,017 over the 60 minutes. These two items
+therefore stand as pending rows with their measured times, read_mc as
+sram:spec:read_mc and the Liberty as capsa:view:liberty_proof, until a
+cheaper form of each is found.
 
-* Without the Liberty arcs check the run would take about 85 minutes on two
-  cores at the C rate, and about 260 at the RC rate. The pattern bench alone
-  is 4,309 core seconds, and the slice's 40 samples on RC are 968 to 15,628.
-* The Liberty arcs check at tile transients costs 28,631 core seconds at a
-  single Liberty corner, four times the whole budget.
+What else was tried
+-------------------
 
-What follows
-------------
+* The largest time step of every bench (section Time steps of the benches)
+  cut the built part's benches from 1,030.7 to 312.9 core seconds, and the
+  tile's benches run at 10 ps, half the cost of 5 ps.
+* The slice keeps the whole array, so that its word lines carry the tile's
+  load, and its RC netlist holds 23,361 resistors, most of them in the
+  array's supply mesh (section RC artifacts). Its rate, 60.34 s per ns, is
+  ten times the whole tile's on C only.
 
-The plan answers an estimate past 45 minutes by cutting the cost in the
-benches and in the number of Liberty corners, never by trimming the design
-or moving a locked row (Capsa architecture, section Corners and budgets).
-These are the levers, each to be checked against a reference run to 1% as
-the plan asks.
+These levers remain and were not tried.
 
-.. list-table:: Where the cost can be cut
+.. list-table:: Levers not tried yet
    :header-rows: 1
 
    * - Item
      - Lever
+   * - Slice
+     - Load the word lines with cells of the access devices only beyond the
+       slice's own columns, which keeps the gate load and drops most of the
+       supply mesh, or judge read_mc on the slice's C-only extraction, which
+       the plan would have to allow
+   * - Every tile and slice run
+     - The fixed cost of each run, 27.5 s for the tile and 78.3 s for the
+       slice, is mostly the operating point, found by gmin stepping. A
+       .nodeset from the stored data may cut it.
    * - Pattern, access and droop
-     - Fewer simulated ns per corner: a shorter settled supply ramp, a clock
-       period from each corner's own access time, and reads that share one
-       precharge
-   * - Every tile bench
-     - Solver options and the largest step that holds every figure to 1%,
-       as the benches built so far now name (section Time steps of the
-       benches), since device evaluation takes most of a C-only transient
-   * - Slice and decoder
-     - The RC rate of the real cells, which the estimate brackets by a factor
-       of 17, is to be measured as each cell lands
-   * - Liberty arcs check
-     - Fewer Liberty corners, down to one. One corner still passes the
-       budget by four times at tile rates, so the models configuration needs
-       a cheaper netlist or arc-by-arc benches on a part of the tile before
-       step 10 can run in CI.
-
-The estimate is redone with measured rates when the trial tile is timed and
-when each block lands, and the whole run is then timed pinned to two cores.
+     - Fewer simulated ns per corner: a shorter settled supply ramp, and a
+       clock period from each corner's own access time
+   * - Liberty
+     - Fewer Liberty corners, down to one, and arc-by-arc benches on a part
+       of the tile. One corner still costs four times the budget at the
+       tile's rate.
 
 Time steps of the benches
 =========================

@@ -381,12 +381,13 @@ tile, Benches, Own checks beyond signoff and Corners and budgets.
        options checked against a reference run to 1%, and in the number of
        Liberty corners. No row is left pending to save time, because signoff
        still runs a pending row.
-     - The estimate of a full sign-off run (Budget guide, section Estimate of
-       a full run), which is built, and the two-core time of each landing
-       (Sign-off guide, section Run time, for steps 1 to 3). The check of a
-       bench cut against a reference run is not built yet.
+     - The allotment of a full sign-off run (Budget guide, section Allotment
+       of the finished run), the two-core time of each landing (Sign-off
+       guide, section Run time), and the step study, which checks each
+       bench's time step against its earlier deck to 1% (Budget guide,
+       section Time steps of the benches).
      - 5, and every later step
-     - estimate built, cut check not built yet
+     - allotment and step study built
 
 Review of the revision
 ======================
@@ -491,8 +492,8 @@ Trial array timing
      - The cell array16 signed off in DRC, LVS and extraction by ``signoff
        run signoff/sram.toml``. The read bench ``arrayread``
        (benches/array_read.sp) that signoff runs on array16. The timing table
-       and the estimate of a full sign-off run (Budget guide, sections
-       Measured rates and Estimate of a full run). The trace of the RC
+       and the allotment of a full sign-off run (Budget guide, sections
+       Measured rates and Allotment of the finished run). The trace of the RC
        artifact resistors to the reduction of the meshed VSS network, which
        no layout change removes and which does not set the RC cost (Budget
        guide, section RC artifacts). The slice's access row is not built
@@ -569,8 +570,9 @@ Review of the read path and budgets
      - The allotment table of the Budget guide, the tile and slice rates
        timed at step 8, and the two-core time of each landing.
      - 8, 10, 11
-     - Not built yet. The estimate that exceeds the budget is in the Budget
-       guide, section Estimate of a full run.
+     - Partly built. The tile and slice rates are timed and the allotment
+       table is in the Budget guide, section Allotment of the finished run.
+       The slice's Monte Carlo on RC and the Liberty pass the budget there.
    * - 26
      - The timing line did not track the slower read. Timing cells storing
        the faster value discharge through the minimum-length PGL, while the
