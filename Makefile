@@ -118,11 +118,13 @@ TRIALS := sram16_trial sram16_slice_trial
 trial: $(TRIALS:%=build/gds/%.gds) $(TRIALS:%=build/spice/%.spice)
 	signoff run signoff/trial.toml --only drc,lvs,pex
 
-# Time the array read bench on the schematic, C-only and RC netlists, and the
-# tile read bench on the trial tile's C-only netlist, outside CI
-timing: all build/gds/sram16_trial.gds build/spice/sram16_trial.spice
+# Time the array read bench on the schematic, C-only and RC netlists, the tile
+# read bench on the trial tile's C-only netlist and the slice read bench on the
+# slice's RC netlist, outside CI
+timing: all $(TRIALS:%=build/gds/%.gds) $(TRIALS:%=build/spice/%.spice)
 	$(PYTHON) scripts/array_timing.py --folder build/timing
-	$(PYTHON) scripts/tile_timing.py --folder build/timing/tile
+	$(PYTHON) scripts/tile_timing.py --trial tile --folder build/timing/tile
+	$(PYTHON) scripts/tile_timing.py --trial slice --folder build/timing/slice
 
 pending:
 	@echo "Open items (signoff/pending):"

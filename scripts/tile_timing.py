@@ -1,14 +1,16 @@
-"""Time the tile read bench on one thread.
+"""Time the read bench of the trial tile or the slice on one thread.
 
-    python scripts/tile_timing.py [--folder build/timing/tile]
+    python scripts/tile_timing.py [--trial tile|slice] [--folder build/timing/TRIAL]
 
-Runs the tileread bench at tt through `signoff sim` on the C-only extraction
-of sram16_trial, then runs ngspice again on the prepared deck on one thread,
-once at the generator's time step and once at the 5 ps reference step. For
-each it prints the nodes and devices of the tile, ngspice's own time of the
-transient analysis, the simulated ns and that time per simulated ns, and
-every figure of the bench. Fails when a figure moves by more than 1% between
-the two steps, or when a run fails or leaves a figure out.
+Runs the trial's read bench at tt through `signoff sim`, the tileread bench
+on the C-only extraction of sram16_trial or the sliceread bench on the RC
+extraction of sram16_slice_trial. Then it runs ngspice again on the prepared
+deck on one thread, once at the generator's time step and once at the 5 ps
+reference step. For each it prints the nodes, devices, resistors and
+capacitors of the trial, ngspice's own time of the transient analysis, the
+simulated ns and that time per simulated ns, and every figure of the bench.
+Fails when a figure moves by more than 1% between the two steps, or when a
+run fails or leaves a figure out.
 """
 
 import argparse
@@ -31,6 +33,9 @@ from capsa import spice  # noqa: E402
 
 TimingError = array_timing.TimingError
 
+# Extraction of each trial, as signoff/trial.toml checks it
+PARASITICS = {"tile": "c", "slice": "rc"}
+
 # Reference time step in ps, against which the generator's step is held
 REFERENCE_STEP = 5
 
@@ -40,36 +45,42 @@ LIMIT = 0.01
 # Allow for rounding, so that a move of exactly 1% holds
 ROUNDING = 1e-9
 
-CONFIG = """# Configuration for timing the tile read bench; written by scripts/tile_timing.py
+CONFIG = """# Configuration for timing the {name} read bench; written by scripts/tile_timing.py
 include = "signoff/sram.limits.toml"
-name = "timing_tile"
+name = "timing_{name}"
 
 [library]
 cells = ["{cell}"]
 layout = "build/gds/{{cell}}.gds"
 schematic = "build/spice/{{cell}}.spice"
-parasitics = "c"
+parasitics = "{parasitics}"
 
 [[bench]]
-name = "tileread"
-deck = "benches/tile_read.sp"
+name = "{bench}"
+deck = "{deck}"
 """
 
 TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)n\s+0\s+(\S+)\s*$", re.MULTILINE)
 
 
-def prepare(folder: Path) -> Path:
+def configuration(trial: tile_read_deck.Trial) -> str:
+    """The scratch configuration of one bench on the trial's own extraction."""
+    deck = trial.deck.relative_to(tile_read_deck.REPO)
+    return CONFIG.format(name=trial.name, cell=trial.cell, parasitics=PARASITICS[trial.name], bench=trial.bench, deck=deck)
+
+
+def prepare(folder: Path, trial: tile_read_deck.Trial) -> Path:
     """Run the bench once through signoff sim and return its run folder."""
-    config = folder / "tile.toml"
-    config.write_text(CONFIG.format(cell=tile_read_deck.CELL))
+    config = folder / f"{trial.name}.toml"
+    config.write_text(configuration(trial))
     out = folder / "signoff"
-    command = ["signoff", "sim", str(config.relative_to(REPO)), "tileread", "--corner", "tt", "-j", "1", "--out", str(out.relative_to(REPO))]
+    command = ["signoff", "sim", str(config.relative_to(REPO)), trial.bench, "--corner", "tt", "-j", "1", "--out", str(out.relative_to(REPO))]
     print(f"tile_timing: {' '.join(command)}", flush=True)
     environment = dict(os.environ, PDK=spice.KIT)
     result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, env=environment)
     if result.returncode != 0:
         raise TimingError(f"signoff sim failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
-    run = out / "spec" / "tileread" / "tt"
+    run = out / "spec" / trial.bench / "tt"
     if not (run / "run.sp").is_file():
         raise TimingError(f"no deck in {run}")
     return run
@@ -99,7 +110,7 @@ def read_figures(output: str, names: list[str], where: str) -> dict:
         raise TimingError(f"{where}: {error}") from error
 
 
-def timed_run(prepared: Path, folder: Path, step: int) -> dict:
+def timed_run(prepared: Path, folder: Path, step: int, trial: tile_read_deck.Trial) -> dict:
     """Transient time, points and figures of one ngspice run of the prepared deck on one thread."""
     shutil.rmtree(folder, ignore_errors=True)
     shutil.copytree(prepared, folder)
@@ -123,7 +134,7 @@ def timed_run(prepared: Path, folder: Path, step: int) -> dict:
     if result.returncode != 0 or "Simulation executed" not in output or errors:
         raise TimingError(f"{path}: ngspice failed, see {folder / 'timing.log'}")
     seconds, points = array_timing.read_rusage(output, path)
-    figures = read_figures(output, tile_read_deck.figures(), str(path))
+    figures = read_figures(output, tile_read_deck.figures(trial), str(path))
     return {"step": step, "wall": wall, "transient": seconds, "points": points, "stop": stop_ns(text, deck), "figures": figures}
 
 
@@ -149,31 +160,33 @@ def largest_change(reference: dict, figures: dict) -> tuple[str, float]:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--folder", type=Path, default=REPO / "build" / "timing" / "tile")
+    parser.add_argument("--trial", choices=[trial.name for trial in tile_read_deck.TRIALS], default="tile")
+    parser.add_argument("--folder", type=Path, help="run folder, build/timing/TRIAL unless given")
     arguments = parser.parse_args(argv)
-    folder = arguments.folder.resolve()
+    trial = next(trial for trial in tile_read_deck.TRIALS if trial.name == arguments.trial)
+    folder = (arguments.folder or REPO / "build" / "timing" / trial.name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Prepare the deck through signoff, and count the tile it holds
-    prepared = prepare(folder)
-    counted = array_timing.counts(prepared, tile_read_deck.CELL)
+    # Prepare the deck through signoff, and count the trial it holds
+    prepared = prepare(folder, trial)
+    counted = array_timing.counts(prepared, trial.cell)
 
     # Run it at the generator's step and at the reference step
     runs = []
     for step in (tile_read_deck.STEP, REFERENCE_STEP):
-        run = timed_run(prepared, folder / f"step_{step}p", step)
+        run = timed_run(prepared, folder / f"step_{step}p", step, trial)
         runs.append(run)
         print(f"tile_timing: {step} ps: {run['transient']:.2f} s of transient over {run['stop']:g} ns and {run['points']} points, {run['transient'] / run['stop']:.2f} s per ns, {run['wall']:.1f} s wall", flush=True)
 
     # Print the cost of each run
-    print("step_ps,nodes,devices,capacitors,transient_s,simulated_ns,seconds_per_ns,points,wall_s")
+    print("step_ps,nodes,devices,resistors,capacitors,transient_s,simulated_ns,seconds_per_ns,points,wall_s")
     for run in runs:
-        print(f"{run['step']},{counted['nodes']},{counted['devices']},{counted['capacitors']},{run['transient']:.2f},{run['stop']:g},{run['transient'] / run['stop']:.2f},{run['points']},{run['wall']:.1f}")
+        print(f"{run['step']},{counted['nodes']},{counted['devices']},{counted['resistors']},{counted['capacitors']},{run['transient']:.2f},{run['stop']:g},{run['transient'] / run['stop']:.2f},{run['points']},{run['wall']:.1f}")
 
     # Print every figure at both steps
     chosen, reference = runs
     print(f"figure,at_{chosen['step']}p,at_{reference['step']}p,change_percent")
-    for name in tile_read_deck.figures():
+    for name in tile_read_deck.figures(trial):
         moved = change(reference["figures"][name], chosen["figures"][name])
         print(f"{name},{chosen['figures'][name]:.6g},{reference['figures'][name]:.6g},{100 * moved:.3f}")
 

@@ -1,5 +1,6 @@
-"""Tile read bench and its generator."""
+"""Read benches of the trial tile and the slice, and their generator."""
 
+import dataclasses
 import re
 
 import pytest
@@ -16,7 +17,13 @@ ROWS, DATA_COLUMNS = 16, 16
 @pytest.fixture(scope="module")
 def text():
     print("test_tile_read_deck: writing the deck from the trial tile's ports")
-    return generator.deck(make_cell(generator.CELL).ports, ROWS)
+    return generator.deck(generator.TILE, make_cell(generator.TILE.cell).ports, ROWS)
+
+
+@pytest.fixture(scope="module")
+def slice_text():
+    print("test_tile_read_deck: writing the deck from the slice's ports")
+    return generator.deck(generator.SLICE, make_cell(generator.SLICE.cell).ports, ROWS)
 
 
 def pwl_points(text: str, source: str) -> list[tuple[float, str]]:
@@ -43,13 +50,21 @@ def test_committed_deck_is_what_the_generator_writes(text):
     assert generator.main(["--check"]) == 0
 
 
-def test_check_mode_fails_on_a_changed_or_missing_deck(tmp_path, monkeypatch):
-    print("test_tile_read_deck: checking a changed and a missing deck")
-    changed = tmp_path / "tile_read.sp"
-    changed.write_text(generator.DECK.read_text().replace("let level_", "let lower_", 1))
-    monkeypatch.setattr(generator, "DECK", changed)
+def test_committed_slice_deck_is_what_the_generator_writes(slice_text):
+    print("test_tile_read_deck: comparing benches/slice_read.sp")
+    assert generator.SLICE.deck == REPO / "benches" / "slice_read.sp"
+    assert generator.SLICE.deck.read_text() == slice_text
+
+
+@pytest.mark.parametrize("trial", [generator.TILE, generator.SLICE], ids=lambda trial: trial.name)
+def test_check_mode_fails_on_a_changed_or_missing_deck(tmp_path, monkeypatch, trial):
+    print(f"test_tile_read_deck: checking a changed and a missing {trial.name} deck")
+    changed = tmp_path / trial.deck.name
+    changed.write_text(trial.deck.read_text().replace("let level_", "let lower_", 1))
+    others = [other for other in generator.TRIALS if other != trial]
+    monkeypatch.setattr(generator, "TRIALS", (*others, dataclasses.replace(trial, deck=changed)))
     assert generator.main(["--check"]) == 1
-    monkeypatch.setattr(generator, "DECK", tmp_path / "missing.sp")
+    monkeypatch.setattr(generator, "TRIALS", (*others, dataclasses.replace(trial, deck=tmp_path / "missing.sp")))
     assert generator.main(["--check"]) == 1
 
 
@@ -63,6 +78,7 @@ def test_deck_names_its_largest_step(text):
 def test_every_cell_stores_one_value(text):
     print("test_tile_read_deck: reading the stored data")
     entries = re.findall(r"v\(xtile\.xarray\.xrow(\d+)_column(\d+)\.(q|qb)\)=(\S+)", text)
+    assert generator.set_columns(generator.TILE) == list(range(DATA_COLUMNS + 1))
     assert len(entries) == 2 * ROWS * (DATA_COLUMNS + 1)
     levels = {(int(row), int(column), node): level for row, column, node, level in entries}
     for row in range(ROWS):
@@ -91,7 +107,7 @@ def test_each_dout_starts_opposite_its_first_read(text):
 
 def test_each_value_is_read_in_the_first_and_last_columns_of_its_kind():
     print("test_tile_read_deck: listing the measured reads")
-    cases = generator.read_cases()
+    cases = generator.read_cases(generator.TILE)
     assert {(row, column) for row, column, _, value in cases if value == "zero"} == {(0, 0), (0, 14), (15, 1), (15, 15)}
     assert {(row, column) for row, column, _, value in cases if value == "one"} == {(0, 1), (0, 15), (15, 0), (15, 14)}
     for row, column, line, value in cases:
@@ -102,7 +118,7 @@ def test_each_value_is_read_in_the_first_and_last_columns_of_its_kind():
 def test_every_figure_is_printed_once(text):
     print("test_tile_read_deck: matching the figures with the print lines")
     printed = [name for line in text.splitlines() if line.strip().startswith("print ") for name in line.split()[1:]]
-    assert sorted(printed) == sorted(generator.figures())
+    assert sorted(printed) == sorted(generator.figures(generator.TILE))
 
 
 def test_sources_stand_in_for_the_control_cell(text):
@@ -127,6 +143,43 @@ def test_sources_stand_in_for_the_control_cell(text):
         for bit in range(4):
             expected = "{vdd}" if row >> bit & 1 else "0"
             assert level_at(pwl_points(text, f"vaddr{bit}"), rise + generator.EDGE) == expected
+
+
+# Slice
+
+def test_slice_deck_instantiates_the_slice_with_two_data_columns(slice_text):
+    print("test_tile_read_deck: reading the slice's instance and DOUT loads")
+    ports = make_cell(generator.SLICE.cell).ports
+    tile = next(line for line in slice_text.splitlines() if line.startswith("xtile ")).split()
+    assert tile[-1] == "sram16_slice_trial"
+    nets = dict(zip(ports, tile[1:-1], strict=True))
+    assert {port: net for port, net in nets.items() if port.startswith("DIN[")} == {"DIN[0]": "din", "DIN[1]": "din"}
+    assert {port: net for port, net in nets.items() if port.startswith("DOUT[")} == {"DOUT[0]": "dout0", "DOUT[1]": "dout1"}
+    assert (nets["BL[16]"], nets["BLB[16]"]) == ("bl16", "blb16")
+    assert [line for line in slice_text.splitlines() if line.startswith("cdout")] == ["cdout0 dout0 vss 5f", "cdout1 dout1 vss 5f"]
+
+
+def test_slice_sets_its_data_and_dummy_columns_only(slice_text):
+    print("test_tile_read_deck: reading the slice's stored data")
+    entries = re.findall(r"v\(xtile\.xarray\.xrow(\d+)_column(\d+)\.(q|qb)\)=(\S+)", slice_text)
+    assert {int(column) for _, column, _, _ in entries} == {0, 1, 16}
+    assert len(entries) == 2 * ROWS * 3
+    for row, column, node, level in entries:
+        zero = generator.stored_zero(int(row), int(column))
+        assert level == ("0" if zero == (node == "q") else "{vdd}")
+
+
+def test_slice_reads_each_value_once_in_each_row():
+    print("test_tile_read_deck: listing the slice's measured reads")
+    cases = generator.read_cases(generator.SLICE)
+    assert [(row, column, value) for row, column, _, value in cases] == [(0, 0, "zero"), (0, 1, "one"), (15, 1, "zero"), (15, 0, "one")]
+
+
+def test_slice_prints_every_figure_once_under_its_own_bench(slice_text):
+    print("test_tile_read_deck: matching the slice's figures with the print lines")
+    printed = [name for line in slice_text.splitlines() if line.strip().startswith("print ") for name in line.split()[1:]]
+    assert sorted(printed) == sorted(generator.figures(generator.SLICE))
+    assert "tileread" not in slice_text and "sliceread: DOUT[1]" in slice_text
 
 
 @pytest.mark.parametrize("order", [(10.0, 20.0, 15.0), (20.0, 10.0, 15.0), (15.0, 10.0, 20.0)])

@@ -1,7 +1,8 @@
-"""Step comparison and run checks of the tile timing."""
+"""Step comparison and run checks of the tile and slice timing."""
 
 import math
 import subprocess
+import tomllib
 
 import pytest
 
@@ -12,13 +13,29 @@ timing = load_script("tile_timing")
 DECK = "title\n.control\ntran 10p 4.93n 0 10p\nmeas tran x find v(a) at=1n\n.endc\n"
 
 
-def figures(scale: float = 1.0) -> dict:
-    """Every figure of the bench, each a distinct value, times scale."""
-    return {name: scale * (index + 1) for index, name in enumerate(timing.tile_read_deck.figures())}
+TRIALS = {trial.name: trial for trial in timing.tile_read_deck.TRIALS}
+
+
+def figures(trial=timing.tile_read_deck.TILE, scale: float = 1.0) -> dict:
+    """Every figure of the trial's bench, each a distinct value, times scale."""
+    return {name: scale * (index + 1) for index, name in enumerate(timing.tile_read_deck.figures(trial))}
 
 
 def printed(values: dict) -> str:
     return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
+# Configuration of each trial
+
+@pytest.mark.parametrize("name, parasitics, bench, deck", [("tile", "c", "tileread", "benches/tile_read.sp"), ("slice", "rc", "sliceread", "benches/slice_read.sp")])
+def test_configuration_asks_for_the_trial_extraction(name, parasitics, bench, deck):
+    print(f"test_tile_timing: configuration of the {name}")
+    trial = TRIALS[name]
+    configuration = tomllib.loads(timing.configuration(trial))
+    assert configuration["name"] == f"timing_{name}"
+    assert configuration["library"]["cells"] == [trial.cell]
+    assert configuration["library"]["parasitics"] == parasitics
+    assert configuration["bench"] == [{"name": bench, "deck": deck}]
 
 
 # Deck at each step
@@ -93,7 +110,7 @@ def test_failed_run_fails(tmp_path):
     prepared.mkdir()
     (prepared / "run.sp").write_text("Broken\nx1 a b no_such_cell\n.control\ntran 10p 1n 0 10p\n.endc\n.end\n")
     with pytest.raises(timing.TimingError, match="ngspice failed"):
-        timing.timed_run(prepared, tmp_path / "run", 10)
+        timing.timed_run(prepared, tmp_path / "run", 10, timing.tile_read_deck.TILE)
 
 
 def test_run_without_figures_fails(tmp_path):
@@ -102,7 +119,7 @@ def test_run_without_figures_fails(tmp_path):
     prepared.mkdir()
     (prepared / "run.sp").write_text("Quiet\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 10p 1n 0 10p\n.endc\n.end\n")
     with pytest.raises(timing.TimingError, match="was not printed"):
-        timing.timed_run(prepared, tmp_path / "run", 10)
+        timing.timed_run(prepared, tmp_path / "run", 10, timing.tile_read_deck.TILE)
 
 
 def test_failed_signoff_sim_fails(tmp_path, monkeypatch):
@@ -110,21 +127,23 @@ def test_failed_signoff_sim_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(timing, "REPO", tmp_path)
     monkeypatch.setattr(subprocess, "run", lambda *arguments, **options: subprocess.CompletedProcess(arguments, 1, "", "no such cell"))
     with pytest.raises(timing.TimingError, match="signoff sim failed"):
-        timing.prepare(tmp_path)
+        timing.prepare(tmp_path, timing.tile_read_deck.SLICE)
 
 
 # Verdict of the script
 
+@pytest.mark.parametrize("name", ["tile", "slice"])
 @pytest.mark.parametrize("scale, status", [(1.01, 0), (1.0101, 1)])
-def test_script_fails_when_a_figure_moves_past_one_percent(tmp_path, monkeypatch, capsys, scale, status):
-    print(f"test_tile_timing: the script with every figure scaled by {scale}")
-    reference = figures()
-    chosen = {name: value * scale for name, value in reference.items()}
+def test_script_fails_when_a_figure_moves_past_one_percent(tmp_path, monkeypatch, capsys, name, scale, status):
+    print(f"test_tile_timing: the script on the {name} with every figure scaled by {scale}")
+    reference = figures(TRIALS[name])
+    chosen = {figure: value * scale for figure, value in reference.items()}
     runs = {timing.tile_read_deck.STEP: chosen, timing.REFERENCE_STEP: reference}
-    monkeypatch.setattr(timing, "prepare", lambda folder: folder)
-    monkeypatch.setattr(timing.array_timing, "counts", lambda run, top: {"nodes": 10, "devices": 4, "capacitors": 3})
-    monkeypatch.setattr(timing, "timed_run", lambda prepared, folder, step: {"step": step, "wall": 2.0, "transient": 1.0, "points": 100, "stop": 4.93, "figures": runs[step]})
-    assert timing.main(["--folder", str(tmp_path)]) == status
+    monkeypatch.setattr(timing, "prepare", lambda folder, trial: folder)
+    monkeypatch.setattr(timing.array_timing, "counts", lambda run, top: {"nodes": 10, "devices": 4, "resistors": 5, "capacitors": 3})
+    monkeypatch.setattr(timing, "timed_run", lambda prepared, folder, step, trial: {"step": step, "wall": 2.0, "transient": 1.0, "points": 100, "stop": 4.93, "figures": runs[step]})
+    assert timing.main(["--trial", name, "--folder", str(tmp_path)]) == status
     output = capsys.readouterr()
-    assert "step_ps,nodes,devices" in output.out
+    assert "step_ps,nodes,devices,resistors,capacitors" in output.out
+    assert "\n10,10,4,5,3,1.00," in output.out
     assert ("moved" in output.err) == bool(status)
