@@ -203,6 +203,48 @@ its load. The tile read ran at tt only. Scaled by the tile's ratio at tt,
 give it, and into the access budget's margin. A buffer on DOUT at the
 amplifier, or a lighter route, would keep the shares.
 
+The slice trial
+---------------
+
+``scripts/tile_timing.py --trial slice``, which ``make timing`` runs after the
+tile, reads the slice trial ``sram16_slice_trial`` on its RC extraction with
+``benches/slice_read.sp``, the same read as the tile's on the slice's column
+pair. The cells of columns 2 to 15 start from the operating point, since the
+RC netlist gives their nodes no names that an .ic could set. The figures
+come from the run on commit 3833898 with the changes to the deck generator
+and the timing script that commit ffa0812 then committed.
+
+.. list-table:: Cost of the slice read bench on one thread
+   :header-rows: 1
+
+   * - Step
+     - Nodes
+     - Elements
+     - Transient, s
+     - Time points
+     - Seconds per simulated ns
+     - Wall time of the run, s
+   * - 10 ps
+     - 6,179
+     - 2,052 MOS, 23,314 R, 27,346 C
+     - 297.46
+     - 563
+     - 60.34
+     - 375.8
+   * - 5 ps
+     - 6,179
+     - 2,052 MOS, 23,314 R, 27,346 C
+     - 557.75
+     - 1,060
+     - 113.13
+     - 637.3
+
+Every figure moved by at most 0.055% between the two steps. On RC the slice
+costs ten times the whole tile's rate on C only, and 78.3 s of each run lies
+outside the transient. Its bit lines and DOUT come within 2% of the tile's
+at tt, 91.6 ps against 93.2 ps for a zero, 120.6 ps against 118.8 ps for a
+one, and 677 ps against 672 ps for the slowest DOUT of a one.
+
 RC artifacts
 ============
 

@@ -67,7 +67,7 @@ The tile rows of the specification are still open, because the tile and its benc
 | `make plots` | Draws the butterfly and N-curve plots into build/plots, and the small butterfly of the stability guide into doc/ |
 | `make pictures` | Draws the layout pictures of the primitive samples and the periphery into doc/ |
 | `make tables` | Writes the result tables of the precharge, write and sense benches and the offset histogram into doc/ from the last `make test` |
-| `make timing` | Times the array read bench on one thread on the schematic, C-only and RC netlists of array16, and the tile read bench on the C-only netlist of the trial tile at its step and at 5 ps. Not run in CI. |
+| `make timing` | Times the array read bench on one thread on the schematic, C-only and RC netlists of array16, the tile read bench on the C-only netlist of the trial tile, and the slice read bench on the RC netlist of the slice trial, each at its step and at 5 ps. Not run in CI. |
 | `make trial` | Builds the tile's floor-plan trials, sram16_trial and sram16_slice_trial, and checks them with `signoff run signoff/trial.toml --only drc,lvs,pex`. Not run in CI. |
 
 You compare a bench's time step with its earlier deck with `python scripts/step_study.py BENCH`, which the Budget guide describes in its section Time steps of the benches. It is not run in CI.
@@ -94,7 +94,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 |---|---|
 | capsa/ | The library. Rule values in tech.py and the ngspice runner in spice.py. One module per primitive in primitives/, and one per cell in cells/ with the sizing table beside the bit cell. The hand sizing in sizing/, and the sizing study with its benches in study/. Cells and primitives import nothing from sizing/ or study/. |
 | benches/ | ngspice decks that signoff runs, one per bench |
-| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the tile read deck's generator, the tile timing, the guard-ring continuity check, the decap capacitance run, the layout pictures, the precharge hand estimate, the periphery result tables, the offset estimate, the offset histogram, the decoder deck's generator and the time-step study |
+| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the tile and slice read decks' generator, the tile and slice timing, the guard-ring continuity check, the decap capacitance run, the layout pictures, the precharge hand estimate, the periphery result tables, the offset estimate, the offset histogram, the decoder deck's generator and the time-step study |
 | signoff/ | sram.toml, the locked sram.limits.toml, the pending list and the records of the leakage row's three attempts |
 | views/ | Generated SPICE and LEF views of the signed-off cells, committed with their generator |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for fault patches |
