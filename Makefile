@@ -9,7 +9,7 @@
 #   make plots   butterfly and N-curve plots into build/plots and doc/
 #   make pictures  layout pictures of the primitive samples and the periphery into doc/
 #   make tables  periphery result tables and the offset histogram into doc/, after a signoff run
-#   make timing  time the array and tile read benches on one thread, outside CI
+#   make timing  time the array, tile and slice read benches on one thread, outside CI
 #   make trial   build the tile's floor-plan trials and check them in DRC, LVS and extraction, outside CI
 
 # Make the virtual environment with the package and its test extra on first
