@@ -344,26 +344,26 @@ allotments must not pass (Capsa architecture, section Corners and budgets).
 A bench is written to its allotment, and its timed run is recorded beside
 it.
 
-What is built is measured. ``.ci/run`` of commit 334d48e, pinned to two
-cores, took 394 s of wall time, so it holds 788 core seconds of the budget
+What is built is measured. ``.ci/run`` of commit f9c77c1, pinned to two
+cores, took 431 s of wall time, so it holds 862 core seconds of the budget
 (Sign-off, section Time of make test on two cores). Signoff printed these
 wall times for its checks in that run.
 
-.. list-table:: Checks of the built part, wall time on two cores (commit 334d48e)
+.. list-table:: Checks of the built part, wall time on two cores (commit f9c77c1)
    :header-rows: 1
 
    * - Check
      - Wall time, s
    * - pytest
-     - 51.0
+     - 67.5
    * - drc, lvs and pex
-     - 16.6, 12.2 and 12.2
+     - 19.0, 12.3 and 12.3
    * - lef and rebuilt
-     - 0.6 and 0.4
+     - 0.5 and 0.4
    * - spec, every bench of the built cells
-     - 188.3
+     - 207.1
    * - faults, six copies rebuilt and run
-     - 113.8
+     - 120.5
 
 Every bench to come on the tile is costed at the trial tile's measured rate
 on C only, 27.5 s of fixed cost per run and 5.94 s per simulated ns at the
@@ -384,7 +384,7 @@ plan's, since the benches are not written yet.
      - as built
      - measured
      - measured
-     - 788
+     - 862
    * - Access bench, ss_slow only
      - sram16, C
      - 1
@@ -440,7 +440,7 @@ plan's, since the benches are not written yet.
      -
      -
      -
-     - 5,186
+     - 5,260
    * - Slice Monte Carlo, read_mc, 40 samples
      - sram16_slice, RC
      - 40
@@ -468,10 +468,10 @@ the CLK pulse widths 4. Each trial replays a vector path of about three
 vectors of 6 ns. Signoff sets its own time step, and the row assumes the
 tile's 10 ps rate.
 
-The sum without the slice and the Liberty comes to 5,186 core seconds, under
-the 5,400 mark by 214. The slice's 40 samples on RC add 15,031, and one
-Liberty corner adds about 28,900. With the slice the run needs 20,217 core
-seconds, 14,817 over the mark and 13,017 over the 60 minutes. These two items
+The sum without the slice and the Liberty comes to 5,260 core seconds, under
+the 5,400 mark by 140. The slice's 40 samples on RC add 15,031, and one
+Liberty corner adds about 28,900. With the slice the run needs 20,291 core
+seconds, 14,891 over the mark and 13,091 over the 60 minutes. These two items
 therefore stand as pending rows with their measured times, read_mc as
 sram:spec:read_mc and the Liberty as capsa:view:liberty_proof, until a
 cheaper form of each is found.

@@ -333,8 +333,8 @@ Time of make test on two cores
 
 ``.ci/run``, which runs ``make test`` after checking the tools, was timed on a
 clean clone with an empty HOME, pinned to two cores with ``taskset -c 0,1``.
-The run of commit 334d48e had the eight-core machine to itself. What else ran
-beside the run of commit c71a771 is not recorded. The first row is the run before
+The runs of commits 334d48e and f9c77c1 had the eight-core machine to
+themselves. What else ran beside the run of commit c71a771 is not recorded. The first row is the run before
 the repairs and the time-step study, and the second the run after them
 (Budget guide, section Time steps of the benches). The benches of commit
 c71a771 ran at the same steps as those of commit ea84a82, which the study
@@ -364,7 +364,16 @@ took as its reference.
      - 188 s
      - 114 s
      - SIGNOFF OPEN
+   * - f9c77c1
+     - 7 min 11 s
+     - 693 s
+     - 68 s
+     - 207 s
+     - 120 s
+     - SIGNOFF OPEN
 
 The pytest, spec and faults columns are wall times, pytest's as it printed
 them and the others as signoff printed them. The run of commit 334d48e also
-took 17 s for DRC, 12 s for LVS and 12 s for extraction.
+took 17 s for DRC, 12 s for LVS and 12 s for extraction. Commit f9c77c1 adds
+the sense stack, the tile's floor plan and its trials, which CI builds only
+in pytest, and 69 tests. 
