@@ -26,9 +26,12 @@ Sense amplifier offset, one mismatch sample
 .param diff=0
 .param common={vdd-0.05}
 
-* Supplies
-vdd vdd 0 {vdd}
-vss vss 0 0
+* Droop and bounce while the latch decides, off unless a row sets droop_on
+.param droop_on=0
+
+* Supplies, which step by the corner's droop and bounce as SE rises for the step's read
+vdd vdd 0 pwl(0 {vdd} 2.1n {vdd} 2.15n {vdd-droop_on*droop})
+vss vss 0 pwl(0 0 2.1n 0 2.15n {droop_on*bounce})
 
 * Amplifier and its load
 xsense bl blb d db se dout vdd vss sense_amp
