@@ -5,7 +5,7 @@
 #   make sizing  refit the hand-sizing models and rewrite their tables in doc/
 #   make study   size both bit cells on the benches and rewrite the sizing table
 #   make crossings  stability benches at the three crossings, table into doc/
-#   make mc SAMPLES=N  stability benches with N mismatch samples at tt
+#   make mc SAMPLES=N  stability and offset benches with N mismatch samples at tt
 #   make plots   butterfly and N-curve plots into build/plots and doc/
 #   make pictures  layout pictures of the primitive samples and the periphery into doc/
 #   make tables  periphery result tables and the offset histogram into doc/, after a signoff run
@@ -99,6 +99,7 @@ SAMPLES ?= 300
 mc: all
 	signoff sim signoff/sram.toml butterfly --corner tt --samples $(SAMPLES)
 	signoff sim signoff/sram.toml writetrip --corner tt --samples $(SAMPLES)
+	signoff sim signoff/sram.toml offset --corner tt --samples $(SAMPLES) --at droop_on=0
 
 # Draw the butterfly and N-curve plots, and the small butterfly of the datasheet
 plots: extracted

@@ -63,7 +63,7 @@ The tile rows of the specification are still open, because the tile and its benc
 | `make sizing` | Refits the hand-sizing device models from ngspice and rewrites their tables in doc/ |
 | `make study` | Sizes the reference and then the asymmetric cell on the benches, and rewrites the sizing table, its records and its tables. Not run in CI. |
 | `make crossings` | Runs the butterfly and write-trip benches at three crossings of the datasheet range and rewrites their table in doc/. Not run in CI. |
-| `make mc SAMPLES=N` | Runs the butterfly and write-trip benches through `signoff sim` at tt with N mismatch samples |
+| `make mc SAMPLES=N` | Runs the butterfly, write-trip and offset benches through `signoff sim` at tt with N mismatch samples, the offset without droop. Not run in CI. |
 | `make plots` | Draws the butterfly and N-curve plots into build/plots, and the small butterfly of the stability guide into doc/ |
 | `make pictures` | Draws the layout pictures of the primitive samples and the periphery into doc/ |
 | `make tables` | Writes the result tables of the precharge, write and sense benches and the offset histogram into doc/ from the last `make test` |
