@@ -68,6 +68,7 @@ signoff: all | $(ENVIRONMENT)
 	signoff run signoff/sram.toml
 	$(PYTHON) scripts/area_check.py build/signoff/sram/report.json $(CELLS) $(ARRAYS)
 	$(PYTHON) scripts/leakage_proof.py build/signoff/sram/report.json build/signoff/sram/netlists
+	$(PYTHON) scripts/offset_bound.py build/signoff/sram/report.json build/signoff/sram/spec/values.csv --out build/offset_bound_table.rst
 	$(PYTHON) scripts/snm_proof.py build/signoff/sram/spec/values.csv build/signoff/sram/netlists
 	$(PYTHON) scripts/bitline_hand_check.py build/signoff/sram/spec/values.csv build/signoff/sram/netlists benches/array_read.sp
 	$(PYTHON) scripts/guard_ring_check.py build/gds/sample_guard_ring.gds 'guard_ring_*'
@@ -113,6 +114,7 @@ pictures: $(SAMPLES:%=build/gds/%.gds) $(PERIPHERY:%=build/gds/%.gds)
 tables: | $(ENVIRONMENT)
 	$(PYTHON) scripts/periphery_tables.py build/signoff/sram/spec/values.csv --out doc
 	$(PYTHON) scripts/offset_histogram.py build/signoff/sram/spec/offset build/signoff/sram/spec/values.csv --out doc/offset_histogram.png
+	$(PYTHON) scripts/offset_bound.py build/signoff/sram/report.json build/signoff/sram/spec/values.csv --out doc/offset_bound_table.rst
 
 # Build the tile's floor-plan trials and check them, outside CI
 TRIALS := sram16_trial sram16_slice_trial

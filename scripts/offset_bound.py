@@ -1,0 +1,185 @@
+"""Upper bound of the offset sigma.
+
+    python scripts/offset_bound.py REPORT VALUES [--out doc/offset_bound_table.rst]
+
+Reads the offset sigma of each offset row from signoff's report.json, and the
+sample count of each from the values table of the same run. Takes the larger
+sigma, and writes the upper 97.5% confidence bound of it, from the chi-square
+distribution with n - 1 degrees of freedom, and six times that bound.
+"""
+
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+# Offset rows, the tt row first
+ROWS = ("offset_sigma", "offset_sigma_ff_droop")
+
+# Share of the chi-square distribution below the bound's quantile
+TAIL = 0.025
+
+# Sigmas that the sense margin asks for
+MARGIN_SIGMAS = 6
+
+# Figures are compared and printed at this resolution in mV
+RESOLUTION = 1e-4
+
+SAMPLES = re.compile(r"sigma of (\d+) samples")
+
+
+class BoundError(RuntimeError):
+    """A report or table that the bound can't be taken from."""
+
+
+def lower_gamma(shape: float, x: float) -> float:
+    """The regularized lower incomplete gamma function P(shape, x)."""
+    if x <= 0:
+        return 0.0
+    if x < shape + 1:
+
+        # Sum the series
+        term = total = 1.0 / shape
+        for index in range(1, 1000):
+            term *= x / (shape + index)
+            total += term
+            if abs(term) < abs(total) * 1e-15:
+                break
+        return total * math.exp(-x + shape * math.log(x) - math.lgamma(shape))
+
+    # Run the continued fraction of the upper function
+    tiny = 1e-300
+    b = x + 1 - shape
+    c, d = 1 / tiny, 1 / b
+    fraction = d
+    for index in range(1, 1000):
+        a = -index * (index - shape)
+        b += 2
+        d = a * d + b
+        d = tiny if abs(d) < tiny else d
+        c = b + a / c
+        c = tiny if abs(c) < tiny else c
+        d = 1 / d
+        fraction *= d * c
+        if abs(d * c - 1) < 1e-15:
+            break
+    return 1 - math.exp(-x + shape * math.log(x) - math.lgamma(shape)) * fraction
+
+
+def chi_square_quantile(share: float, freedom: int) -> float:
+    """The value below which the given share of a chi-square distribution lies."""
+    if freedom < 1 or not 0 < share < 1:
+        raise BoundError(f"no chi-square quantile of {share} with {freedom} degrees of freedom")
+    low, high = 0.0, freedom + 20 * math.sqrt(2 * freedom) + 20
+    for _ in range(200):
+        middle = (low + high) / 2
+        if lower_gamma(freedom / 2, middle / 2) < share:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def upper_bound(sigma: float, samples: int) -> float:
+    """Upper 97.5% confidence bound of a sigma taken from a number of samples."""
+    if samples < 2:
+        raise BoundError(f"a sigma of {samples} samples has no bound")
+    if not (math.isfinite(sigma) and sigma > 0):
+        raise BoundError(f"sigma {sigma} is not a positive number")
+    return sigma * math.sqrt((samples - 1) / chi_square_quantile(TAIL, samples - 1))
+
+
+def read_sigmas(report: Path, values: Path) -> dict[str, tuple[float, int]]:
+    """The sigma and sample count of each offset row."""
+    try:
+        figures = json.loads(report.read_text())["figures"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BoundError(f"{report}: {error}") from error
+    try:
+        with values.open(newline="") as table:
+            lines = {line["row"]: line for line in csv.DictReader(table)}
+    except (OSError, KeyError, csv.Error) as error:
+        raise BoundError(f"{values}: {error}") from error
+
+    sigmas = {}
+    for row in ROWS:
+        value = figures.get(f"spec.{row}") if isinstance(figures, dict) else None
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise BoundError(f"{report}: no number for spec.{row}")
+        line = lines.get(row)
+        match = SAMPLES.search(line.get("where") or "") if line else None
+        if match is None:
+            raise BoundError(f"{values}: no sample count for {row}")
+        try:
+            listed = float(line["value"])
+        except (TypeError, ValueError) as error:
+            raise BoundError(f"{values}: {row} has no number") from error
+        if abs(listed - value) > RESOLUTION:
+            raise BoundError(f"{row}: {value} in the report against {listed} in the values")
+        sigmas[row] = (float(value), int(match.group(1)))
+    return sigmas
+
+
+def larger(sigmas: dict[str, tuple[float, int]]) -> str:
+    """The row of the larger sigma; a tie at the resolution goes to the earlier row."""
+    return max(ROWS, key=lambda row: (round(sigmas[row][0] / RESOLUTION), -ROWS.index(row)))
+
+
+def table(sigmas: dict[str, tuple[float, int]]) -> str:
+    """The bound as an RST table."""
+    row = larger(sigmas)
+    sigma, samples = sigmas[row]
+    bound = upper_bound(sigma, samples)
+    lines = [
+        ".. Generated by scripts/offset_bound.py from the report of a signoff run; do not edit.",
+        "",
+        ".. list-table:: Offset sigma and its upper 97.5% confidence bound, extracted sense_amp",
+        "   :header-rows: 1",
+        "",
+        "   * - Figure",
+        "     - Value",
+    ]
+    for name in ROWS:
+        lines += [f"   * - {name}, {sigmas[name][1]} samples", f"     - {sigmas[name][0]:.2f} mV"]
+    lines += [
+        f"   * - Larger sigma, {row}",
+        f"     - {sigma:.2f} mV",
+        f"   * - Upper 97.5% bound, chi-square with {samples - 1} degrees of freedom",
+        f"     - {bound:.2f} mV",
+        f"   * - {MARGIN_SIGMAS} times the bound",
+        f"     - {MARGIN_SIGMAS * bound:.1f} mV",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("report", type=Path)
+    parser.add_argument("values", type=Path)
+    parser.add_argument("--out", type=Path, default=Path("doc/offset_bound_table.rst"))
+    arguments = parser.parse_args(argv)
+
+    # Read both sigmas and take the larger
+    sigmas = read_sigmas(arguments.report, arguments.values)
+    for row, (sigma, samples) in sigmas.items():
+        print(f"offset_bound: {row}: {sigma:.4f} mV over {samples} samples")
+    row = larger(sigmas)
+    bound = upper_bound(*sigmas[row])
+    print(f"offset_bound: larger {row}, bound {bound:.4f} mV, {MARGIN_SIGMAS} times {MARGIN_SIGMAS * bound:.2f} mV")
+
+    # Write the table
+    arguments.out.write_text(table(sigmas))
+    print(f"offset_bound: {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BoundError as error:
+        print(f"offset_bound: {error}", file=sys.stderr)
+        sys.exit(1)
