@@ -59,14 +59,14 @@ The tile rows of the specification are still open, because the tile and its benc
 | Command | What it does |
 |---|---|
 | `make` | Builds every GDS, SPICE and LEF view into build/ |
-| `make test` | Runs pytest, then `signoff run signoff/sram.toml`, the area hand check, the leakage proof, the SNM proof, the bit-line hand check and the guard-ring continuity check, then prints signoff/pending |
+| `make test` | Runs pytest, then `signoff run signoff/sram.toml`, the area hand check, the leakage proof, the offset bound, the SNM proof, the bit-line hand check and the guard-ring continuity check, then prints signoff/pending |
 | `make sizing` | Refits the hand-sizing device models from ngspice and rewrites their tables in doc/ |
 | `make study` | Sizes the reference and then the asymmetric cell on the benches, and rewrites the sizing table, its records and its tables. Not run in CI. |
 | `make crossings` | Runs the butterfly and write-trip benches at three crossings of the datasheet range and rewrites their table in doc/. Not run in CI. |
 | `make mc SAMPLES=N` | Runs the butterfly, write-trip and offset benches through `signoff sim` at tt with N mismatch samples, the offset without droop. Not run in CI. |
 | `make plots` | Draws the butterfly and N-curve plots into build/plots, and the small butterfly of the stability guide into doc/ |
 | `make pictures` | Draws the layout pictures of the primitive samples and the periphery into doc/ |
-| `make tables` | Writes the result tables of the precharge, write and sense benches and the offset histogram into doc/ from the last `make test` |
+| `make tables` | Writes the result tables of the precharge, write and sense benches, the offset histogram and the offset bound into doc/ from the last `make test` |
 | `make timing` | Times the array read bench on one thread on the schematic, C-only and RC netlists of array16, the tile read bench on the C-only netlist of the trial tile, and the slice read bench on the RC netlist of the slice trial, each at its step and at 5 ps. Not run in CI. |
 | `make trial` | Builds the tile's floor-plan trials, sram16_trial and sram16_slice_trial, and checks them with `signoff run signoff/trial.toml --only drc,lvs,pex`. Not run in CI. |
 
@@ -94,7 +94,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 |---|---|
 | capsa/ | The library. Rule values in tech.py and the ngspice runner in spice.py. One module per primitive in primitives/, and one per cell in cells/ with the sizing table beside the bit cell. The hand sizing in sizing/, and the sizing study with its benches in study/. Cells and primitives import nothing from sizing/ or study/. |
 | benches/ | ngspice decks that signoff runs, one per bench |
-| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the tile and slice read decks' generator, the tile and slice timing, the guard-ring continuity check, the decap capacitance run, the layout pictures, the precharge hand estimate, the periphery result tables, the offset estimate, the offset histogram, the decoder deck's generator and the time-step study |
+| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the tile and slice read decks' generator, the tile and slice timing, the guard-ring continuity check, the decap capacitance run, the layout pictures, the precharge hand estimate, the periphery result tables, the offset estimate, the offset histogram, the offset bound, the decoder deck's generator and the time-step study |
 | signoff/ | sram.toml, the locked sram.limits.toml, the pending list and the records of the leakage row's three attempts |
 | views/ | Generated SPICE and LEF views of the signed-off cells, committed with their generator |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for fault patches |
