@@ -11,9 +11,10 @@ Sense amplifier offset, one mismatch sample
 * benches).
 *
 * The ends must read a zero at -100 mV and a one at +100 mV, each within 10% of
-* a rail, or offset_mv is left unprinted. A step inside the range is split at
-* half the supply, since a DOUT still between the rails there only says that
-* diff lies at the offset.
+* the swing from a rail, or offset_mv is left unprinted. A step inside the
+* range is split halfway between the rails, since a DOUT still between them
+* there only says that diff lies at the offset. The rails are read at the
+* read's time, where droop and bounce may have moved them.
 *
 * The mismatch sample is kept across alterparam and reset, so every step sees
 * the same devices. DOUT carries 5 fF as in the read bench.
@@ -57,9 +58,17 @@ alterparam diff=-0.1
 reset
 tran 5p 3.2n 0 5p
 meas tran dout_low find v(dout) at=3.125n
-let supply = v(vdd)[0]
 set low_level = "$&dout_low"
-set supply = "$&supply"
+
+* Take the rails as they stand at the read, which droop moves
+meas tran rail_high find v(vdd) at=3.125n
+meas tran rail_low find v(vss) at=3.125n
+let swing = rail_high - rail_low
+let split = (rail_high + rail_low)/2
+set rail_high = "$&rail_high"
+set rail_low = "$&rail_low"
+set swing = "$&swing"
+set split = "$&split"
 
 * Read the high end
 alterparam diff=0.1
@@ -69,8 +78,8 @@ meas tran dout_high find v(dout) at=3.125n
 set high_level = "$&dout_high"
 
 * Bisect only between a clean zero and a clean one
-let low_zero = $low_level lt 0.1*$supply
-let high_one = $high_level gt 0.9*$supply
+let low_zero = $low_level lt $rail_low + 0.1*$swing
+let high_one = $high_level gt $rail_high - 0.1*$swing
 if low_zero and high_one
   set low = -0.1
   set high = 0.1
@@ -81,7 +90,7 @@ if low_zero and high_one
     reset
     tran 5p 3.2n 0 5p
     meas tran dout_middle find v(dout) at=3.125n
-    if dout_middle gt 0.5*$supply
+    if dout_middle gt $split
       set high = $middle
     else
       set low = $middle

@@ -7,9 +7,12 @@ Sense amplifier read of both values
 * the one line in 249.0 ps. ss_slow is the slowest corner of that bench, so
 * every corner runs at these rates. DB falls at the zero line's rate in every
 * read, on the assumption that the dummy column is sized to match a data line.
-* Sense enable crosses 50% when the one line has fallen 100 mV, at the same
-* time in both reads, so the lines start to fall 249.0 ps before SE's 50%
-* crossing. They fall for 0.5 ns and then hold until SE falls.
+* The lines start to fall 385 ps before SE's 50% crossing in every read, so
+* that the zero read's net differential at SE, the smaller of the two, is at
+* least six times the upper 97.5% bound of the larger offset sigma, the least
+* that the tile's timing line may give the amplifier (Sense amplifier guide,
+* section Upper bound of the offset). They fall for 0.5 ns and then hold until
+* SE falls.
 * SE stays low 1.5 ns between reads, the CLK-low phase of the cycle budget at
 * ss_slow, so that the latch resets before each timed read as it does in the
 * tile.
@@ -41,19 +44,19 @@ xsense bl blb d db se dout vdd vss sense_amp
 cdout dout 0 5f
 
 * The lines start to fall at 0.1345, 2.6345 and 5.1345 ns. SE crosses 50%
-* 249.0 ps later, stays high for 1.0 ns and then low for 1.5 ns, and the lines
+* 385 ps later, stays high for 1.0 ns and then low for 1.5 ns, and the lines
 * return to VDD after SE has fallen.
-vse se 0 pwl(0 0 0.3585n 0 0.4085n {vdd} 1.3585n {vdd} 1.4085n 0 2.8585n 0 2.9085n {vdd} 3.8585n {vdd} 3.9085n 0 5.3585n 0 5.4085n {vdd} 6.3585n {vdd} 6.4085n 0)
-vbl bl 0 pwl(0 {vdd} 0.1345n {vdd} 0.6345n {vdd-zero_drop} 1.45n {vdd-zero_drop} 1.55n {vdd} 5.1345n {vdd} 5.6345n {vdd-zero_drop} 6.45n {vdd-zero_drop} 6.55n {vdd})
-vblb blb 0 pwl(0 {vdd} 2.6345n {vdd} 3.1345n {vdd-one_drop} 3.95n {vdd-one_drop} 4.05n {vdd})
+vse se 0 pwl(0 0 0.4945n 0 0.5445n {vdd} 1.4945n {vdd} 1.5445n 0 2.9945n 0 3.0445n {vdd} 3.9945n {vdd} 4.0445n 0 5.4945n 0 5.5445n {vdd} 6.4945n {vdd} 6.5445n 0)
+vbl bl 0 pwl(0 {vdd} 0.1345n {vdd} 0.6345n {vdd-zero_drop} 1.586n {vdd-zero_drop} 1.686n {vdd} 5.1345n {vdd} 5.6345n {vdd-zero_drop} 6.586n {vdd-zero_drop} 6.686n {vdd})
+vblb blb 0 pwl(0 {vdd} 2.6345n {vdd} 3.1345n {vdd-one_drop} 4.086n {vdd-one_drop} 4.186n {vdd})
 vd d 0 {vdd}
-vdb db 0 pwl(0 {vdd} 0.1345n {vdd} 0.6345n {vdd-zero_drop} 1.45n {vdd-zero_drop} 1.55n {vdd} 2.6345n {vdd} 3.1345n {vdd-zero_drop} 3.95n {vdd-zero_drop} 4.05n {vdd} 5.1345n {vdd} 5.6345n {vdd-zero_drop} 6.45n {vdd-zero_drop} 6.55n {vdd})
+vdb db 0 pwl(0 {vdd} 0.1345n {vdd} 0.6345n {vdd-zero_drop} 1.586n {vdd-zero_drop} 1.686n {vdd} 2.6345n {vdd} 3.1345n {vdd-zero_drop} 4.086n {vdd-zero_drop} 4.186n {vdd} 5.1345n {vdd} 5.6345n {vdd-zero_drop} 6.586n {vdd-zero_drop} 6.686n {vdd})
 
 .control
 set noaskquit
 * Run at the largest step that held every figure to 1% (Budget guide,
 * section Time steps of the benches)
-tran 20p 6.6n 0 20p
+tran 20p 6.8n 0 20p
 
 * Levels from the supply
 let supply = v(vdd)[0]

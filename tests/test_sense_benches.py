@@ -15,8 +15,12 @@ HALF = VDD / 2
 TOLERANCE_NS = 0.004
 
 # Sense enable of the read bench at 50%, rising and falling, for its three reads in ns
-SE_RISE = (0.3835, 2.8835, 5.3835)
-SE_FALL = (1.3835, 3.8835, 6.3835)
+SE_RISE = (0.5195, 3.0195, 5.5195)
+SE_FALL = (1.5195, 4.0195, 6.5195)
+
+# Droop and bounce of the locked corners, which signoff sets as parameters, in V
+DROOP = 0.1
+BOUNCE = 0.05
 
 # Decisions are read this long before SE falls, in ns
 DECIDED_BEFORE = 0.1
@@ -102,17 +106,17 @@ def net_mv(levels: dict, read: int) -> float:
 
 
 def test_reads_give_decisions_delays_and_nets(tmp_path):
-    figures = read(tmp_path, [sense_enable(), *lines(), output(3.2, 5.8)])
+    figures = read(tmp_path, [sense_enable(), *lines(), output(3.336, 5.936)])
     print(f"read stand-in: decisions {figures['decision0']:g} and {figures['decision1']:g}, "
           f"delays {figures['delay0_ns']:.4f} and {figures['delay1_ns']:.4f} ns, nets {figures['net0_mv']:.2f} and {figures['net1_mv']:.2f} mV")
     assert figures["decision0"] == 0 and figures["decision1"] == 1
-    assert figures["delay1_ns"] == pytest.approx(3.2 - SE_RISE[1], abs=TOLERANCE_NS)
-    assert figures["delay0_ns"] == pytest.approx(5.8 - SE_RISE[2], abs=TOLERANCE_NS)
+    assert figures["delay1_ns"] == pytest.approx(3.336 - SE_RISE[1], abs=TOLERANCE_NS)
+    assert figures["delay0_ns"] == pytest.approx(5.936 - SE_RISE[2], abs=TOLERANCE_NS)
     assert figures["net1_mv"] == pytest.approx(net_mv(LINES, 1), abs=0.01)
     assert figures["net0_mv"] == pytest.approx(net_mv(LINES, 2), abs=0.01)
 
 
-@pytest.mark.parametrize("rise, fall", [(3.0, 5.9), (3.4, 5.5)])
+@pytest.mark.parametrize("rise, fall", [(3.136, 6.036), (3.536, 5.636)])
 def test_unequal_delays_are_not_swapped(tmp_path, rise, fall):
     figures = read(tmp_path, [sense_enable(), *lines(), output(rise, fall)])
     print(f"read stand-in: delay1 {figures['delay1_ns']:.4f} ns, delay0 {figures['delay0_ns']:.4f} ns")
@@ -126,7 +130,7 @@ def test_each_net_is_taken_at_its_own_read(tmp_path, order):
     levels = dict(LINES)
     if order == "swapped":
         levels = {"bl": (1.10, 1.18, 1.05), "blb": (1.20, 1.15, 1.20), "d": (VDD, VDD, VDD), "db": (1.16, 1.19, 1.10)}
-    figures = read(tmp_path, [sense_enable(), *lines(levels), output(3.2, 5.8)])
+    figures = read(tmp_path, [sense_enable(), *lines(levels), output(3.336, 5.936)])
     print(f"read stand-in, {order}: nets {figures['net0_mv']:.2f} and {figures['net1_mv']:.2f} mV")
     assert figures["net1_mv"] == pytest.approx(net_mv(levels, 1), abs=0.01)
     assert figures["net0_mv"] == pytest.approx(net_mv(levels, 2), abs=0.01)
@@ -135,16 +139,16 @@ def test_each_net_is_taken_at_its_own_read(tmp_path, order):
 
 def test_deck_ramps_give_the_hand_nets(tmp_path):
     # The deck's own sources with its weight w: the zero read keeps (1 - w) of the zero line's
-    # fall at SE, and the one read adds w of it to the one line's 100 mV
+    # fall at SE, and the one read adds w of it to the one line's fall, each over 385 ps
     text = deck_text("sense.sp")
     sources = [line for line in text[:text.index(".control")].splitlines() if re.match(r"v(se|bl|blb|d|db) ", line)]
     assert len(sources) == 5
-    figures = read(tmp_path, [*sources, output(3.2, 5.8)])
+    figures = read(tmp_path, [*sources, output(3.336, 5.936)])
     weight = deck_weight()
-    zero_fall = 100 * 249.0 / 195.1
+    zero_fall, one_fall = 100 * 385 / 195.1, 100 * 385 / 249.0
     print(f"read stand-in on the deck's ramps, weight {weight:g}: nets {figures['net0_mv']:.2f} and {figures['net1_mv']:.2f} mV")
     assert figures["net0_mv"] == pytest.approx((1 - weight) * zero_fall, abs=0.05)
-    assert figures["net1_mv"] == pytest.approx(100 + weight * zero_fall, abs=0.05)
+    assert figures["net1_mv"] == pytest.approx(one_fall + weight * zero_fall, abs=0.05)
 
 
 def test_output_that_never_moves_gives_no_delay_and_a_wrong_one(tmp_path):
@@ -156,16 +160,16 @@ def test_output_that_never_moves_gives_no_delay_and_a_wrong_one(tmp_path):
 
 
 def test_output_that_stays_high_gives_no_zero_delay_and_a_wrong_zero(tmp_path):
-    figures = read(tmp_path, [sense_enable(), *lines(), output(3.2, None)])
+    figures = read(tmp_path, [sense_enable(), *lines(), output(3.336, None)])
     print(f"read stand-in, DOUT left high: decision0 {figures['decision0']:g}")
     assert figures["decision0"] == 1
     assert "delay0_ns" not in figures
-    assert figures["delay1_ns"] == pytest.approx(3.2 - SE_RISE[1], abs=TOLERANCE_NS)
+    assert figures["delay1_ns"] == pytest.approx(3.336 - SE_RISE[1], abs=TOLERANCE_NS)
 
 
 def test_output_high_before_the_one_read_gives_no_one_delay(tmp_path):
     # A first read that came out as a one leaves nothing for the one read to change
-    figures = read(tmp_path, [sense_enable(), *lines(), output(0.6, 5.8)])
+    figures = read(tmp_path, [sense_enable(), *lines(), output(0.736, 5.936)])
     print(f"read stand-in, DOUT high from the first read: delay1 printed {'delay1_ns' in figures}")
     assert figures["decision1"] == 1
     assert "delay1_ns" not in figures
@@ -175,7 +179,7 @@ def test_output_high_before_the_one_read_gives_no_one_delay(tmp_path):
 @pytest.mark.parametrize("margin, printed", [(0.02, True), (-0.02, False)])
 def test_output_just_past_the_decision_time_is_not_a_read(tmp_path, margin, printed):
     decided = SE_FALL[1] - DECIDED_BEFORE
-    figures = read(tmp_path, [sense_enable(), *lines(), output(decided - margin, 5.8)])
+    figures = read(tmp_path, [sense_enable(), *lines(), output(decided - margin, 5.936)])
     print(f"read stand-in: DOUT at {margin:+.2f} ns from the decision time, decision1 {figures['decision1']:g}")
     assert ("delay1_ns" in figures) == printed
     assert figures["decision1"] == (1 if printed else 0)
@@ -192,7 +196,7 @@ def test_sense_enable_without_its_third_read_fails(tmp_path):
     for rise, fall in zip(SE_RISE[:2], SE_FALL[:2]):
         points += [(rise - 0.025, 0), (rise + 0.025, VDD), (fall - 0.025, VDD), (fall + 0.025, 0)]
     with pytest.raises(spice.SimulationError) as error:
-        read(tmp_path, ["vse se 0 " + pwl(*points), *lines(), output(3.2, 5.8)])
+        read(tmp_path, ["vse se 0 " + pwl(*points), *lines(), output(3.336, 5.936)])
     print(f"read stand-in with two SE pulses: {error.value}")
 
 
@@ -211,12 +215,13 @@ BISECTION_STEPS = int(re.search(r"^\s*repeat (\d+)$", deck_text("offset.sp"), re
 RESOLUTION_MV = 200 / 2 ** BISECTION_STEPS
 
 
-def offset(folder, comparator: str, dropped: tuple = ()) -> dict:
+def offset(folder, comparator: str, dropped: tuple = (), droop_on: int = 0) -> dict:
     """Run the offset bench with its own sources and a behavioural stand-in for the amplifier."""
-    text = deck_text("offset.sp")
+    text = deck_text("offset.sp").replace(".param droop_on=0", f".param droop_on={droop_on}")
     circuit = [line for line in text[text.index("\n"):text.index(".control")].splitlines()
                if not line.startswith((".lib", "xsense", *dropped))]
-    deck = "\n".join(["Stand-in offset", f".param vdd={VDD:g}", *circuit, comparator, control(text), ".end"])
+    corner = [f".param vdd={VDD:g}", f".param droop={DROOP:g}", f".param bounce={BOUNCE:g}"]
+    deck = "\n".join(["Stand-in offset", *corner, *circuit, comparator, control(text), ".end"])
     return printed_figures(spice.run(deck, folder, "standin"))
 
 
@@ -224,6 +229,26 @@ def comparator(offset_mv: float, slope: float = 1e6, sense: int = 1, low: float 
     """DOUT from low to high when BL exceeds BLB by more than the offset, with a tanh edge of the given slope in 1/V."""
     edge = f"tanh({sense}*{slope:g}*(v(bl) - v(blb) - {offset_mv / 1000:g}))"
     return f"bdout dout 0 v = {low:g} + {(high - low) / 2:g}*(1 + {edge})"
+
+
+@pytest.mark.parametrize("droop_on", [0, 1])
+def test_droop_steps_the_supplies_while_the_latch_decides(tmp_path, droop_on):
+    # A stand-in whose DOUT swings between its own supplies shows where they stood at each decision
+    edge = f"tanh(1e6*(v(bl) - v(blb) - {12.3 / 1000:g}))"
+    follower = f"bdout dout 0 v = v(vss) + (v(vdd) - v(vss))/2*(1 + {edge})"
+    figures = offset(tmp_path, follower, droop_on=droop_on)
+    print(f"offset stand-in, droop_on {droop_on}: ends {figures['dout_low']:.4f} and {figures['dout_high']:.4f} V, offset {figures['offset_mv']:+.4f} mV")
+    assert figures["dout_high"] == pytest.approx(VDD - droop_on * DROOP, abs=1e-3)
+    assert figures["dout_low"] == pytest.approx(droop_on * BOUNCE, abs=1e-3)
+    assert figures["offset_mv"] == pytest.approx(12.3, abs=RESOLUTION_MV)
+
+
+@pytest.mark.parametrize("high, printed", [(1.0, True), (0.99, False)])
+def test_ends_under_droop_are_judged_against_the_drooped_rails(tmp_path, high, printed):
+    # Under droop the rails stand at 0.05 V and 1.1 V, so a one must read above 0.995 V
+    figures = offset(tmp_path, comparator(12.3, low=BOUNCE, high=high), droop_on=1)
+    print(f"offset stand-in under droop: one end at {high} V, printed {'offset_mv' in figures}")
+    assert ("offset_mv" in figures) == printed
 
 
 @pytest.mark.parametrize("placed", [12.3, -25.7, 0.0])
