@@ -601,9 +601,13 @@ Review of the read path and budgets
      - The offset bench at tt and at ff with droop, the record of the long
        run, and the sense-margin check.
      - 9, 10
-     - Partly built. The offset bench runs at tt on the extracted sense_amp
-       (18.38 mV, signoff run of make test). The second run, the bound, the
-       long run and the check are not built yet.
+     - Partly built. The offset bench runs at tt and at ff with droop on
+       the extracted sense_amp, and ``scripts/offset_bound.py`` writes the
+       bound of the larger sigma after each signoff run (Sense amplifier
+       guide, sections Offset under droop and Upper bound of the offset).
+       The read bench gives six times that bound at sense enable, and
+       sense_net0 and sense_net1 hold it. The tile's sense-margin check is
+       not built yet.
    * - 28
      - The pattern's clock period came from the access time alone. At fs the
        PMOS precharge is slowest, so a short CLK low leaves the timing line
@@ -648,8 +652,11 @@ Review of the floor-plan-first order and the changed read path
      - The offset bench at tt and at ff with droop, and the sense-margin
        check.
      - 9, 10
-     - Partly built. The offset bench runs at tt. The run at ff with droop
-       and the check are not built yet.
+     - Partly built. The offset bench runs at tt and at ff with droop, and
+       a six-sample study at every corner with and without droop found ff
+       with droop the largest, 1.20 times tt (Sense amplifier guide, section
+       Offset under droop). The crossings were not run, and the tile's check
+       is not built yet.
    * - 30
      - CLK low was measured with the word line off before precharge starts,
        as the precharge bench does. In the tile the word line stays up
