@@ -60,7 +60,7 @@ may nearly triple the bit line's capacitance before the share is used up.
 
 The sense margin asks more of the timing line than 100 mV. The smaller net
 input at sense enable must reach six times the upper bound of the larger
-offset sigma, 167 mV, which the lines give 385 ps after they start to fall
+offset sigma, 166.3 mV, which the lines give 385 ps after they start to fall
 at the tile's ss_slow rates (Sense amplifier, section Upper bound of the
 offset). That lies inside the timing line's share, which ends at 0.8 ns.
 

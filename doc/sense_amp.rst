@@ -128,11 +128,11 @@ of the plan review's finding 2. With the two pairs at the same length and the
 same bias, w is their width ratio, 0.15 / 1.0 = 0.15. The reference pair is
 already at the least Activ width of the kit, so a smaller weight would need a
 longer reference pair or a slower reference line. Sense enable in the read
-bench comes when BLB has fallen 100 mV in a one read. BL has then fallen
-127.6 mV in a zero read, and the nets are 0.85 x 127.6 = 108.5 mV and
-100 + 0.15 x 127.6 = 119.1 mV. The weight that would make both equal is
-0.108, where both would be 113.8 mV, so the drawn weight leaves the zero read
-5.3 mV short of that balance.
+bench comes 385 ps after the lines start to fall. BL has then fallen
+197.3 mV in a zero read and BLB 154.6 mV in a one read, and the nets are
+0.85 x 197.3 = 167.7 mV and 154.6 + 0.15 x 197.3 = 184.2 mV. The weight that
+would make both equal is 0.108, where both would be 176.0 mV, so the drawn
+weight leaves the zero read 8.2 mV short of that balance.
 
 Offset
 ======
@@ -218,11 +218,83 @@ threshold spread. A longer input pair, 0.8 um, gave 12.3 mV but read a one
 wrong at ss_slow within the bench's 1.0 ns of sense enable. The stretch row
 stays open, with its figure, in signoff/pending.
 
-Six sigmas of 18.33 mV are 110.0 mV. The zero read's 108.5 mV at the read
-bench's sense enable is 5.9 sigmas and the one read's 119.1 mV is 6.5. The
-tile's timing line must therefore fire sense enable a little later than the
-read bench does, when BLB has fallen at least 102 mV in a one read. The
-sense-margin check of the tile, not built yet, holds the access bench to it.
+Offset under droop
+------------------
+
+Signoff runs the offset bench a second time over its 40 samples at ff, with
+the corner's droop of 100 mV on VDD and bounce of 50 mV on VSS applied as SE
+rises for each step's read, in the row offset_sigma_ff_droop. The bench's
+parameter droop_on, which that row sets to 1, switches the step on. The
+bench reads its ends and splits each step against the rails as they stand at
+the read.
+
+A scratch study outside CI ran the bench over 6 samples at every corner,
+with and without droop, through ``signoff sim`` on a configuration that
+includes ``signoff/sram.toml``. The crossings of the datasheet range were not
+run.
+
+.. list-table:: Offset sigma over 6 samples and its ratio to tt without droop, extracted sense_amp
+   :header-rows: 1
+
+   * - Corner
+     - Without droop, mV and ratio
+     - With droop, mV and ratio
+   * - tt
+     - 16.56, 1.000
+     - 17.61, 1.064
+   * - ff
+     - 18.21, 1.100
+     - 19.92, 1.203
+   * - ss
+     - 14.71, 0.889
+     - 14.23, 0.860
+   * - fs
+     - 17.71, 1.069
+     - 18.16, 1.097
+   * - sf
+     - 15.03, 0.908
+     - 16.04, 0.969
+   * - tt_hot
+     - 16.47, 0.994
+     - 17.61, 1.064
+   * - ss_slow
+     - 14.44, 0.872
+     - not measured
+
+ff with droop is the largest, 1.20 times tt, so the second row runs there.
+At ss_slow with droop the bench printed no offset. The one end, at +100 mV,
+read 0.43 V to 0.48 V against rails of 0.05 V and 0.98 V, since the
+amplifier and its DOUT latch did not finish a one within 1.0 ns of SE on the
+drooped supply. The tile's droop and pattern benches will meet the same slow
+read at ss_slow. The runs were made on commit 0fced84. The same six
+mismatch samples ran at every corner, so the ratios compare like with like,
+though a sigma of six samples is itself uncertain by about a third.
+
+
+Upper bound of the offset
+-------------------------
+
+A sigma taken from 40 samples is itself uncertain, so the tile's sense margin
+uses the upper 97.5% confidence bound of the larger of the two measured
+sigmas, from the chi-square distribution with 39 degrees of freedom (Design
+review of the plan, finding 27). ``scripts/offset_bound.py`` reads both
+sigmas from signoff's report and the sample counts from its values table,
+takes the larger, and writes the bound and six times it. ``make signoff``
+runs it after each signoff run, and ``make tables`` writes its table here.
+
+.. include:: offset_bound_table.rst
+
+The table comes from the signoff run of ``make test`` in ``.ci/run`` of
+commit c9f9f83 on a clean clone.
+
+At 40 samples the bound is 1.284 times the sample sigma. By hand, 40 samples
+at 18.4 mV give 18.4 x (39 / 23.654) ^ 0.5 = 23.63 mV, with 23.654 the tabulated 2.5%
+point of chi-square with 39 degrees of freedom, and the
+script's tests hold it to that within 0.005 mV. The smaller of the tile's two
+input differentials at sense enable must reach six times the bound at every
+corner. The read bench gives the amplifier that differential (section Read
+bench), and the rows sense_net0 and sense_net1 hold it to 167 mV, six times
+the bound rounded up.
 
 Read bench
 ==========
@@ -233,9 +305,10 @@ bit line, 38.4 fF against the bare array's 16.1 fF (Precharge-equaliser,
 section Sizing), 100 mV in 195.1 ps for the zero line and in 249.0 ps for the
 one line. The amplifier's own input pair is 20.3 fF of that load. ss_slow is the slowest corner of the array read bench, so every
 corner runs at these rates. DB falls at the zero line's rate in every read,
-which the dummy column must match. SE crosses 50% when the one line has
-fallen 100 mV, at the same time in both reads, stays high 1.0 ns and low
-1.5 ns between reads. DOUT carries 5 fF, an estimate of its wire down the tile
+which the dummy column must match. SE crosses 50% 385 ps after the lines
+start to fall, when the zero read's net reaches six times the upper bound of
+the larger offset sigma (section Upper bound of the offset), and stays high
+1.0 ns and low 1.5 ns between reads. DOUT carries 5 fF, an estimate of its wire down the tile
 and the output register's input.
 
 The bench prints each decision, DOUT 0.1 ns before SE falls, the delay from
@@ -256,15 +329,17 @@ SE. A read whose DOUT does not cross prints no delay, which fails its row.
      - The resolve and DOUT shares of the read access, 0.4 ns each (Budget,
        section Access budget)
    * - sense_net0, sense_net1
-     - at least 60 mV
-     - Six times the offset_sigma bound of 10 mV
+     - at least 167 mV
+     - Six times the upper 97.5% bound of the larger offset sigma, 27.71 mV
+       over 40 samples at ff with droop, rounded up
 
 .. include:: sense_table.rst
 
 The nets equal the hand values above at every corner, because the ramps are
 the same at every corner. The tests of the bench check its measures on
 stand-in waveforms against hand values. The slowest read in the table is a
-one at ss_slow, 0.729 ns against 0.8 ns.
+one at ss_slow, 0.735 ns against 0.8 ns, in the signoff run of
+``make test`` in ``.ci/run`` of commit c9f9f83.
 
 Layout
 ======
