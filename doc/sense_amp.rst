@@ -214,9 +214,95 @@ X and Y was gone, so the latch NMOS decided alone. The same scratch runs, 12
 seeds each, tried other sizes. A weaker tail cut the hysteresis of the
 draft but not the spread. Twice the latch NMOS width gave 20.8 and 20.0 mV,
 since a wider latch NMOS carries a larger current error for its smaller
-threshold spread. A longer input pair, 0.8 um, gave 12.3 mV but read a one
-wrong at ss_slow within the bench's 1.0 ns of sense enable. The stretch row
+threshold spread. A longer input pair, 0.8 um, gave 12.3 mV over those 12
+seeds but read a one wrong at ss_slow within the bench's 1.0 ns of sense
+enable. Over 40 samples the same pair gave 19.73 mV on the schematic against
+21.94 mV for the drawn sizes, and read every value right (section Attempts
+to lower the offset), so the 12-seed figure does not stand. The stretch row
 stays open, with its figure, in signoff/pending.
+
+Attempts to lower the offset
+----------------------------
+
+Each attempt was screened on the schematic with the offset bench over its 40
+samples at tt and at ff with droop, and with the read bench at every corner,
+through ``signoff sim`` with signoff's own seeds on scratch configurations
+outside CI. An attempt counts only if every read row holds at every corner.
+The drawn sizes ran the same way as the reference. On the schematic they
+give 21.94 mV at tt, against 18.33 mV on the extracted cell, so the rows
+compare with each other and not with the extracted figure. The Pelgrom
+column is 3.9 mV um over the square root of W L, times the square root of 2,
+for the latch NMOS pair alone. The runs used the benches of commit 0fced84.
+
+.. list-table:: Attempts on the schematic, 40 samples, sigma in mV
+   :header-rows: 1
+
+   * - Attempt
+     - Sizes changed (um)
+     - Frame
+     - Sigma at tt
+     - Sigma at ff with droop
+     - Pelgrom, latch NMOS pair
+     - Slowest read at ss_slow, ns
+   * - Drawn sizes
+     - none
+     - fits
+     - 21.94
+     - 26.82
+     - 12.33
+     - 0.620
+   * - 1, latch NMOS 2.0 / 0.4
+     - latch_nmos_width 2.0, latch_length 0.4
+     - 0.935 um too wide
+     - 11.25
+     - 12.53
+     - 6.17
+     - 0.669
+   * - 1, latch NMOS 1.5 / 0.3
+     - latch_nmos_width 1.5, latch_length 0.3
+     - 0.335 um too wide
+     - 13.75
+     - 15.93
+     - 8.22
+     - 0.636
+   * - 1, latch NMOS 1.2 / 0.24
+     - latch_nmos_width 1.2, latch_length 0.24
+     - fits, 25 nm to spare
+     - 17.12
+     - 20.49
+     - 10.28
+     - 0.624
+   * - 3, input pairs 2.0 / 0.8
+     - input_width 2.0, pair_length 0.8, reference_width 0.30
+     - fits
+     - 18.85
+     - 21.74
+     - 12.33
+     - no one read
+   * - 3, input pairs 1.5 / 0.6
+     - input_width 1.5, pair_length 0.6, reference_width 0.22
+     - fits
+     - 19.92
+     - 23.56
+     - 12.33
+     - 0.770
+
+A longer latch NMOS at the same width-to-length ratio lowers the sigma about
+as its Pelgrom estimate does, and stays 1.7 to 1.8 times that estimate at
+every size, so the latch NMOS still set it. At 2.0 / 0.4 it halves the
+sigma, but ``latch_length`` also sets the PMOS row of latch and resets, and
+that row no longer fits inside the guard ring, so the cell as drawn cannot
+take it. The longest latch that fits, 1.2 / 0.24, lowers the sigma by 22%
+on the schematic and keeps every read row, and it is the best of the
+attempts that the layout takes. It is not drawn yet.
+
+Larger input pairs at the same tail current hardly move the sigma, since
+the latch NMOS still decide, and the 2.0 / 0.8 pair does not finish a one
+at ss_slow within 1.0 ns. The read bench drives the bit lines from ramps,
+so it does not show that the larger pairs also load each bit line, about
+99 fF and 64 fF by gate area against 20.3 fF now, which would slow the lines
+1.7 to 2.6 times.
+
 
 Offset under droop
 ------------------
