@@ -221,6 +221,34 @@ enable. Over 40 samples the same pair gave 19.73 mV on the schematic against
 to lower the offset), so the 12-seed figure does not stand. The stretch row
 stays open, with its figure, in signoff/pending.
 
+A longer run
+------------
+
+``make mc SAMPLES=1000`` runs the offset bench over 1,000 mismatch samples at
+tt through ``signoff sim``, outside CI, without droop. The run was made on
+commit a5539cf with the target that commit a9731eb then committed, pinned to
+two cores with ``taskset -c 0,1`` while other runs used the remaining cores.
+It took 37 min 17 s of wall time and 4,388 s of user time, about 4.4 s a
+sample. Without droop the bench of that commit reads as the present one.
+
+.. list-table:: Offset at tt on the extracted cell, 40 and 1,000 samples
+   :header-rows: 1
+
+   * - Samples
+     - Sigma
+     - Upper 97.5% bound of the 40-sample sigma
+   * - 40, the row offset_sigma
+     - 18.33 mV
+     - 23.53 mV
+   * - 1,000
+     - 21.55 mV, mean -0.51 mV
+     -
+
+The first 40 of the 1,000 samples are the row's own and give its 18.33 mV
+again. The 1,000-sample sigma lies 18% above the 40-sample one and inside
+its upper bound, and inside the bound of the larger sigma, 27.71 mV at ff
+with droop, that the sense margin uses.
+
 Attempts to lower the offset
 ----------------------------
 
