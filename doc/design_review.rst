@@ -606,8 +606,9 @@ Review of the read path and budgets
        bound of the larger sigma after each signoff run (Sense amplifier
        guide, sections Offset under droop and Upper bound of the offset).
        The read bench gives six times that bound at sense enable, and
-       sense_net0 and sense_net1 hold it. The tile's sense-margin check is
-       not built yet.
+       sense_net0 and sense_net1 hold it. The 1,000-sample run at tt gave
+       21.55 mV, inside the bound (section A longer run). The tile's
+       sense-margin check is not built yet.
    * - 28
      - The pattern's clock period came from the access time alone. At fs the
        PMOS precharge is slowest, so a short CLK low leaves the timing line
