@@ -321,8 +321,12 @@ every size, so the latch NMOS still set it. At 2.0 / 0.4 it halves the
 sigma, but ``latch_length`` also sets the PMOS row of latch and resets, and
 that row no longer fits inside the guard ring, so the cell as drawn cannot
 take it. The longest latch that fits, 1.2 / 0.24, lowers the sigma by 22%
-on the schematic and keeps every read row, and it is the best of the
-attempts that the layout takes. It is not drawn yet.
+on the schematic and keeps every read row. Drawn into the cell on the tree
+of commit d6a6c72, it passed DRC and LVS and gave 16.44 mV at tt and
+19.20 mV at ff with droop on the extracted cell, against 18.33 mV and
+21.58 mV, with the slowest read 0.733 ns at ss_slow, in a ``signoff run
+--only spec`` on that tree, whose change was not committed. The cell as committed keeps its sizes,
+since the two-stage latch below does far better.
 
 Larger input pairs at the same tail current hardly move the sigma, since
 the latch NMOS still decide, and the 2.0 / 0.8 pair does not finish a one
@@ -330,6 +334,53 @@ at ss_slow within 1.0 ns. The read bench drives the bit lines from ramps,
 so it does not show that the larger pairs also load each bit line, about
 99 fF and 64 fF by gate area against 20.3 fF now, which would slow the lines
 1.7 to 2.6 times.
+
+The second attempt is a two-stage latch. The input pairs, with the same
+sizes and weight, integrate the input onto X and Y, which reset high while
+SE is low, through a tail of one finger of 0.5 / 0.3 um. A second stage
+latches P against Q. Each of P and Q is held low by a release NMOS of
+2.0 / 0.4 um whose gate is X or Y, and the latch PMOS of 3 / 0.2 um take
+their current from a PMOS tail of six fingers of 1 / 0.13 um, switched by
+SE through one inverter inside the cell. P and Q part while X and Y still
+stand near 0.9 V, where the pairs still amplify, so the latch sees their
+amplified difference. Two inverters make A and B from P and Q for the
+unchanged DOUT latch. Its schematic was screened the same way.
+
+.. list-table:: Two-stage latch on the schematic, 40 samples, sigma in mV
+   :header-rows: 1
+
+   * - Cell
+     - Sigma at tt
+     - Sigma at ff with droop
+     - Slowest read at ss_slow, ns
+     - Devices
+   * - Drawn sizes
+     - 21.94
+     - 26.82
+     - 0.620
+     - 29
+   * - Two-stage latch
+     - 7.71
+     - 8.89
+     - 0.637
+     - 36
+
+It meets the stretch bound of 10 mV at both conditions on the schematic and
+every read row at every corner. Runs with mismatch on one group of devices
+at a time gave 4.29 mV for the input pairs, 4.02 mV for the latch PMOS,
+2.96 mV for the release NMOS and 0.74 mV for the latch NMOS. The release
+NMOS pair's Pelgrom figure is 6.17 mV, so the first stage's effective gain
+is about 2.1. Two tries with a StrongARM second stage failed a read at
+ss_slow or let the pairs fall into triode before the latch fired. The runs
+were made on commits 0fced84 to d6a6c72, whose benches are the same.
+
+The two-stage latch is the best of the three attempts, and it is the one to
+draw. Its layout keeps the pairs and the DOUT latch, folds and interleaves
+the two 3 um latch PMOS, which set 4 mV of the 7.7, places the release NMOS
+in common centroid, and adds the SE inverter and the two output inverters.
+The extracted read at ss_slow must then be checked, since the drawn cell's
+read is 0.115 ns slower extracted than on its schematic. It is not drawn
+yet, so the stretch row stays open with the drawn cell's figure.
 
 
 Offset under droop
