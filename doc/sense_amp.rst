@@ -344,7 +344,11 @@ their current from a PMOS tail of six fingers of 1 / 0.13 um, switched by
 SE through one inverter inside the cell. P and Q part while X and Y still
 stand near 0.9 V, where the pairs still amplify, so the latch sees their
 amplified difference. Two inverters make A and B from P and Q for the
-unchanged DOUT latch. Its schematic was screened the same way.
+unchanged DOUT latch. Its schematic, ``benches/studies/sense_amp_two_stage.spice``,
+was screened the same way. ``signoff/two_stage.toml``, which CI does not
+run, points the library's schematic at that file, and ``signoff sim
+signoff/two_stage.toml offset --corner tt --samples 40 --schematic --at
+droop_on=0`` gave its 7.71 mV again on commit d6a6c72.
 
 .. list-table:: Two-stage latch on the schematic, 40 samples, sigma in mV
    :header-rows: 1
