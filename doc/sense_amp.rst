@@ -348,7 +348,7 @@ unchanged DOUT latch. Its schematic, ``benches/studies/sense_amp_two_stage.spice
 was screened the same way. ``signoff/two_stage.toml``, which CI does not
 run, points the library's schematic at that file, and ``signoff sim
 signoff/two_stage.toml offset --corner tt --samples 40 --schematic --at
-droop_on=0`` gave its 7.71 mV again on commit d6a6c72.
+droop_on=0`` gave its 7.71 mV again on commit bf24814.
 
 .. list-table:: Two-stage latch on the schematic, 40 samples, sigma in mV
    :header-rows: 1
