@@ -7,7 +7,7 @@ Sense amplifier read of both values
 * the one line in 249.0 ps. ss_slow is the slowest corner of that bench, so
 * every corner runs at these rates. DB falls at the zero line's rate in every
 * read, on the assumption that the dummy column is sized to match a data line.
-* The lines start to fall 385 ps before SE's 50% crossing in every read, so
+* The lines start to fall 400 ps before SE's 50% crossing in every read, so
 * that the zero read's net differential at SE, the smaller of the two, is at
 * least six times the upper 97.5% bound of the larger offset sigma, the least
 * that the tile's timing line may give the amplifier (Sense amplifier guide,
@@ -44,13 +44,13 @@ xsense bl blb d db se dout vdd vss sense_amp
 cdout dout 0 5f
 
 * The lines start to fall at 0.1345, 2.6345 and 5.1345 ns. SE crosses 50%
-* 385 ps later, stays high for 1.0 ns and then low for 1.5 ns, and the lines
+* 400 ps later, stays high for 1.0 ns and then low for 1.5 ns, and the lines
 * return to VDD after SE has fallen.
-vse se 0 pwl(0 0 0.4945n 0 0.5445n {vdd} 1.4945n {vdd} 1.5445n 0 2.9945n 0 3.0445n {vdd} 3.9945n {vdd} 4.0445n 0 5.4945n 0 5.5445n {vdd} 6.4945n {vdd} 6.5445n 0)
-vbl bl 0 pwl(0 {vdd} 0.1345n {vdd} 0.6345n {vdd-zero_drop} 1.586n {vdd-zero_drop} 1.686n {vdd} 5.1345n {vdd} 5.6345n {vdd-zero_drop} 6.586n {vdd-zero_drop} 6.686n {vdd})
-vblb blb 0 pwl(0 {vdd} 2.6345n {vdd} 3.1345n {vdd-one_drop} 4.086n {vdd-one_drop} 4.186n {vdd})
+vse se 0 pwl(0 0 0.5095n 0 0.5595n {vdd} 1.5095n {vdd} 1.5595n 0 3.0095n 0 3.0595n {vdd} 4.0095n {vdd} 4.0595n 0 5.5095n 0 5.5595n {vdd} 6.5095n {vdd} 6.5595n 0)
+vbl bl 0 pwl(0 {vdd} 0.1345n {vdd} 0.6345n {vdd-zero_drop} 1.601n {vdd-zero_drop} 1.701n {vdd} 5.1345n {vdd} 5.6345n {vdd-zero_drop} 6.601n {vdd-zero_drop} 6.701n {vdd})
+vblb blb 0 pwl(0 {vdd} 2.6345n {vdd} 3.1345n {vdd-one_drop} 4.101n {vdd-one_drop} 4.201n {vdd})
 vd d 0 {vdd}
-vdb db 0 pwl(0 {vdd} 0.1345n {vdd} 0.6345n {vdd-zero_drop} 1.586n {vdd-zero_drop} 1.686n {vdd} 2.6345n {vdd} 3.1345n {vdd-zero_drop} 4.086n {vdd-zero_drop} 4.186n {vdd} 5.1345n {vdd} 5.6345n {vdd-zero_drop} 6.586n {vdd-zero_drop} 6.686n {vdd})
+vdb db 0 pwl(0 {vdd} 0.1345n {vdd} 0.6345n {vdd-zero_drop} 1.601n {vdd-zero_drop} 1.701n {vdd} 2.6345n {vdd} 3.1345n {vdd-zero_drop} 4.101n {vdd-zero_drop} 4.201n {vdd} 5.1345n {vdd} 5.6345n {vdd-zero_drop} 6.601n {vdd-zero_drop} 6.701n {vdd})
 
 .control
 set noaskquit

@@ -60,7 +60,7 @@ may nearly triple the bit line's capacitance before the share is used up.
 
 The sense margin asks more of the timing line than 100 mV. The smaller net
 input at sense enable must reach six times the upper bound of the larger
-offset sigma, 166.3 mV, which the lines give 385 ps after they start to fall
+offset sigma, 172.3 mV, which the lines give 400 ps after they start to fall
 at the tile's ss_slow rates (Sense amplifier, section Upper bound of the
 offset). That lies inside the timing line's share, which ends at 0.8 ns.
 
@@ -607,12 +607,14 @@ decoder's earlier deck did, 73.8 s on commit b71dc71 and 81.1 s on commit
 Together the six changed benches took 1,030.7 core seconds before and 312.9
 now.
 
-The sense bench later moved its sense enable to 385 ps after the lines start
-to fall (Sense amplifier, section Read bench). Its 20 ps step was checked
-again against the same deck at 2 ps, on commit 0fced84 at all seven corners.
-The largest change was 0.317%, delay0_ns at ff, with 0.161% at tt and 0.139%
-at ss_slow, and the deck took 3.8 core seconds against 17.8 at 2 ps. A step
-of 30 ps held too, at 0.647% at ff. The offset bench runs twice in the finished run, at tt and at ff with
+The sense bench later moved its sense enable to 385 ps and then to 400 ps
+after the lines start to fall (Sense amplifier, section Read bench). Its
+20 ps step was checked again each time against the same deck at 2 ps at all
+seven corners. At 385 ps, on commit 0fced84, the largest change was 0.317%,
+delay0_ns at ff. At 400 ps, on commit 6eec46a with the change that the next
+commit made, it was 0.268%, delay0_ns at ff, with 0.074% at tt and 0.137% at
+ss_slow, and the deck took 3.7 core seconds against 15.2 at 2 ps. A step of
+30 ps held too, at 0.956% at ff. The offset bench runs twice in the finished run, at tt and at ff with
 droop, so its cut counts twice there.
 
 The bench with a single figure shows no figure name. The leakage rows read

@@ -653,11 +653,12 @@ Review of the floor-plan-first order and the changed read path
      - The offset bench at tt and at ff with droop, and the sense-margin
        check.
      - 9, 10
-     - Partly built. The offset bench runs at tt and at ff with droop, and
-       a six-sample study at every corner with and without droop found ff
-       with droop the largest, 1.20 times tt (Sense amplifier guide, section
-       Offset under droop). The crossings were not run, and the tile's check
-       is not built yet.
+     - Partly built. A six-sample study at every corner and crossing, with
+       and without droop, found ff at 1.08 V and 85 C with droop the
+       largest, 1.23 times tt, ahead of ff with droop at 1.20 (Sense
+       amplifier guide, section Offset under droop). The offset bench runs
+       at tt and at that crossing with droop. The tile's check is not built
+       yet.
    * - 30
      - CLK low was measured with the word line off before precharge starts,
        as the precharge bench does. In the tile the word line stays up

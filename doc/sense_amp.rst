@@ -128,11 +128,11 @@ of the plan review's finding 2. With the two pairs at the same length and the
 same bias, w is their width ratio, 0.15 / 1.0 = 0.15. The reference pair is
 already at the least Activ width of the kit, so a smaller weight would need a
 longer reference pair or a slower reference line. Sense enable in the read
-bench comes 385 ps after the lines start to fall. BL has then fallen
-197.3 mV in a zero read and BLB 154.6 mV in a one read, and the nets are
-0.85 x 197.3 = 167.7 mV and 154.6 + 0.15 x 197.3 = 184.2 mV. The weight that
-would make both equal is 0.108, where both would be 176.0 mV, so the drawn
-weight leaves the zero read 8.2 mV short of that balance.
+bench comes 400 ps after the lines start to fall. BL has then fallen
+205.0 mV in a zero read and BLB 160.6 mV in a one read, and the nets are
+0.85 x 205.0 = 174.3 mV and 160.6 + 0.15 x 205.0 = 191.4 mV. The weight that
+would make both equal is 0.108, where both would be 182.8 mV, so the drawn
+weight leaves the zero read 8.6 mV short of that balance.
 
 Offset
 ======
@@ -246,8 +246,8 @@ sample. Without droop the bench of that commit reads as the present one.
 
 The first 40 of the 1,000 samples are the row's own and give its 18.33 mV
 again. The 1,000-sample sigma lies 18% above the 40-sample one and inside
-its upper bound, and inside the bound of the larger sigma, 27.71 mV at ff
-with droop, that the sense margin uses.
+its upper bound, and inside the bound of the larger sigma, 28.72 mV at ff,
+1.08 V and 85 C with droop, that the sense margin uses.
 
 Attempts to lower the offset
 ----------------------------
@@ -323,8 +323,8 @@ that row no longer fits inside the guard ring, so the cell as drawn cannot
 take it. The longest latch that fits, 1.2 / 0.24, lowers the sigma by 22%
 on the schematic and keeps every read row. Drawn into the cell on the tree
 of commit d6a6c72, it passed DRC and LVS and gave 16.44 mV at tt and
-19.20 mV at ff with droop on the extracted cell, against 18.33 mV and
-21.58 mV, with the slowest read 0.733 ns at ss_slow, in a ``signoff run
+19.20 mV at ff with droop at the corner's own supply on the extracted cell,
+against 18.33 mV and 21.58 mV, with the slowest read 0.733 ns at ss_slow, in a ``signoff run
 --only spec`` on that tree, whose change was not committed. The cell as committed keeps its sizes,
 since the two-stage latch below does far better.
 
@@ -390,17 +390,18 @@ yet, so the stretch row stays open with the drawn cell's figure.
 Offset under droop
 ------------------
 
-Signoff runs the offset bench a second time over its 40 samples at ff, with
-the corner's droop of 100 mV on VDD and bounce of 50 mV on VSS applied as SE
-rises for each step's read, in the row offset_sigma_ff_droop. The bench's
+Signoff runs the offset bench a second time over its 40 samples at ff,
+1.08 V and 85 C, with the corner's droop of 100 mV on VDD and bounce of
+50 mV on VSS applied as SE rises for each step's read, in the row
+offset_sigma_ff_droop. The bench's
 parameter droop_on, which that row sets to 1, switches the step on. The
 bench reads its ends and splits each step against the rails as they stand at
 the read.
 
-A scratch study outside CI ran the bench over 6 samples at every corner,
-with and without droop, through ``signoff sim`` on a configuration that
-includes ``signoff/sram.toml``. The crossings of the datasheet range were not
-run.
+A scratch study outside CI ran the bench over 6 samples at every corner and
+at the three crossings of the datasheet range, with and without droop,
+through ``signoff sim`` on a configuration that includes
+``signoff/sram.toml``, the crossings by ``--at vdd`` and ``--at temp``.
 
 .. list-table:: Offset sigma over 6 samples and its ratio to tt without droop, extracted sense_amp
    :header-rows: 1
@@ -429,14 +430,27 @@ run.
    * - ss_slow
      - 14.44, 0.872
      - not measured
+   * - ss, 1.08 V, -40 C
+     - 13.74, 0.830
+     - not measured
+   * - ff, 1.08 V, 85 C
+     - 19.11, 1.154
+     - 20.34, 1.228
+   * - ff, 1.32 V, -40 C
+     - 17.80, 1.075
+     - 19.74, 1.192
 
-ff with droop is the largest, 1.20 times tt, so the second row runs there.
-At ss_slow with droop the bench printed no offset. The one end, at +100 mV,
-read 0.43 V to 0.48 V against rails of 0.05 V and 0.98 V, since the
-amplifier and its DOUT latch did not finish a one within 1.0 ns of SE on the
-drooped supply. The tile's droop and pattern benches will meet the same slow
-read at ss_slow. The runs were made on commit 0fced84. The same six
-mismatch samples ran at every corner, so the ratios compare like with like,
+ff at 1.08 V and 85 C with droop is the largest, 1.23 times tt, ahead of ff at
+the corner's own supply with droop, 1.20. Over 40 samples the two gave
+22.36 mV on commit 6eec46a and 21.58 mV on commit c9f9f83, so the second row
+runs at the crossing. At
+ss_slow and at ss, 1.08 V and -40 C, with droop the bench printed no offset.
+At ss_slow the one end, at +100 mV, read 0.43 V to 0.48 V against rails of
+0.05 V and 0.98 V, since the amplifier and its DOUT latch did not finish a one
+within 1.0 ns of SE on the drooped supply. The tile's droop and pattern
+benches will meet the same slow read there. The corners ran on commit 0fced84
+and the crossings on commit 6eec46a, whose benches read alike. The same six
+mismatch samples ran at every condition, so the ratios compare like with like,
 though a sigma of six samples is itself uncertain by about a third.
 
 
@@ -462,7 +476,7 @@ point of chi-square with 39 degrees of freedom, and the
 script's tests hold it to that within 0.005 mV. The smaller of the tile's two
 input differentials at sense enable must reach six times the bound at every
 corner. The read bench gives the amplifier that differential (section Read
-bench), and the rows sense_net0 and sense_net1 hold it to 167 mV, six times
+bench), and the rows sense_net0 and sense_net1 hold it to 173 mV, six times
 the bound rounded up.
 
 Read bench
@@ -474,7 +488,7 @@ bit line, 38.4 fF against the bare array's 16.1 fF (Precharge-equaliser,
 section Sizing), 100 mV in 195.1 ps for the zero line and in 249.0 ps for the
 one line. The amplifier's own input pair is 20.3 fF of that load. ss_slow is the slowest corner of the array read bench, so every
 corner runs at these rates. DB falls at the zero line's rate in every read,
-which the dummy column must match. SE crosses 50% 385 ps after the lines
+which the dummy column must match. SE crosses 50% 400 ps after the lines
 start to fall, when the zero read's net reaches six times the upper bound of
 the larger offset sigma (section Upper bound of the offset), and stays high
 1.0 ns and low 1.5 ns between reads. DOUT carries 5 fF, an estimate of its wire down the tile
@@ -498,9 +512,9 @@ SE. A read whose DOUT does not cross prints no delay, which fails its row.
      - The resolve and DOUT shares of the read access, 0.4 ns each (Budget,
        section Access budget)
    * - sense_net0, sense_net1
-     - at least 167 mV
-     - Six times the upper 97.5% bound of the larger offset sigma, 27.71 mV
-       over 40 samples at ff with droop, rounded up
+     - at least 173 mV
+     - Six times the upper 97.5% bound of the larger offset sigma, 28.72 mV
+       over 40 samples at ff, 1.08 V and 85 C with droop, rounded up
 
 .. include:: sense_table.rst
 

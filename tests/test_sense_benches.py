@@ -15,8 +15,8 @@ HALF = VDD / 2
 TOLERANCE_NS = 0.004
 
 # Sense enable of the read bench at 50%, rising and falling, for its three reads in ns
-SE_RISE = (0.5195, 3.0195, 5.5195)
-SE_FALL = (1.5195, 4.0195, 6.5195)
+SE_RISE = (0.5345, 3.0345, 5.5345)
+SE_FALL = (1.5345, 4.0345, 6.5345)
 
 # Droop and bounce of the locked corners, which signoff sets as parameters, in V
 DROOP = 0.1
@@ -139,13 +139,13 @@ def test_each_net_is_taken_at_its_own_read(tmp_path, order):
 
 def test_deck_ramps_give_the_hand_nets(tmp_path):
     # The deck's own sources with its weight w: the zero read keeps (1 - w) of the zero line's
-    # fall at SE, and the one read adds w of it to the one line's fall, each over 385 ps
+    # fall at SE, and the one read adds w of it to the one line's fall, each over 400 ps
     text = deck_text("sense.sp")
     sources = [line for line in text[:text.index(".control")].splitlines() if re.match(r"v(se|bl|blb|d|db) ", line)]
     assert len(sources) == 5
     figures = read(tmp_path, [*sources, output(3.336, 5.936)])
     weight = deck_weight()
-    zero_fall, one_fall = 100 * 385 / 195.1, 100 * 385 / 249.0
+    zero_fall, one_fall = 100 * 400 / 195.1, 100 * 400 / 249.0
     print(f"read stand-in on the deck's ramps, weight {weight:g}: nets {figures['net0_mv']:.2f} and {figures['net1_mv']:.2f} mV")
     assert figures["net0_mv"] == pytest.approx((1 - weight) * zero_fall, abs=0.05)
     assert figures["net1_mv"] == pytest.approx(one_fall + weight * zero_fall, abs=0.05)
