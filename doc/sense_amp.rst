@@ -468,7 +468,7 @@ runs it after each signoff run, and ``make tables`` writes its table here.
 .. include:: offset_bound_table.rst
 
 The table comes from the signoff run of ``make test`` in ``.ci/run`` of
-commit c9f9f83 on a clean clone.
+commit 00c2322 on a clean clone.
 
 At 40 samples the bound is 1.284 times the sample sigma. By hand, 40 samples
 at 18.4 mV give 18.4 x (39 / 23.654) ^ 0.5 = 23.63 mV, with 23.654 the tabulated 2.5%
@@ -522,7 +522,7 @@ The nets equal the hand values above at every corner, because the ramps are
 the same at every corner. The tests of the bench check its measures on
 stand-in waveforms against hand values. The slowest read in the table is a
 one at ss_slow, 0.735 ns against 0.8 ns, in the signoff run of
-``make test`` in ``.ci/run`` of commit c9f9f83.
+``make test`` in ``.ci/run`` of commit 00c2322.
 
 Layout
 ======
