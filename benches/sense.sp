@@ -1,6 +1,6 @@
 Sense amplifier read of both values
 
-* The latch sense amplifier reads a zero, a one and a zero from bit-line ramps.
+* The sense amplifier reads a zero, a one and a zero from bit-line ramps.
 * The lines fall at the array's ss_slow rates, the array read bench's delay to
 * 100 mV on the bare array slowed by the tile's bit-line load over the bare
 * array's, 38.4 fF over 16.1 fF. The zero line falls 100 mV in 195.1 ps and

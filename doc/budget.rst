@@ -209,6 +209,19 @@ its load. The tile read ran at tt only. Scaled by the tile's ratio at tt,
 give it, and into the access budget's margin. A buffer on DOUT at the
 amplifier, or a lighter route, would keep the shares.
 
+The table above and these figures are of the single-latch amplifier. The
+bench ran again with ``scripts/tile_timing.py --trial tile`` on the tree
+that drew the two-stage latch, whose tile extraction holds 3,206 devices
+and 12,315 capacitors on 1,235 nodes. Every column read right, and every
+figure held to 0.096% between 10 ps and 5 ps. DOUT turned 390 ps to 448 ps
+after SE for a zero and 640 ps to 808 ps for a one, the even columns again
+the slowest, against 503 ps for a one in the sense bench at tt. Scaled the
+same way, the sense bench's 0.772 ns at ss_slow becomes about 1.24 ns, so
+the DOUT buffer is needed more than before. That run shared the machine
+with a signoff run and a step study, and its 9.08 s per simulated ns at
+10 ps is not a rate on a quiet core, so the allotment keeps the rate of
+commit 997cda9.
+
 The slice trial
 ---------------
 
@@ -416,7 +429,7 @@ plan's, since the benches are not written yet.
      - 7
      - 6
      - 442
-   * - Offset bench at ff with droop, 40 samples
+   * - Offset bench at ff, 1.08 V and 85 C, 40 samples
      - sense_amp, RC
      - 40
      - 3.2 in 9 transients
@@ -614,8 +627,17 @@ seven corners. At 385 ps, on commit 0fced84, the largest change was 0.317%,
 delay0_ns at ff. At 400 ps, on commit 6eec46a with the change that the next
 commit made, it was 0.268%, delay0_ns at ff, with 0.074% at tt and 0.137% at
 ss_slow, and the deck took 3.7 core seconds against 15.2 at 2 ps. A step of
-30 ps held too, at 0.956% at ff. The offset bench runs twice in the finished run, at tt and at ff with
-droop, so its cut counts twice there.
+30 ps held too, at 0.956% at ff. The offset bench runs twice in the finished run, at tt and at ff,
+1.08 V and 85 C, so its cut counts twice there.
+
+Both steps were checked again when the cell became the two-stage latch, on
+the tree that drew it, with ``scripts/step_study.py`` against the same decks
+at a finer step in ``build/step_ref``. The read bench's 20 ps held every
+figure within 0.617% of 2 ps at all seven corners, delay0_ns at ff, with
+0.445% at tt and 0.041% at ss_slow. The offset bench's 5 ps gave the same
+40-sample sigma at tt as 1 ps, 8.3312 mV, with no sign changed. Its 40
+samples took 351.6 core seconds at 5 ps and 1,195.2 at 1 ps, with three runs
+at a time beside other runs.
 
 The bench with a single figure shows no figure name. The leakage rows read
 the operating point, not the transient, which only cross-checks them, so no

@@ -40,7 +40,7 @@ Sense stack
 ===========
 
 ``SenseStack`` in ``capsa/cells/sense_stack.py`` holds the two sense
-amplifiers of a mirrored column pair, 6.26 um wide and 60.43 um tall. The
+amplifiers of a mirrored column pair, 6.26 um wide and 79.93 um tall. The
 upper amplifier reads the even column as drawn. The lower one is mirrored
 about the pair's centre, so that its inputs fall on the odd column's bit
 lines. Every bit line enters at the top edge and leaves at the bottom edge on

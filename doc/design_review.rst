@@ -339,13 +339,14 @@ tile, Benches, Own checks beyond signoff and Corners and budgets.
        tests. The offset bench and the read bench's net inputs, which are
        built.
      - 6, 9, 10
-     - Partly built. The offset bench gives a sigma of 18.38 mV on the
-       extracted sense_amp over 40 samples (signoff run of make test). At the read bench's sense enable,
-       when BLB has fallen 100 mV in a one read, the weighted nets are
-       108.5 mV for a zero and 119.1 mV for a one, 5.9 and 6.5 sigmas, so the
-       tile must fire sense enable when BLB has fallen at least 102 mV (Sense
-       amplifier, section Offset). The access bench and the sense-margin
-       check are not built yet.
+     - Partly built. The offset bench gives a sigma of 8.33 mV at tt and
+       11.28 mV at ff, 1.08 V and 85 C on the extracted two-stage sense_amp
+       over 40 samples (signoff run of make test on the tree that drew it).
+       The read bench's nets at sense enable, 174.3 mV for a zero and
+       191.4 mV for a one, are 12.0 and 13.2 times the upper bound of the
+       larger sigma, 14.48 mV (Sense amplifier, section Upper bound of the
+       offset). The access bench and the sense-margin check are not built
+       yet.
    * - 15
      - A 20 ns pattern can't hold six reads of up to 2.5 ns with six writes
        and a supply ramp at ss_slow, and the trimmed-array fallback moved
@@ -596,19 +597,21 @@ Review of the read path and budgets
      - The sense-margin check uses the upper 97.5% chi-square bound of the
        sampled sigma, about 142 mV of differential at 18.4 mV. The offset
        bench runs a second 40-sample run and the check takes the larger
-       sigma. Finding 29 moves that run to ff with droop. A run of about
+       sigma. Finding 29 moves that run to the condition of the largest
+       offset, ff at 1.08 V and 85 C. A run of about
        1,000 samples is recorded in doc/.
-     - The offset bench at tt and at ff with droop, the record of the long
-       run, and the sense-margin check.
+     - The offset bench at tt and at ff, 1.08 V and 85 C, the record of the
+       long run, and the sense-margin check.
      - 9, 10
-     - Partly built. The offset bench runs at tt and at ff with droop on
-       the extracted sense_amp, and ``scripts/offset_bound.py`` writes the
-       bound of the larger sigma after each signoff run (Sense amplifier
-       guide, sections Offset under droop and Upper bound of the offset).
-       The read bench gives six times that bound at sense enable, and
-       sense_net0 and sense_net1 hold it. The 1,000-sample run at tt gave
-       21.55 mV, inside the bound (section A longer run). The tile's
-       sense-margin check is not built yet.
+     - Partly built. The offset bench runs at tt and at ff, 1.08 V and
+       85 C on the extracted sense_amp, and ``scripts/offset_bound.py``
+       writes the bound of the larger sigma after each signoff run (Sense
+       amplifier guide, sections Offset under droop and Upper bound of the
+       offset). On the two-stage cell the larger sigma is 11.28 mV, its
+       bound 14.48 mV and six times it 86.9 mV. The read bench gives 174.3 mV
+       at sense enable, and sense_net0 and sense_net1 hold it to 173 mV, six
+       times the single latch's bound. The 1,000-sample run at tt is in
+       section A longer run. The tile's sense-margin check is not built yet.
    * - 28
      - The pattern's clock period came from the access time alone. At fs the
        PMOS precharge is slowest, so a short CLK low leaves the timing line
@@ -647,18 +650,19 @@ Review of the floor-plan-first order and the changed read path
        with droop. A tile giving 150 mV at ff then passes a 141.6 mV bound
        while it holds only about 5.0 bounded sigmas there.
      - medium
-     - The second 40-sample offset run is at ff with droop and bounce, and
-       the check takes the larger sigma of tt and of that run at every
-       corner and crossing.
-     - The offset bench at tt and at ff with droop, and the sense-margin
-       check.
+     - The second 40-sample offset run is at the condition of the largest
+       offset, and the check takes the larger sigma of tt and of that run at
+       every corner and crossing.
+     - The offset bench at tt and at ff, 1.08 V and 85 C, and the
+       sense-margin check.
      - 9, 10
-     - Partly built. A six-sample study at every corner and crossing, with
-       and without droop, found ff at 1.08 V and 85 C with droop the
-       largest, 1.23 times tt, ahead of ff with droop at 1.20 (Sense
-       amplifier guide, section Offset under droop). The offset bench runs
-       at tt and at that crossing with droop. The tile's check is not built
-       yet.
+     - Partly built. A six-sample study of the drawn two-stage cell at
+       every corner and crossing, with and without droop, found ff at 1.08 V
+       and 85 C the largest, 1.20 times tt without droop and 1.17 with it,
+       and over 40 samples that crossing gave 11.28 mV without droop and
+       11.00 mV with it (Sense amplifier guide, section Offset under droop).
+       The second offset row, offset_sigma_ff_hot, runs at that crossing
+       without droop. The tile's check is not built yet.
    * - 30
      - CLK low was measured with the word line off before precharge starts,
        as the precharge bench does. In the tile the word line stays up

@@ -3,26 +3,34 @@ Sense amplifier
 =================
 
 ``SenseAmp`` in ``capsa/cells/sense_amp.py`` reads one column. It is a
-clocked latch with two NMOS input pairs on one tail, as in section III of
-"Low-Leakage Asymmetric-Cell SRAM". One pair weighs BL against BLB and the
-other, narrower, pair weighs the dummy column's lines D and DB with reversed
-connection. The amplifier sits inside a substrate guard ring, and a latch
-outside the ring holds its decision on DOUT until the next read. The cell is
-two columns wide, so two amplifiers stacked serve a mirrored pair of columns.
-``SenseStack`` stacks them (Column periphery, section Sense stack).
+two-stage latch. In the first stage two NMOS input pairs on one tail, as in
+section III of "Low-Leakage Asymmetric-Cell SRAM", discharge the nodes X and
+Y. One pair weighs BL against BLB and the other, narrower, pair weighs the
+dummy column's lines D and DB with reversed connection. In the second stage
+a cross-coupled latch resolves P against Q, each node held low by a release
+NMOS whose gate is X or Y, so that the latch sees the first stage's
+amplified difference and its own offset divides by that gain. The amplifier
+sits inside a substrate guard ring, and a latch outside the ring holds its
+decision on DOUT until the next read. The cell is two columns wide, so two
+amplifiers stacked serve a mirrored pair of columns. ``SenseStack`` stacks
+them (Column periphery, section Sense stack).
 
 Operation
 =========
 
-While SE is low, four PMOS resets hold the latch nodes A and B and the input
-pairs' drains X and Y at VDD, and the tail is off. The DOUT latch holds its
-value, because A and B both stand high.
+While SE is low, two PMOS resets hold X and Y at VDD and the tail is off.
+X and Y hold both release NMOS on, so P and Q stand low, and the latch's
+PMOS switch is off, since the SE inverter holds its gate SEB high. The
+output inverters hold A and B high, and the DOUT latch keeps its value.
 
-When SE rises, the tail conducts and the two pairs discharge X and Y. The side
-whose gates stand higher discharges its node first. The cross-coupled NMOS on
-X and Y and the cross-coupled PMOS then pull that side's latch node to VSS
-and hold the other at VDD. A falls when BL stands above BLB, in a read of a
-one, and sets DOUT to 1. B falls in a read of a zero and clears DOUT to 0.
+When SE rises, the tail conducts and the two pairs discharge X and Y. The
+side whose gates stand higher discharges its node faster. One inverter
+later SEB falls and the switch feeds the latch's PMOS from T2, so P and Q
+rise against their release NMOS. The side whose X or Y has fallen further
+holds its node the more weakly, rises first, and the cross-coupled pair
+takes it to VDD and the other node back to VSS. P rises when BL stands
+above BLB, in a read of a one, so A falls and sets DOUT to 1. Q rises in a
+read of a zero, so B falls and clears DOUT to 0.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -37,7 +45,7 @@ one, and sets DOUT to 1. B falls in a read of a zero and clears DOUT to 0.
      - Metal3 lines across the full width
      - Reference lines of the dummy column, shared by every amplifier
    * - SE
-     - Metal3 line across the full width
+     - Metal3 line across the full width, over the ring's bottom side
      - Sense enable, high to read, shared by every amplifier
    * - DOUT
      - Metal3, at the bottom edge
@@ -64,7 +72,7 @@ Schematic
      - T
      - SE
      - VSS
-     - 2 fingers of 0.5 / 0.3
+     - 2 fingers of 0.25 / 0.3
    * - XINPUT, half A and half B
      - X, Y
      - BL, BLB
@@ -77,34 +85,63 @@ Schematic
      - T
      - MatchedPair, each half 4 fingers of 0.15 / 0.4, ABBA, one dummy at
        each end
-   * - XLATCHNA, XLATCHNB
-     - A, B
-     - B, A
+   * - XRESETX, XRESETY
      - X, Y
-     - 1.0 / 0.2
-   * - XLATCHPA, XLATCHPB
-     - A, B
-     - B, A
-     - VDD
-     - 0.5 / 0.2
-   * - XRESETA, XRESETB, XRESETX, XRESETY
-     - A, B, X, Y
      - SE
      - VDD
-     - 0.5 / 0.2
+     - 0.5 / 0.13
+   * - XENABLEP, XENABLEN
+     - SEB
+     - SE
+     - VDD, VSS
+     - 0.5 / 0.13, the SE inverter
+   * - XSWITCH
+     - T2
+     - SEB
+     - VDD
+     - 2 fingers of 3.0 / 0.13
+   * - XRELEASEP, XRELEASEQ
+     - P, Q
+     - X, Y
+     - VSS
+     - 2.0 / 0.4
+   * - XLATCHPP, XLATCHPQ
+     - P, Q
+     - Q, P
+     - T2
+     - 2 fingers of 1.5 / 0.2 each, interleaved on one diffusion
+   * - XLATCHNP, XLATCHNQ
+     - P, Q
+     - Q, P
+     - VSS
+     - 1.0 / 0.2
+   * - XOUTPA, XOUTNA, XOUTPB, XOUTNB
+     - A, B
+     - P, Q
+     - VDD, VSS
+     - 0.5 / 0.13, the output inverters
    * - XDOUT, twelve fingers
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0.5 / 0.13. Two inverters make S = NOT A and R = NOT B, and a NOR
        latch makes QB = NOR(S, DOUT) and DOUT = NOR(QB, R).
 
-The inverters give A and B one equal load each, whatever the latch holds. A
-NAND latch driven by A and B straight, which an earlier draft used, loads
-them by its state. Scratch runs of the offset bench on that draft's schematic
-at tt, not kept in the project, found a decision that followed the stored
-value: after a zero the amplifier needed BL 58.4 mV above BLB to read a one,
-and after a one it needed BLB 57.1 mV above BL to read a zero.
+The release NMOS are long, and the latch PMOS wide, so that P and Q part
+while X and Y still stand near 0.9 V, where the pairs still amplify. The
+tail is weak for the same reason: it lets X and Y integrate the input for
+longer before the latch fires. The schematic screen gave 8.19 mV at tt with
+this tail against 9.61 mV with a tail of twice the width (section Attempts
+to lower the offset).
+
+The output inverters give P and Q one equal load each, and the DOUT latch's
+own inverters do the same for A and B, whatever the latch holds. A NAND
+latch driven by the first latch's nodes straight, which an earlier draft
+used, loads them by its state. Scratch runs of the offset bench on that
+draft's schematic at tt, not kept in the project, found a decision that
+followed the stored value: after a zero the amplifier needed BL 58.4 mV
+above BLB to read a one, and after a one it needed BLB 57.1 mV above BL to
+read a zero.
 
 Weighting of the reference pair
 ===============================
@@ -139,7 +176,8 @@ Offset
 
 ``benches/offset.sp`` holds BL and BLB 50 mV below VDD on average, D and DB at
 VDD, and bisects the difference BL less BLB from -100 mV to +100 mV in 7
-steps, to 1.56 mV, under a tenth of the sigma. Each step first reads a zero,
+steps, to 1.56 mV. An error spread evenly over that interval adds 0.45 mV
+in quadrature, which moves a sigma of 8.3 mV by 0.15%. Each step first reads a zero,
 so that every step starts from the same DOUT, then leaves SE low for 1.5 ns,
 the CLK-low time of the cycle budget, and reads DOUT 1.0 ns after SE rises. It
 prints offset_mv, the difference at which DOUT turns to a one. A positive
@@ -147,25 +185,34 @@ offset means that BL must stand that much above BLB to read a one after a
 zero. The range of 100 mV each way holds more than five sigmas, so no sample
 of the 40 falls outside it. The step count, the read time and the bench's 5 ps
 time step come from the step study (Budget guide, section Time steps of the
-benches). Signoff runs it on the extracted cell over the 40 mismatch samples
-of the locked row offset_sigma, whose stretch bound is 10 mV.
+benches), which held the 5 ps step again on the two-stage cell. Signoff runs
+it on the extracted cell over the 40 mismatch samples of the locked row
+offset_sigma, whose stretch bound is 10 mV.
 
 .. figure:: offset_histogram.png
 
    Offsets of the 40 samples, from the offset runs of ``signoff run
    signoff/sram.toml`` in ``make test``, drawn by ``make tables``
 
-.. list-table:: Offset over the 40 samples at tt, extracted cell, signoff run of make test in .ci/run of commit 334d48e
+.. list-table:: Offset over the 40 samples, extracted two-stage cell, signoff run of make test on the tree that drew it
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - Sigma, offset_sigma
-     - 18.33 mV, against at most 10 mV (stretch row, missed)
+     - At tt, offset_sigma
+     - At ff, 1.08 V and 85 C, offset_sigma_ff_hot
+   * - Sigma
+     - 8.33 mV, against at most 10 mV (stretch row, met)
+     - 11.28 mV, against at most 10 mV (stretch row, missed)
    * - Mean
-     - -2.97 mV
+     - -1.84 mV
+     - -2.27 mV
    * - Least and greatest
-     - -39.84 mV (sample 16) and +33.59 mV (sample 12)
+     - -27.34 mV (sample 17) and +10.16 mV (sample 4)
+     - -35.16 mV (sample 17) and +16.41 mV (sample 13)
+
+The single latch that the cell had before gave 18.33 mV at tt, with a mean
+of -2.97 mV, in the signoff run of ``make test`` in ``.ci/run`` of commit
+334d48e.
 
 ``scripts/offset_histogram.py`` draws the histogram from signoff's own runs
 and fails when its sigma differs from signoff's figure by more than
@@ -180,12 +227,22 @@ total gate area. The bit-line pair's halves of 4 um by 0.4 um differ by
 4.36 mV, and the reference pair's halves of 0.6 um by 0.4 um by 11.26 mV,
 which counts 1.69 mV at the weight of 0.15. The two pairs give 4.68 mV.
 
-The pairs are not what sets the offset. Scratch runs of the offset bench on
-the schematic at tt, 20 seeds each, with the kit's mismatch switched off
-(mm_ok=0) on every device outside one group, gave these sigmas. Their script
-is not in the project.
+In the two-stage latch the pairs set about half of the offset. Runs of the
+offset bench on the screened two-stage schematic at tt, with the kit's
+mismatch on one group of devices at a time, gave 4.29 mV for the input
+pairs, against their estimate of 4.68 mV, 4.02 mV for the latch PMOS,
+2.96 mV for the release NMOS and 0.74 mV for the latch NMOS (section
+Attempts to lower the offset). The release NMOS pair's own Pelgrom figure is
+6.17 mV, 3.9 mV um over the square root of 2.0 um by 0.4 um, times the
+square root of 2, so the first stage passes the release pair's error to the
+input divided by about 2.1.
 
-.. list-table:: Offset sigma by group of devices with mismatch, schematic at tt, 20 seeds
+The single latch that the cell drew before was set by its latch NMOS.
+Scratch runs of the offset bench on its schematic at tt, 20 seeds each, with
+the kit's mismatch switched off (mm_ok=0) on every device outside one group,
+gave these sigmas. Their script is not in the project.
+
+.. list-table:: Offset sigma of the single latch by group of devices with mismatch, schematic at tt, 20 seeds
    :header-rows: 1
 
    * - Group
@@ -217,9 +274,8 @@ since a wider latch NMOS carries a larger current error for its smaller
 threshold spread. A longer input pair, 0.8 um, gave 12.3 mV over those 12
 seeds but read a one wrong at ss_slow within the bench's 1.0 ns of sense
 enable. Over 40 samples the same pair gave 19.73 mV on the schematic against
-21.94 mV for the drawn sizes, and read every value right (section Attempts
-to lower the offset), so the 12-seed figure does not stand. The stretch row
-stays open, with its figure, in signoff/pending.
+21.94 mV for the single latch's sizes, and read every value right (section
+Attempts to lower the offset), so the 12-seed figure does not stand.
 
 A longer run
 ------------
@@ -256,8 +312,9 @@ Each attempt was screened on the schematic with the offset bench over its 40
 samples at tt and at ff with droop, and with the read bench at every corner,
 through ``signoff sim`` with signoff's own seeds on scratch configurations
 outside CI. An attempt counts only if every read row holds at every corner.
-The drawn sizes ran the same way as the reference. On the schematic they
-give 21.94 mV at tt, against 18.33 mV on the extracted cell, so the rows
+The single latch that the cell then drew ran the same way as the reference.
+On the schematic it gave 21.94 mV at tt, against 18.33 mV on the extracted
+cell, so the rows
 compare with each other and not with the extracted figure. The Pelgrom
 column is 3.9 mV um over the square root of W L, times the square root of 2,
 for the latch NMOS pair alone. The runs used the benches of commit 0fced84.
@@ -272,7 +329,7 @@ for the latch NMOS pair alone. The runs used the benches of commit 0fced84.
      - Sigma at ff with droop
      - Pelgrom, latch NMOS pair
      - Slowest read at ss_slow, ns
-   * - Drawn sizes
+   * - Single latch as drawn then
      - none
      - fits
      - 21.94
@@ -358,7 +415,7 @@ droop_on=0`` gave its 7.71 mV again on commit bf24814.
      - Sigma at ff with droop
      - Slowest read at ss_slow, ns
      - Devices
-   * - Drawn sizes
+   * - Single latch as drawn then
      - 21.94
      - 26.82
      - 0.620
@@ -378,80 +435,123 @@ is about 2.1. Two tries with a StrongARM second stage failed a read at
 ss_slow or let the pairs fall into triode before the latch fired. The runs
 were made on commits 0fced84 to d6a6c72, whose benches are the same.
 
-The two-stage latch is the best of the three attempts, and it is the one to
-draw. Its layout keeps the pairs and the DOUT latch, folds and interleaves
-the two 3 um latch PMOS, which set 4 mV of the 7.7, places the release NMOS
-in common centroid, and adds the SE inverter and the two output inverters.
-The extracted read at ss_slow must then be checked, since the drawn cell's
-read is 0.115 ns slower extracted than on its schematic. It is not drawn
-yet, so the stretch row stays open with the drawn cell's figure.
+The two-stage latch is the best of the three attempts, and the cell now
+draws it (section Layout). Drawing it set four sizes, and the schematic
+screen ran again at the drawn sizes on the tree that drew them. The tail
+keeps the single latch's two fingers at half their width, 0.25 / 0.3 um
+each, which is the screened tail's 0.5 um. The resets take the logic length
+of 0.13 um, the switch two fingers of 3 um, and each latch PMOS two fingers
+of 1.5 um. The same sizes with the single latch's tail of twice the width
+gave 9.61 mV and a faster read, so the cell keeps the weaker tail.
 
+.. list-table:: Two-stage latch at the drawn sizes, 40 samples, sigma in mV
+   :header-rows: 1
+
+   * - Netlist
+     - Sigma at tt
+     - Sigma at ff, 1.08 V and 85 C
+     - Slowest read at ss_slow, ns
+   * - Schematic, tail of 2 x 0.5 um
+     - 9.61
+     - not run
+     - 0.574
+   * - Schematic, drawn tail of 2 x 0.25 um
+     - 8.19
+     - not run
+     - 0.631
+   * - Extracted cell, first layout
+     - 6.85, mean +8.98
+     - not run
+     - 0.796
+   * - Extracted cell as drawn
+     - 8.33, mean -1.84
+     - 11.28
+     - 0.772
+
+The first layout put P's drains on the latch's two end columns and Q's on
+its middle one, and ran P through longer risers. Its extraction gave P
+7.44 fF of wiring against 5.33 fF on Q, and the mean offset came out at
++8.98 mV, a systematic offset as large as the sigma. The cell as drawn
+mirrors the latch about its middle T2 column (section Layout), which brings
+P and Q to 4.77 fF and 4.92 fF and the mean to -1.84 mV. Its sigma at tt
+meets the stretch bound, and its sigma at ff, 1.08 V and 85 C misses it.
+The first layout's figures come from ``signoff sim`` runs on its tree, which
+was not committed, and those of the cell as drawn from the signoff run of
+``make test``. Extracted, the read at ss_slow is 0.141 ns slower than on the
+schematic, and the row's 0.8 ns still holds it by 28 ps. The release NMOS sit
+side by side under their own nodes, mirrored about the latch's middle, and
+not in common centroid, since each must lie under its node's riser.
 
 Offset under droop
 ------------------
 
 Signoff runs the offset bench a second time over its 40 samples at ff,
-1.08 V and 85 C, with the corner's droop of 100 mV on VDD and bounce of
-50 mV on VSS applied as SE rises for each step's read, in the row
-offset_sigma_ff_droop. The bench's
-parameter droop_on, which that row sets to 1, switches the step on. The
-bench reads its ends and splits each step against the rails as they stand at
-the read.
+1.08 V and 85 C, in the row offset_sigma_ff_hot, the condition of the
+corners and crossings where the drawn cell's offset came out largest. The
+bench's parameter droop_on applies the corner's droop of 100 mV on VDD and
+bounce of 50 mV on VSS as SE rises for each step's read. The bench reads its
+ends and splits each step against the rails as they stand at the read.
 
 A scratch study outside CI ran the bench over 6 samples at every corner and
 at the three crossings of the datasheet range, with and without droop,
-through ``signoff sim`` on a configuration that includes
-``signoff/sram.toml``, the crossings by ``--at vdd`` and ``--at temp``.
+through ``signoff sim`` on a configuration that lists the drawn cell and the
+offset bench, the crossings by ``--at vdd`` and ``--at temp``. It ran on the
+tree that drew the two-stage latch, with the same six samples at every
+condition.
 
-.. list-table:: Offset sigma over 6 samples and its ratio to tt without droop, extracted sense_amp
+.. list-table:: Offset sigma over 6 samples and its ratio to tt without droop, extracted two-stage sense_amp
    :header-rows: 1
 
    * - Corner
      - Without droop, mV and ratio
      - With droop, mV and ratio
    * - tt
-     - 16.56, 1.000
-     - 17.61, 1.064
+     - 7.57, 1.000
+     - 7.74, 1.023
    * - ff
-     - 18.21, 1.100
-     - 19.92, 1.203
+     - 8.65, 1.143
+     - 8.52, 1.126
    * - ss
-     - 14.71, 0.889
-     - 14.23, 0.860
+     - 7.15, 0.945
+     - not measured
    * - fs
-     - 17.71, 1.069
-     - 18.16, 1.097
+     - 8.41, 1.111
+     - 8.25, 1.090
    * - sf
-     - 15.03, 0.908
-     - 16.04, 0.969
+     - 7.31, 0.966
+     - 7.15, 0.945
    * - tt_hot
-     - 16.47, 0.994
-     - 17.61, 1.064
+     - 8.37, 1.106
+     - 7.89, 1.042
    * - ss_slow
-     - 14.44, 0.872
+     - not measured
      - not measured
    * - ss, 1.08 V, -40 C
-     - 13.74, 0.830
+     - 7.03, 0.929
      - not measured
    * - ff, 1.08 V, 85 C
-     - 19.11, 1.154
-     - 20.34, 1.228
+     - 9.08, 1.200
+     - 8.88, 1.173
    * - ff, 1.32 V, -40 C
-     - 17.80, 1.075
-     - 19.74, 1.192
+     - 7.62, 1.006
+     - 8.25, 1.090
 
-ff at 1.08 V and 85 C with droop is the largest, 1.23 times tt, ahead of ff at
-the corner's own supply with droop, 1.20. Over 40 samples the two gave
-22.36 mV on commit 6eec46a and 21.58 mV on commit c9f9f83, so the second row
-runs at the crossing. At
-ss_slow and at ss, 1.08 V and -40 C, with droop the bench printed no offset.
-At ss_slow the one end, at +100 mV, read 0.43 V to 0.48 V against rails of
-0.05 V and 0.98 V, since the amplifier and its DOUT latch did not finish a one
-within 1.0 ns of SE on the drooped supply. The tile's droop and pattern
-benches will meet the same slow read there. The corners ran on commit 0fced84
-and the crossings on commit 6eec46a, whose benches read alike. The same six
-mismatch samples ran at every condition, so the ratios compare like with like,
-though a sigma of six samples is itself uncertain by about a third.
+ff at 1.08 V and 85 C is the largest, 1.20 times tt without droop and 1.17
+with it. Over 40 samples the same crossing gave 11.28 mV without droop and
+11.00 mV with it, so droop no longer raises the drawn cell's offset by more
+than the spread of the runs, and the second row runs at the crossing without
+droop. The single latch that the cell had before was 1.23 times tt at this
+crossing with droop and 1.15 without, since its latch NMOS decided straight
+on the drooped rails.
+
+Where the table says not measured, the bench printed no offset, because the
+end at +100 mV did not give a clean one within 1.0 ns of SE. At ss_slow
+without droop DOUT stood at 0.94 V against a rail of 1.08 V, past half the
+swing but short of the 90% that the bench asks for. The read bench's nets of
+174 mV and more resolve within the row's 0.8 ns at ss_slow (section Read
+bench), and the tile gives at least those nets. The tile's droop and pattern
+benches will meet the slow corners with droop, where the single latch also
+left its ends short at ss_slow and at ss, 1.08 V and -40 C.
 
 
 Upper bound of the offset
@@ -467,8 +567,8 @@ runs it after each signoff run, and ``make tables`` writes its table here.
 
 .. include:: offset_bound_table.rst
 
-The table comes from the signoff run of ``make test`` in ``.ci/run`` of
-commit 00c2322 on a clean clone.
+The table comes from the signoff run of ``make test`` on the tree that drew
+the two-stage latch.
 
 At 40 samples the bound is 1.284 times the sample sigma. By hand, 40 samples
 at 18.4 mV give 18.4 x (39 / 23.654) ^ 0.5 = 23.63 mV, with 23.654 the tabulated 2.5%
@@ -476,8 +576,12 @@ point of chi-square with 39 degrees of freedom, and the
 script's tests hold it to that within 0.005 mV. The smaller of the tile's two
 input differentials at sense enable must reach six times the bound at every
 corner. The read bench gives the amplifier that differential (section Read
-bench), and the rows sense_net0 and sense_net1 hold it to 173 mV, six times
-the bound rounded up.
+bench), and the rows sense_net0 and sense_net1 hold it to 173 mV. That was six
+times the bound of the single latch, 28.72 mV at ff, 1.08 V and 85 C with
+droop, rounded up. The two-stage latch's bound asks for 86.9 mV, and the
+rows stay at 173 mV, since a row is only ever tightened. The tile's timing
+line may therefore fire earlier than the rows ask once the access bench
+holds the tile's own margin.
 
 Read bench
 ==========
@@ -513,58 +617,97 @@ SE. A read whose DOUT does not cross prints no delay, which fails its row.
        section Access budget)
    * - sense_net0, sense_net1
      - at least 173 mV
-     - Six times the upper 97.5% bound of the larger offset sigma, 28.72 mV
-       over 40 samples at ff, 1.08 V and 85 C with droop, rounded up
+     - Six times the upper 97.5% bound of the single latch's larger offset
+       sigma, 28.72 mV over 40 samples at ff, 1.08 V and 85 C with droop,
+       rounded up, which is twice what the two-stage latch asks
 
 .. include:: sense_table.rst
 
 The nets equal the hand values above at every corner, because the ramps are
 the same at every corner. The tests of the bench check its measures on
 stand-in waveforms against hand values. The slowest read in the table is a
-one at ss_slow, 0.735 ns against 0.8 ns, in the signoff run of
-``make test`` in ``.ci/run`` of commit 00c2322.
+one at ss_slow, 0.772 ns against 0.8 ns, in the signoff run of
+``make test`` on the tree that drew the two-stage latch. The single latch
+read it in 0.735 ns in the signoff run of commit 00c2322. The read bench's
+20 ps step held every figure within 0.617% of a 2 ps run of the same deck
+at every corner on the two-stage cell (Budget guide, section Time steps of
+the benches).
 
 Layout
 ======
 
 .. figure:: sense_amp.png
 
-   The amplifier, 6.26 um by 28.3 um, drawn by ``make pictures``
+   The amplifier, 6.26 um by 38.065 um, drawn by ``make pictures``
 
 From the bottom edge up, the cell holds the VDD rail, the DOUT latch, the
-ring's bottom side and, inside the ring, the latch's well tie, the SE poly
-bar, the PMOS row of latch and resets, the two latch NMOS, the tail, the
-reference pair and the bit-line pair.
+ring's bottom side with the SE line over it and, inside the ring, the
+second stage, the tail, the reference pair and the bit-line pair. The
+second stage stands in five rows, each diffusion placed with its channel-side
+Activ edge on its row's edge.
 
-* The two pairs stand upright on one centre line, so that their source line T
-  and drain lines X and Y run straight through both on Metal2. Each gate pad
-  leaves sideways on Metal1 to a via. BL comes down to its via on Metal2 at
-  its column position, and BLB steps out to its via above the pair. D and DB
-  rise to their Metal3 lines at the reference pair's height.
+.. list-table:: Rows of the second stage, from the ring's bottom side up
+   :header-rows: 1
+
+   * - Row
+     - Diffusions, left to right
+     - Channel above it
+   * - NMOS of the inverters
+     - SE inverter (VSS, SEB), output inverters (A, VSS, B)
+     - Levels SE, Q, P and SEB
+   * - PMOS of the inverters
+     - switch (VDD, T2, VDD), SE inverter (VDD, SEB), output inverters
+       (A, VDD, B)
+     - The well tie, then the Metal1 bar that joins the latch's T2 columns
+   * - Latch PMOS
+     - latch (T2, P, T2, Q, T2) with the gates Q, Q, P, P, and the resets
+       (X, VDD, Y)
+     - Levels P and SE, then Q
+   * - Latch NMOS
+     - (P, VSS, Q) under the latch's two middle gates
+     - The VSS strap across the ring
+   * - Release NMOS
+     - (VSS, P) under P and (Q, VSS) under Q
+     - Levels X and Y, then the tail
+
+* The latch is mirrored about its middle T2 column, so P and Q each drain
+  one inner column, and one Metal3 riser joins each node's latch PMOS,
+  latch NMOS and release drains and carries it down to the output
+  inverters' gates. Each gate pair of the latch meets in a poly bar whose
+  contact lies under the other node's riser, so both nodes carry the same
+  wiring. The line that takes Q to its output inverter runs on past Q's
+  riser to the length of P's line. The extracted cell holds 4.77 fF of
+  wiring on P and 4.92 fF on Q, from a ``signoff sim`` of the read bench on
+  the tree of this change.
+* The two pairs stand upright on one centre line, so that their source line
+  T and drain lines X and Y run straight through both on Metal2 down to the
+  levels X and Y. Each gate pad leaves sideways on Metal1 to a via. BL comes
+  down to its via on Metal2 at its column position, and BLB steps out to its
+  via above the pair. D and DB rise to their Metal3 lines at the reference
+  pair's height.
 * The tail stands upright under the pairs. Its drain takes T from the pairs'
   line, its sources run left into the ring, and its gates meet in a bar that
-  a Metal3 riser joins to the SE line.
-* The PMOS row holds, left to right, the columns X, VDD, A, VDD, B, VDD and Y,
-  with the gates SE, B, SE, SE, A and SE. The gates B and A run on up as the
-  gates of the two latch NMOS. The four SE gates run down into a poly bar
-  contacted right of the row. The row and the well tie share one NWell,
-  NW.f clear of the ring.
-* X and Y turn off the pairs' lines above the latch NMOS to their sources,
-  and Metal3 joins them to the outer PMOS columns. A and B rise on Metal3
-  from the PMOS row to the NMOS drains, cross on Metal2 levels to the other
-  side's gates, and run down over the ring to the DOUT latch.
-* The DOUT latch is two pieces of three fingers, left S = NOT A and
-  QB = NOR(S, DOUT), right DOUT = NOR(QB, R) and R = NOT B. Each output rises
-  on Metal3 from its columns to a Metal2 level that reaches its gate.
+  a Metal3 riser at the left joins to the SE line. A second riser at the
+  right takes SE to the SE inverter's level and to the resets' gate bar.
+* The switch's T2 runs on Metal2 to the latch's middle column and up across
+  the tie to the T2 bar. Both PMOS rows and the tie share one NWell, NW.f
+  clear of the ring.
+* A and B run down on Metal2 over the ring to the DOUT latch, which is two
+  pieces of three fingers, left S = NOT A and QB = NOR(S, DOUT), right
+  DOUT = NOR(QB, R) and R = NOT B. Each output rises on Metal3 from its
+  columns to a Metal2 level that reaches its gate.
 
-The right half of the ring beside the pairs is free, about 2.7 um by 17 um.
-The tile may use it for its decap.
+The right part of the ring beside the pairs is free, about 2.7 um by 17 um.
+The tile may use it for its decap. The cell is 9.75 um taller than the
+single latch it replaced, mostly for the switch's 3 um row and the two
+extra channels, and the free part beside the pairs does not take a row of
+the second stage, whose rows need the ring's full width.
 
 The ring is a GuardRing of 0.3 um round an inner box of 5.29 um by
-23.885 um. ``make test`` runs the guard-ring continuity check on it after
-signoff, and the fault guard_ring_broken cuts a 300 nm gap in the ring's right
-side in a copy. Signoff's faults check runs the continuity check on that
-copy, which must print "Activ is open".
+33.625 um. ``make test`` runs the guard-ring continuity check on it after
+signoff, and the fault guard_ring_broken cuts a 300 nm gap in the ring's
+right side in a copy. Signoff's faults check runs the continuity check on
+that copy, which must print "Activ is open".
 
 Figures and their runs
 ======================

@@ -145,32 +145,32 @@ column, column 16.
      - Place
      - Size
    * - Row decoder
-     - x 0, y 29.60 um
+     - x 0, y 49.10 um
      - 27.695 um by 96.15 um
    * - Array, 16 rows by 17 columns
-     - x 27.695 um, y 80.00 um
+     - x 27.695 um, y 99.50 um
      - 53.21 um by 45.75 um
    * - Write drivers, one per data column
      - y 0
      - 3.13 um by 17.36 um each
    * - Sense stacks, one per column pair
      - y 17.36 um
-     - 6.26 um by 60.43 um each
+     - 6.26 um by 79.93 um each
    * - Precharge-equalisers, one per data column
-     - y 77.79 um
+     - y 97.29 um
      - 3.13 um by 2.21 um each
    * - Control slot
      - x 0, y 0
-     - 27.695 um by 29.60 um
+     - 27.695 um by 49.10 um
    * - Dummy-column slot
      - x 77.775 um, y 0
-     - 9.39 um by 80.00 um
+     - 9.39 um by 99.50 um
    * - Decap area
-     - x 80.905 um, y 80.00 um
+     - x 80.905 um, y 99.50 um
      - 6.26 um by 45.75 um
 
-The floor plan is 87.165 um wide and 125.75 um tall, 10,961 um2, or
-42.8 um2 for each of its 256 bits. The kit's own single-port SRAM macros
+The floor plan is 87.165 um wide and 145.25 um tall, 12,661 um2, or
+49.5 um2 for each of its 256 bits. The kit's own single-port SRAM macros
 give, from their datasheets, 8.57 um2 a bit for the smallest, 256 words of
 8 bits, and 3.59 um2 a bit for the largest, 8,192 words of 32 bits. A tile
 of 256 bits spends most of its area on the periphery of its 16 columns and
@@ -185,8 +185,8 @@ on the decoder, where a macro of thousands of bits shares them.
      - um2 a bit
    * - sram16 floor plan
      - 256
-     - 10,961
-     - 42.8
+     - 12,661
+     - 49.5
    * - RM_IHPSG13_1P_256x8_c3_bm_bist
      - 2,048
      - 17,546.88
@@ -216,19 +216,19 @@ that it must meet. ``Tile.slots()`` gives both.
    * - Slot
      - Holds
      - Must meet
-   * - Control, 27.695 um by 29.60 um under the decoder
+   * - Control, 27.695 um by 49.10 um under the decoder
      - The CLK buffer, the WE register, the precharge and word-line enable,
        and the write-enable and sense-enable gate
      - At its top edge, the decoder's ADDR[0] to ADDR[3] and WLEN on Metal2
        and its CLK on Metal3, which it drives or carries up from the tile's
        bottom edge. At its right edge, the write drivers' CLK on Metal3 at
        y 0.105 um to 0.405 um and WEN on Metal3 at y 15.06 um to 15.36 um.
-   * - Dummy column, 9.39 um by 80.00 um under column 16 and one column
+   * - Dummy column, 9.39 um by 99.50 um under column 16 and one column
        pair beyond it
      - The reference cells for D and DB, the timing line's precharge and
        the sense-enable threshold inverter
      - At its top edge, BL[16] and BLB[16] on Metal2 at the column's
-       bit-line positions. At its left edge, PCHB on Metal1 at y 79.53 um,
+       bit-line positions. At its left edge, PCHB on Metal1 at y 99.18 um,
        and SE, D and DB on Metal3, one of each at the upper amplifiers'
        heights and one at the lower amplifiers'.
 
@@ -281,9 +281,12 @@ signoff/trial.toml --only drc,lvs,pex``, a configuration that
 
 The slice keeps one column pair, not one column, because a sense stack
 serves two columns. Both trials pass DRC, LVS and extraction in the run of
-commit 7bae904. The tile's extraction holds 3,046 devices and 11,493
-capacitors, and the slice's 2,052 devices, 23,361 resistors and 27,346
-capacitors.
+``make trial`` on the tree that drew the two-stage sense amplifier. The
+tile's extraction holds 3,206 devices and 12,315 capacitors, and the slice's
+2,072 devices, 22,838 resistors and 27,553 capacitors. With the single-latch
+amplifier that the cell had before, on commit 7bae904, they held 3,046
+devices and 11,493 capacitors, and 2,052 devices, 23,361 resistors and
+27,346 capacitors.
 
 Specification rows of the tile
 ==============================

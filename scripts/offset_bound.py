@@ -17,7 +17,7 @@ import sys
 from pathlib import Path
 
 # Offset rows, the tt row first
-ROWS = ("offset_sigma", "offset_sigma_ff_droop")
+ROWS = ("offset_sigma", "offset_sigma_ff_hot")
 
 # Share of the chi-square distribution below the bound's quantile
 TAIL = 0.025

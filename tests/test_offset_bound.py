@@ -15,11 +15,11 @@ import offset_bound  # noqa: E402
 def write_run(folder, tt=18.4, ff=21.6, samples=40, report=None, values=None):
     """A report and a values table of one run, with the two offset rows."""
     report_path, values_path = folder / "report.json", folder / "values.csv"
-    figures = {"spec.offset_sigma": tt, "spec.offset_sigma_ff_droop": ff}
+    figures = {"spec.offset_sigma": tt, "spec.offset_sigma_ff_hot": ff}
     report_path.write_text(report if report is not None else json.dumps({"figures": figures}))
     lines = ["row,where,value,unit,netlist"]
     lines.append(f'offset_sigma,"tt, sigma of {samples} samples",{tt},mV,layout')
-    lines.append(f'offset_sigma_ff_droop,"ff droop_on=1.0, sigma of {samples} samples",{ff},mV,layout')
+    lines.append(f'offset_sigma_ff_hot,"ff droop_on=0.0 temp=85.0 vdd=1.08, sigma of {samples} samples",{ff},mV,layout')
     values_path.write_text(values if values is not None else "\n".join(lines) + "\n")
     return report_path, values_path
 
@@ -66,9 +66,9 @@ def test_sigma_that_is_no_positive_number_fails(sigma):
 # Larger sigma
 
 
-@pytest.mark.parametrize("tt, ff, expected", [(18.4, 21.6, "offset_sigma_ff_droop"), (21.6, 18.4, "offset_sigma"), (20.0, 20.0, "offset_sigma")])
+@pytest.mark.parametrize("tt, ff, expected", [(18.4, 21.6, "offset_sigma_ff_hot"), (21.6, 18.4, "offset_sigma"), (20.0, 20.0, "offset_sigma")])
 def test_larger_sigma_is_picked_in_either_order(tt, ff, expected):
-    sigmas = {"offset_sigma": (tt, 40), "offset_sigma_ff_droop": (ff, 40)}
+    sigmas = {"offset_sigma": (tt, 40), "offset_sigma_ff_hot": (ff, 40)}
     assert offset_bound.larger(sigmas) == expected
 
 
@@ -78,7 +78,7 @@ def test_table_uses_the_larger_sigma(tmp_path):
     assert offset_bound.main([str(report), str(values), "--out", str(out)]) == 0
     text = out.read_text()
     print(text)
-    assert "Larger sigma, offset_sigma_ff_droop" in text
+    assert "Larger sigma, offset_sigma_ff_hot" in text
     assert f"{offset_bound.upper_bound(21.63, 40):.2f} mV" in text
 
 
@@ -89,10 +89,10 @@ def test_table_uses_the_larger_sigma(tmp_path):
     "report, values, message",
     [
         ("{", None, "report.json"),
-        (json.dumps({"figures": {"spec.offset_sigma": 18.4}}), None, "offset_sigma_ff_droop"),
-        (json.dumps({"figures": {"spec.offset_sigma": "18.4", "spec.offset_sigma_ff_droop": 21.6}}), None, "no number"),
+        (json.dumps({"figures": {"spec.offset_sigma": 18.4}}), None, "offset_sigma_ff_hot"),
+        (json.dumps({"figures": {"spec.offset_sigma": "18.4", "spec.offset_sigma_ff_hot": 21.6}}), None, "no number"),
         (None, "row,where,value,unit,netlist\n", "no sample count"),
-        (None, 'row,where,value,unit,netlist\noffset_sigma,"tt",18.4,mV,layout\noffset_sigma_ff_droop,"ff",21.6,mV,layout\n', "no sample count"),
+        (None, 'row,where,value,unit,netlist\noffset_sigma,"tt",18.4,mV,layout\noffset_sigma_ff_hot,"ff",21.6,mV,layout\n', "no sample count"),
     ],
 )
 def test_missing_or_garbled_input_fails(tmp_path, report, values, message):

@@ -33,8 +33,9 @@ def test_cell_spans_two_columns_from_the_origin(frame, cell, drawing):
 def test_plan_rises_from_the_rail_to_the_top_edge(cell):
     plan = cell.plan()
     order = [
-        "rail", "logic_pmos", "logic_level1", "logic_level0", "logic_nmos", "inputs", "ring_bottom", "inner_bottom", "tie", "bar",
-        "latch_pmos", "level_b", "level_a", "latch_nmos", "x_turn", "y_turn", "reference", "input", "inner_top", "height",
+        "rail", "logic_pmos", "logic_level1", "logic_level0", "logic_nmos", "inputs", "ring_bottom", "se_line", "inner_bottom",
+        "nmos_b", "b_SE", "b_Q", "b_P", "b_SEB", "pmos_b_edge", "tie", "t2_bar", "pmos_a_edge", "a_0", "a_1", "nmos_a_edge",
+        "vss_strap", "release_edge", "c_X", "c_Y", "tail", "reference", "input", "inner_top", "height",
     ]
     heights = [plan[name] for name in order]
     print("sense_amp plan: " + ", ".join(f"{name} {plan[name]}" for name in order))
@@ -95,13 +96,13 @@ def test_pair_fingers_off_the_pattern_fail(frame):
         SenseAmp(frame, pair_fingers=6)
 
 
-def test_latch_row_just_too_long_for_the_ring_fails(frame):
-    with pytest.raises(RuleError, match="does not fit inside the ring"):
-        SenseAmp(frame, latch_length=0.26)
+def test_latch_rows_just_too_long_for_the_ring_fail(frame):
+    with pytest.raises(RuleError, match="do not fit inside the ring"):
+        SenseAmp(frame, latch_length=0.21)
 
 
-def test_latch_row_that_just_fits_passes(frame):
-    SenseAmp(frame, latch_length=0.24)
+def test_latch_rows_that_just_fit_pass(frame):
+    SenseAmp(frame, latch_length=0.2)
 
 
 def test_spice_view(frame):
@@ -112,11 +113,11 @@ def test_spice_view(frame):
     print(f"sense_amp: {len(devices)} devices and instances")
     assert devices["XINPUT"]["nodes"] == ["X", "BL", "Y", "BLB", "T", "VSS"]
     assert devices["XREFERENCE"]["nodes"] == ["X", "D", "Y", "DB", "T", "VSS"]
-    assert devices["XLATCHNA"]["nodes"] == ["A", "B", "X", "VSS"]
-    assert devices["XLATCHNB"]["nodes"] == ["B", "A", "Y", "VSS"]
+    assert devices["XLATCHNP"]["nodes"] == ["P", "Q", "VSS", "VSS"]
+    assert devices["XLATCHNQ"]["nodes"] == ["Q", "P", "VSS", "VSS"]
     resets = [name for name in devices if name.startswith("XRESET")]
-    assert sorted(devices[name]["nodes"][1] for name in resets) == ["SE"] * 4
-    assert spice_nm(devices["XTAIL"]["parameters"]["w"]) == 1000
+    assert sorted(devices[name]["nodes"][1] for name in resets) == ["SE"] * 2
+    assert spice_nm(devices["XTAIL"]["parameters"]["w"]) == 500
     assert not has_m_parameter(text)
 
 
@@ -135,3 +136,25 @@ def test_dout_latch_is_two_inverters_and_a_nor_latch(frame):
         # DOUT = NOR(QB, R)
         ("PMID", "R", "VDD"), ("DOUT", "QB", "PMID"), ("DOUT", "QB", "VSS"), ("DOUT", "R", "VSS"),
     }
+
+
+def test_second_stage_integrates_then_latches(frame):
+    text = SenseAmp(frame).spice()
+    _, devices = read_subckt(text[text.index("* SPICE view of sense_amp"):])
+    stage = {name: tuple(devices[name]["nodes"][:3]) for name in devices if name[:4] in ("XREL", "XLAT", "XSWI", "XENA", "XOUT")}
+    print(f"sense_amp: {len(stage)} second-stage devices")
+    assert stage == {
+        # X and Y hold P and Q low until the pairs pull them down
+        "XRELEASEP": ("P", "X", "VSS"), "XRELEASEQ": ("Q", "Y", "VSS"),
+
+        # The latch takes its current through the switch, on one inverter after SE
+        "XLATCHPP": ("P", "Q", "T2"), "XLATCHPQ": ("Q", "P", "T2"),
+        "XLATCHNP": ("P", "Q", "VSS"), "XLATCHNQ": ("Q", "P", "VSS"),
+        "XSWITCH": ("T2", "SEB", "VDD"), "XENABLEP": ("SEB", "SE", "VDD"), "XENABLEN": ("SEB", "SE", "VSS"),
+
+        # A and B stand high in reset, as the DOUT latch needs
+        "XOUTPA": ("A", "P", "VDD"), "XOUTNA": ("A", "P", "VSS"), "XOUTPB": ("B", "Q", "VDD"), "XOUTNB": ("B", "Q", "VSS"),
+    }
+    assert spice_nm(devices["XLATCHPP"]["parameters"]["w"]) == 3000
+    assert spice_nm(devices["XSWITCH"]["parameters"]["w"]) == 6000
+    assert spice_nm(devices["XRELEASEP"]["parameters"]["l"]) == 400

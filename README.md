@@ -9,7 +9,7 @@ The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read 
 - the tile's bit-cell array array16
 - the flip-flop flip_flop, the tile's register
 - the precharge-equaliser precharge and the write driver write_driver under each column, and the two-column sample sample_column_pair
-- the latch sense amplifier sense_amp in its guard ring
+- the two-stage latch sense amplifier sense_amp in its guard ring
 - the row decoder row_decoder with its address registers
 
 The run as a whole ends in SIGNOFF OPEN, because the tile and the rows in signoff/pending are still open.
@@ -32,13 +32,13 @@ The run as a whole ends in SIGNOFF OPEN, because the tile and the rows in signof
 | precharge | cell | Two PMOS pull-ups and an equaliser under each column. Passes DRC, LVS, extraction and LEF in signoff. |
 | write_driver | cell | The DIN register and the two NMOS stacks that pull BL or BLB low while WEN is high. Passes DRC, LVS, extraction and LEF in signoff. |
 | sample_column_pair | cell | Four rows of two mirrored columns with their precharge-equalisers and write drivers, to show that the cells abut. Passes DRC, LVS, extraction and LEF in signoff. |
-| sense_amp | cell | The latch sense amplifier of two columns' width, its input pair and weighted reference pair in a substrate guard ring, with its DOUT latch. Passes DRC, LVS, extraction and LEF in signoff. |
+| sense_amp | cell | The two-stage latch sense amplifier of two columns' width. Its input pair and weighted reference pair discharge two nodes that release a latch, all in a substrate guard ring, with its DOUT latch. Passes DRC, LVS, extraction and LEF in signoff. |
 | row_decoder | cell | Four address registers, two 2-to-4 predecoders and sixteen NAND3 word-line drivers, each word line at its array row's height. Passes DRC, LVS, extraction and LEF in signoff. |
 | decoder | bench | Steps all 16 addresses through the extracted decoder, judged by signoff at every corner on wrong rows and on the delay against its share of the cycle. The faults wordlines_swapped and predecoder_miswired each fail it. |
 | precharge | bench | Restores both bit lines after a full-swing write, judged by signoff at every corner against its share of CLK low |
 | write | bench | Writes each value through the registered driver with DIN changed right after the edge, judged by signoff at every corner on the writes that land and each write's time |
 | sense | bench | Reads a zero, a one and a zero from bit-line ramps, judged by signoff at every corner on each decision, each delay against its share of the read access and each net input |
-| offset | bench | Input-referred offset of the extracted sense amplifier over 40 mismatch samples, at tt and again at ff, 1.08 V and 85 C with droop and bounce while the latch decides. Its sigma is 18.33 mV at tt and 22.36 mV at that crossing with droop, against the stretch bound of 10 mV, in the signoff run of `make test` of commit 00c2322, so the stretch rows stand open. |
+| offset | bench | Input-referred offset of the extracted sense amplifier over 40 mismatch samples, at tt and again at ff, 1.08 V and 85 C, the condition where it is largest. Its sigma is 8.33 mV at tt, which meets the stretch bound of 10 mV, and 11.28 mV at that crossing, which misses it, in the signoff run of `make test` on the tree that drew the two-stage latch, so the crossing's stretch row stands open. |
 | arrayread | bench | Bit-line delay to 100 mV for a zero and a one on rows 0 and 15 of array16, judged by signoff at every corner against its share of the read access |
 | bit-line hand check | own check | The zero read's bit-line delay at tt against a hand calculation from the cell's read current and the extracted bit-line capacitance |
 | capsa.sizing | hand sizing | Device models fitted from ngspice and cell leakage estimates. The ranking of sizing moves and the check of each estimate against ngspice are in capsa.study. |
