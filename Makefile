@@ -96,11 +96,13 @@ crossings: extracted
 	$(PYTHON) scripts/crossings.py build/extracted --folder build/crossings --table doc/crossings_table.rst
 
 # Run the stability benches with more mismatch samples than the rows hold
+# The offset names tt's own supply and temperature, since signoff sim would
+# otherwise run the second offset row's 1.08 V and 85 C at tt as well.
 SAMPLES ?= 300
 mc: all
 	signoff sim signoff/sram.toml butterfly --corner tt --samples $(SAMPLES)
 	signoff sim signoff/sram.toml writetrip --corner tt --samples $(SAMPLES)
-	signoff sim signoff/sram.toml offset --corner tt --samples $(SAMPLES) --at droop_on=0
+	signoff sim signoff/sram.toml offset --corner tt --samples $(SAMPLES) --at droop_on=0 --at vdd=1.2 --at temp=27
 
 # Draw the butterfly and N-curve plots, and the small butterfly of the datasheet
 plots: extracted

@@ -7,8 +7,8 @@ Sense amplifier offset, one mismatch sample
 * The read of a zero before each step is kept on purpose. The state that SE's
 * low phase leaves in the amplifier sets the decision, and a deck that started
 * each step from the operating point moved the sigma by 12%. The largest step
-* of 5 ps held the sigma to 1% (Budget guide, section Time steps of the
-* benches).
+* of 10 ps held the two-stage cell's sigma to 1% of a 1 ps run at tt and at ff
+* (Budget guide, section Time steps of the benches).
 *
 * The ends must read a zero at -100 mV and a one at +100 mV, each within 10% of
 * the swing from a rail, or offset_mv is left unprinted. A step inside the
@@ -56,7 +56,7 @@ set noaskquit
 * Read the low end
 alterparam diff=-0.1
 reset
-tran 5p 3.2n 0 5p
+tran 10p 3.2n 0 10p
 meas tran dout_low find v(dout) at=3.125n
 set low_level = "$&dout_low"
 
@@ -73,7 +73,7 @@ set split = "$&split"
 * Read the high end
 alterparam diff=0.1
 reset
-tran 5p 3.2n 0 5p
+tran 10p 3.2n 0 10p
 meas tran dout_high find v(dout) at=3.125n
 set high_level = "$&dout_high"
 
@@ -88,7 +88,7 @@ if low_zero and high_one
     set middle = "$&middle"
     alterparam diff=$middle
     reset
-    tran 5p 3.2n 0 5p
+    tran 10p 3.2n 0 10p
     meas tran dout_middle find v(dout) at=3.125n
     if dout_middle gt $split
       set high = $middle

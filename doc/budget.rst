@@ -211,7 +211,7 @@ amplifier, or a lighter route, would keep the shares.
 
 The table above and these figures are of the single-latch amplifier. The
 bench ran again with ``scripts/tile_timing.py --trial tile`` on the tree
-that drew the two-stage latch, whose tile extraction holds 3,206 devices
+of commit c29cf1a, which drew the two-stage latch, whose tile extraction holds 3,206 devices
 and 12,315 capacitors on 1,235 nodes. Every column read right, and every
 figure held to 0.096% between 10 ps and 5 ps. DOUT turned 390 ps to 448 ps
 after SE for a zero and 640 ps to 808 ps for a one, the even columns again
@@ -602,7 +602,7 @@ decoder's earlier deck did, 73.8 s on commit b71dc71 and 81.1 s on commit
      - 67.2
    * - Offset, 40 samples at tt
      - 14 transients of ``tran 2p 4.6n``
-     - 9 transients of ``tran 5p 3.2n 0 5p``
+     - 9 transients of ``tran 5p 3.2n 0 5p``, now ``tran 10p 3.2n 0 10p``
      - 0.269% of the sigma, no sign changed
      - not run there
      - not run there
@@ -631,13 +631,41 @@ ss_slow, and the deck took 3.7 core seconds against 15.2 at 2 ps. A step of
 1.08 V and 85 C, so its cut counts twice there.
 
 Both steps were checked again when the cell became the two-stage latch, on
-the tree that drew it, with ``scripts/step_study.py`` against the same decks
+the tree of commit c29cf1a, with ``scripts/step_study.py`` against the same decks
 at a finer step in ``build/step_ref``. The read bench's 20 ps held every
 figure within 0.617% of 2 ps at all seven corners, delay0_ns at ff, with
 0.445% at tt and 0.041% at ss_slow. The offset bench's 5 ps gave the same
 40-sample sigma at tt as 1 ps, 8.3312 mV, with no sign changed. Its 40
 samples took 351.6 core seconds at 5 ps and 1,195.2 at 1 ps, with three runs
 at a time beside other runs.
+
+The two-stage cell's offset costs about twice the single latch's, so the
+offset bench's step was tried again against the 5 ps deck, which equals 1 ps
+on that cell. The runs were on the same tree, with six runs at a time.
+
+.. list-table:: Offset bench's step on the two-stage cell, 40 samples
+   :header-rows: 1
+
+   * - Step
+     - Sigma at tt, change
+     - Sigma at ff, change
+     - Core seconds at tt and ff
+   * - 5 ps, the reference
+     - 8.3312 mV
+     - 9.7469 mV
+     - 277.5 and 309.6
+   * - 10 ps
+     - 8.3312 mV, 0.000%
+     - 9.8210 mV, 0.761%
+     - 229.1 and 202.5
+   * - 20 ps
+     - 8.3312 mV, 0.000%
+     - 9.8979 mV, 1.549%
+     - 141.0 and 138.0
+
+No sample's offset changed sign at either step. The bench now runs at 10 ps,
+the largest step that held at both corners. The ff runs are at the corner's
+own 1.2 V and 27 C, since the study sets no crossing.
 
 The bench with a single figure shows no figure name. The leakage rows read
 the operating point, not the transient, which only cross-checks them, so no
@@ -724,7 +752,7 @@ each step stays.
 The offset bench
 ----------------
 
-The offset bench took three cuts. Its largest step is 5 ps. Its bisection
+The offset bench took three cuts. Its largest step was 5 ps, and is 10 ps on the two-stage cell (section above). Its bisection
 runs 7 steps in place of 12, which leaves an interval of 1.56 mV in place of
 0.049 mV, under a tenth of the sigma. Each step reads DOUT 1.0 ns after SE's
 50% crossing, past the read bench's bound of 0.8 ns, so a transient ends at

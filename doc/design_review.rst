@@ -341,7 +341,7 @@ tile, Benches, Own checks beyond signoff and Corners and budgets.
      - 6, 9, 10
      - Partly built. The offset bench gives a sigma of 8.33 mV at tt and
        11.28 mV at ff, 1.08 V and 85 C on the extracted two-stage sense_amp
-       over 40 samples (signoff run of make test on the tree that drew it).
+       over 40 samples (signoff run of make test of commit c29cf1a).
        The read bench's nets at sense enable, 174.3 mV for a zero and
        191.4 mV for a one, are 12.0 and 13.2 times the upper bound of the
        larger sigma, 14.48 mV (Sense amplifier, section Upper bound of the

@@ -183,9 +183,9 @@ the CLK-low time of the cycle budget, and reads DOUT 1.0 ns after SE rises. It
 prints offset_mv, the difference at which DOUT turns to a one. A positive
 offset means that BL must stand that much above BLB to read a one after a
 zero. The range of 100 mV each way holds more than five sigmas, so no sample
-of the 40 falls outside it. The step count, the read time and the bench's 5 ps
-time step come from the step study (Budget guide, section Time steps of the
-benches), which held the 5 ps step again on the two-stage cell. Signoff runs
+of the 40 falls outside it. The step count, the read time and the bench's
+10 ps time step come from the step study (Budget guide, section Time steps
+of the benches), which the two-stage cell passed again. Signoff runs
 it on the extracted cell over the 40 mismatch samples of the locked row
 offset_sigma, whose stretch bound is 10 mV.
 
@@ -194,7 +194,7 @@ offset_sigma, whose stretch bound is 10 mV.
    Offsets of the 40 samples, from the offset runs of ``signoff run
    signoff/sram.toml`` in ``make test``, drawn by ``make tables``
 
-.. list-table:: Offset over the 40 samples, extracted two-stage cell, signoff run of make test on the tree that drew it
+.. list-table:: Offset over the 40 samples, extracted two-stage cell, signoff run of make test of commit c29cf1a
    :header-rows: 1
 
    * - Figure
@@ -281,29 +281,52 @@ A longer run
 ------------
 
 ``make mc SAMPLES=1000`` runs the offset bench over 1,000 mismatch samples at
-tt through ``signoff sim``, outside CI, without droop. The run was made on
-commit a5539cf with the target that commit a9731eb then committed, pinned to
-two cores with ``taskset -c 0,1`` while other runs used the remaining cores.
-It took 37 min 17 s of wall time and 4,388 s of user time, about 4.4 s a
-sample. Without droop the bench of that commit reads as the present one.
+tt through ``signoff sim``, outside CI, without droop. On the two-stage cell
+the offset run was started on the tree of commit c29cf1a as ``signoff sim
+signoff/sram.toml offset --corner tt --samples 1000 --at droop_on=0``,
+pinned to six cores with ``taskset -c 2-7`` while other runs used the
+remaining two. Its 1,000 samples at tt took 22 min 54 s of wall time from
+the first run's log to the last, about 8.2 core seconds a sample. The
+command then went on to 1,000 more samples at tt with the second row's
+1.08 V and 85 C, and it was stopped there, so that part has no figure.
+``make mc`` now names tt's supply and temperature, so that it runs the
+first condition alone.
 
 .. list-table:: Offset at tt on the extracted cell, 40 and 1,000 samples
    :header-rows: 1
 
-   * - Samples
+   * - Cell and samples
      - Sigma
+     - Mean
      - Upper 97.5% bound of the 40-sample sigma
-   * - 40, the row offset_sigma
+   * - Two-stage, 40, the row offset_sigma
+     - 8.33 mV
+     - -1.84 mV
+     - 10.70 mV
+   * - Two-stage, 1,000
+     - 8.36 mV
+     - -4.51 mV
+     -
+   * - Single latch, 40
      - 18.33 mV
+     - -2.97 mV
      - 23.53 mV
-   * - 1,000
-     - 21.55 mV, mean -0.51 mV
+   * - Single latch, 1,000
+     - 21.55 mV
+     - -0.51 mV
      -
 
-The first 40 of the 1,000 samples are the row's own and give its 18.33 mV
-again. The 1,000-sample sigma lies 18% above the 40-sample one and inside
-its upper bound, and inside the bound of the larger sigma, 28.72 mV at ff,
-1.08 V and 85 C with droop, that the sense margin uses.
+The first 40 of the 1,000 samples are the row's own and give its 8.33 mV
+again. The 1,000-sample sigma lies within 0.3% of the 40-sample one, inside
+its upper bound and inside the bound of the larger sigma, 14.48 mV at ff,
+1.08 V and 85 C, that the sense margin uses. The mean of -4.51 mV lies
+about 17 standard errors from zero, so the drawn cell keeps a systematic
+offset of that size, in the direction that asks BLB to stand higher to read
+a zero. The sense margin's bound covers the spread and not this mean. The
+read bench's nets of 174.3 mV and more cover both. The single latch's run
+was made on commit a5539cf with the target that commit a9731eb then
+committed, pinned to two cores, in 37 min 17 s of wall time and 4,388 s of
+user time.
 
 Attempts to lower the offset
 ----------------------------
@@ -437,7 +460,8 @@ were made on commits 0fced84 to d6a6c72, whose benches are the same.
 
 The two-stage latch is the best of the three attempts, and the cell now
 draws it (section Layout). Drawing it set four sizes, and the schematic
-screen ran again at the drawn sizes on the tree that drew them. The tail
+screen ran again at the drawn sizes on the tree of commit c29cf1a before it
+was committed. The tail
 keeps the single latch's two fingers at half their width, 0.25 / 0.3 um
 each, which is the screened tail's 0.5 um. The resets take the logic length
 of 0.13 um, the switch two fingers of 3 um, and each latch PMOS two fingers
@@ -496,7 +520,7 @@ A scratch study outside CI ran the bench over 6 samples at every corner and
 at the three crossings of the datasheet range, with and without droop,
 through ``signoff sim`` on a configuration that lists the drawn cell and the
 offset bench, the crossings by ``--at vdd`` and ``--at temp``. It ran on the
-tree that drew the two-stage latch, with the same six samples at every
+tree of commit c29cf1a before it was committed, with the same six samples at every
 condition.
 
 .. list-table:: Offset sigma over 6 samples and its ratio to tt without droop, extracted two-stage sense_amp
@@ -567,8 +591,7 @@ runs it after each signoff run, and ``make tables`` writes its table here.
 
 .. include:: offset_bound_table.rst
 
-The table comes from the signoff run of ``make test`` on the tree that drew
-the two-stage latch.
+The table comes from the signoff run of ``make test`` of commit c29cf1a.
 
 At 40 samples the bound is 1.284 times the sample sigma. By hand, 40 samples
 at 18.4 mV give 18.4 x (39 / 23.654) ^ 0.5 = 23.63 mV, with 23.654 the tabulated 2.5%
@@ -627,7 +650,7 @@ The nets equal the hand values above at every corner, because the ramps are
 the same at every corner. The tests of the bench check its measures on
 stand-in waveforms against hand values. The slowest read in the table is a
 one at ss_slow, 0.772 ns against 0.8 ns, in the signoff run of
-``make test`` on the tree that drew the two-stage latch. The single latch
+``make test`` of commit c29cf1a. The single latch
 read it in 0.735 ns in the signoff run of commit 00c2322. The read bench's
 20 ps step held every figure within 0.617% of a 2 ps run of the same deck
 at every corner on the two-stage cell (Budget guide, section Time steps of
@@ -678,7 +701,7 @@ Activ edge on its row's edge.
   wiring. The line that takes Q to its output inverter runs on past Q's
   riser to the length of P's line. The extracted cell holds 4.77 fF of
   wiring on P and 4.92 fF on Q, from a ``signoff sim`` of the read bench on
-  the tree of this change.
+  the tree of commit c29cf1a.
 * The two pairs stand upright on one centre line, so that their source line
   T and drain lines X and Y run straight through both on Metal2 down to the
   levels X and Y. Each gate pad leaves sideways on Metal1 to a via. BL comes
@@ -712,7 +735,12 @@ that copy, which must print "Activ is open".
 Figures and their runs
 ======================
 
-The offset, delay and net figures above come from ``signoff run
-signoff/sram.toml`` in ``make test``, on the extracted cell. The group sigmas
-and the NAND draft's figures come from scratch runs on the schematic, as
-their sections say.
+The offset, delay and net figures of the two-stage cell come from ``signoff
+run signoff/sram.toml`` in ``make test`` of commit c29cf1a, on the
+extracted cell, and ``.ci/run`` gave them again on a clean clone of that
+commit. The ratios of the corners and crossings, the first layout's figures
+and the 1,000-sample run come from ``signoff sim`` runs on the same tree or,
+for the first layout, an earlier one, as
+their sections say. The single latch's figures name their commits, and its
+group sigmas and the NAND draft's figures come from scratch runs on the
+schematic.

@@ -281,7 +281,8 @@ signoff/trial.toml --only drc,lvs,pex``, a configuration that
 
 The slice keeps one column pair, not one column, because a sense stack
 serves two columns. Both trials pass DRC, LVS and extraction in the run of
-``make trial`` on the tree that drew the two-stage sense amplifier. The
+``make trial`` on the tree of commit c29cf1a, which drew the two-stage sense
+amplifier. The
 tile's extraction holds 3,206 devices and 12,315 capacitors, and the slice's
 2,072 devices, 22,838 resistors and 27,553 capacitors. With the single-latch
 amplifier that the cell had before, on commit 7bae904, they held 3,046

@@ -38,7 +38,7 @@ The run as a whole ends in SIGNOFF OPEN, because the tile and the rows in signof
 | precharge | bench | Restores both bit lines after a full-swing write, judged by signoff at every corner against its share of CLK low |
 | write | bench | Writes each value through the registered driver with DIN changed right after the edge, judged by signoff at every corner on the writes that land and each write's time |
 | sense | bench | Reads a zero, a one and a zero from bit-line ramps, judged by signoff at every corner on each decision, each delay against its share of the read access and each net input |
-| offset | bench | Input-referred offset of the extracted sense amplifier over 40 mismatch samples, at tt and again at ff, 1.08 V and 85 C, the condition where it is largest. Its sigma is 8.33 mV at tt, which meets the stretch bound of 10 mV, and 11.28 mV at that crossing, which misses it, in the signoff run of `make test` on the tree that drew the two-stage latch, so the crossing's stretch row stands open. |
+| offset | bench | Input-referred offset of the extracted sense amplifier over 40 mismatch samples, at tt and again at ff, 1.08 V and 85 C, the condition where it is largest. Its sigma is 8.33 mV at tt, which meets the stretch bound of 10 mV, and 11.28 mV at that crossing, which misses it, in the signoff run of `make test` of commit c29cf1a, so the crossing's stretch row stands open. |
 | arrayread | bench | Bit-line delay to 100 mV for a zero and a one on rows 0 and 15 of array16, judged by signoff at every corner against its share of the read access |
 | bit-line hand check | own check | The zero read's bit-line delay at tt against a hand calculation from the cell's read current and the extracted bit-line capacitance |
 | capsa.sizing | hand sizing | Device models fitted from ngspice and cell leakage estimates. The ranking of sizing moves and the check of each estimate against ngspice are in capsa.study. |
