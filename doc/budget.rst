@@ -363,10 +363,12 @@ allotments must not pass (Capsa architecture, section Corners and budgets).
 A bench is written to its allotment, and its timed run is recorded beside
 it.
 
-What is built is measured. ``.ci/run`` of commit f9c77c1, pinned to two
-cores, took 431 s of wall time, so it holds 862 core seconds of the budget
-(Sign-off, section Time of make test on two cores). Signoff printed these
-wall times for its checks in that run.
+What is built is measured. ``.ci/run`` of commit 29e0067, pinned to two
+cores, took 628 s of wall time, so it holds 1,256 core seconds of the budget
+(Sign-off, section Time of make test on two cores). That run holds both
+offset rows on the two-stage sense amplifier. The earlier run of commit
+f9c77c1 took 431 s, and signoff printed these wall times for its checks in
+that run.
 
 .. list-table:: Checks of the built part, wall time on two cores (commit f9c77c1)
    :header-rows: 1
@@ -399,11 +401,12 @@ plan's, since the benches are not written yet.
      - Runs
      - Simulated ns per run
      - Core seconds
-   * - The built part, pytest and the build included, measured
+   * - The built part, pytest and the build included, measured, with both
+       offset rows
      - as built
      - measured
      - measured
-     - 862
+     - 1,256
    * - Access bench, ss_slow only
      - sram16, C
      - 1
@@ -429,11 +432,6 @@ plan's, since the benches are not written yet.
      - 7
      - 6
      - 442
-   * - Offset bench at ff, 1.08 V and 85 C, 40 samples
-     - sense_amp, RC
-     - 40
-     - 3.2 in 9 transients
-     - 163
    * - Timing and control benches, every corner
      - the dummy column and the control cell, RC
      - 14
@@ -459,7 +457,7 @@ plan's, since the benches are not written yet.
      -
      -
      -
-     - 5,260
+     - 5,491
    * - Slice Monte Carlo, read_mc, 40 samples
      - sram16_slice, RC
      - 40
@@ -471,8 +469,10 @@ plan's, since the benches are not written yet.
      - about 18
      - 28,900
 
-The offset row is the 162.9 core seconds that the 40 samples took at tt in
-the step study (section Time steps of the benches). The rows for the timing
+The offset bench's second run, at ff, 1.08 V and 85 C, is now part of the
+built part. Before the two-stage cell it stood here as its own row of 163
+core seconds, the 162.9 that the 40 samples took at tt in the step study
+(section Time steps of the benches). The rows for the timing
 and control benches, the register's setup and hold, the new cells' checks
 and the structural faults are allotments for benches and cells not drawn
 yet, sized from the cost of the built cells of like size.
@@ -487,10 +487,17 @@ the CLK pulse widths 4. Each trial replays a vector path of about three
 vectors of 6 ns. Signoff sets its own time step, and the row assumes the
 tile's 10 ps rate.
 
-The sum without the slice and the Liberty comes to 5,260 core seconds, under
-the 5,400 mark by 140. The slice's 40 samples on RC add 15,031, and one
-Liberty corner adds about 28,900. With the slice the run needs 20,291 core
-seconds, 14,891 over the mark and 13,091 over the 60 minutes. These two items
+The sum without the slice and the Liberty comes to 5,491 core seconds, over
+the 5,400 mark by 91 and under the 60 minutes' 7,200 by 1,709. With the
+single latch it was 5,260, under the mark by 140. The two-stage cell's
+offset bench costs about twice the single latch's even at its 10 ps step,
+and it runs twice. The run times vary by about 10% from run to run, so the
+overrun lies within that spread, but it stands as an overrun. The next cut
+would fall on the offset bench, whose bisection and read time were set on
+the single latch, and on pytest, whose slowest tests were listed on commit
+334d48e. The slice's 40 samples on RC add 15,031, and one Liberty corner
+adds about 28,900. With the slice the run needs 20,522 core seconds, 15,122
+over the mark and 13,322 over the 60 minutes. These two items
 therefore stand as pending rows with their measured times, read_mc as
 sram:spec:read_mc and the Liberty as capsa:view:liberty_proof, until a
 cheaper form of each is found.

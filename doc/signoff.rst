@@ -333,8 +333,8 @@ Time of make test on two cores
 
 ``.ci/run``, which runs ``make test`` after checking the tools, was timed on a
 clean clone with an empty HOME, pinned to two cores with ``taskset -c 0,1``.
-The runs of commits 334d48e and f9c77c1 had the eight-core machine to
-themselves. What else ran beside the run of commit c71a771 is not recorded. The first row is the run before
+The runs of commits 334d48e, f9c77c1 and 29e0067 had the eight-core machine
+to themselves. What else ran beside the run of commit c71a771 is not recorded. The first row is the run before
 the repairs and the time-step study, and the second the run after them
 (Budget guide, section Time steps of the benches). The benches of commit
 c71a771 ran at the same steps as those of commit ea84a82, which the study
@@ -371,9 +371,27 @@ took as its reference.
      - 207 s
      - 120 s
      - SIGNOFF OPEN
+   * - c29cf1a
+     - 12 min 23 s
+     - 1,279 s
+     - 78 s
+     - 472 s
+     - 148 s
+     - SIGNOFF OPEN
+   * - 29e0067
+     - 10 min 28 s
+     - 1,035 s
+     - 90 s
+     - 348 s
+     - 137 s
+     - SIGNOFF OPEN
 
 The pytest, spec and faults columns are wall times, pytest's as it printed
 them and the others as signoff printed them. The run of commit 334d48e also
 took 17 s for DRC, 12 s for LVS and 12 s for extraction. Commit f9c77c1 adds
 the sense stack, the tile's floor plan and its trials, which CI builds only
-in pytest, and 69 tests. 
+in pytest, and 69 tests. Commit c29cf1a draws the two-stage sense amplifier,
+whose offset bench costs about twice the single latch's, and runs the second
+offset row. Its run shared the machine with a 1,000-sample offset run on the
+other six cores. Commit 29e0067 moves the offset bench to a 10 ps step, and
+its run had the machine to itself. 
