@@ -588,7 +588,12 @@ Review of the read path and budgets
      - Timing bench with the current ratio at each corner, and the
        sense-margin check at the corners and crossings.
      - 9, 10
-     - not built yet
+     - Studied, not built yet. On the trial tile a timing line through PGR
+       and PDR fired 30 ps to 69 ps later than one through PGL at a 70%
+       threshold, and the ratio of the one read's fall between the two
+       moved by 14% over the corners (Dummy column, section Study on the
+       trial tile). The cell, its bench and the sense-margin check are not
+       built yet.
    * - 27
      - Six sigmas taken from a 40-sample sigma are not six sigmas. The upper
        97.5% bound of an 18.4 mV sample sigma is about 23.6 mV, so 110 mV is

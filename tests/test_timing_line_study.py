@@ -1,0 +1,60 @@
+"""Decks and runs of the timing-line study."""
+
+import pytest
+
+from conftest import load_script
+
+study = load_script("timing_line_study")
+
+
+@pytest.mark.parametrize("deck, q, qb", [("slow", "{vdd}", "0"), ("fast", "0", "{vdd}")])
+def test_each_deck_stores_its_value_in_both_read_rows(deck, q, qb):
+    text = study.derive(deck)
+    for row in study.READS:
+        print(f"timing_line_study: {deck} row {row} stores q={q}")
+        assert f"v(xtile.xarray.xrow{row}_column16.q)={q} v(xtile.xarray.xrow{row}_column16.qb)={qb}" in text
+
+
+def test_slow_deck_times_blb_and_fast_deck_bl():
+    assert "when v(blb16)=level50_row0" in study.derive("slow")
+    assert "when v(bl16)=level50_row0" in study.derive("fast")
+
+
+def test_measures_sit_inside_the_control_block():
+    text = study.derive("slow")
+    assert text.index("print timing70_row15_ps") < text.index(".endc")
+
+
+def test_deck_without_a_dummy_row_fails():
+    with pytest.raises(study.StudyError, match="row 0"):
+        study.store("title\n.ic v(xtile.xarray.xrow1_column16.q)=0 v(xtile.xarray.xrow1_column16.qb)={vdd}\n", "slow")
+
+
+def test_run_without_its_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "REPO", tmp_path)
+    monkeypatch.setattr(study.subprocess, "run", lambda *args, **kwargs: None)
+    with pytest.raises(study.StudyError, match="missing"):
+        study.run("slow", "tt", tmp_path)
+
+
+def test_run_with_a_figure_left_out_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "REPO", tmp_path)
+    monkeypatch.setattr(study.subprocess, "run", lambda *args, **kwargs: None)
+    log = tmp_path / "slow_tt" / "spec" / "timingstudy" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    names = study.figures("slow")
+    log.write_text("".join(f"{name} = 1.0\n" for name in names[1:]))
+    with pytest.raises(study.StudyError, match=names[0]):
+        study.run("slow", "tt", tmp_path)
+
+
+def test_run_reads_every_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "REPO", tmp_path)
+    monkeypatch.setattr(study.subprocess, "run", lambda *args, **kwargs: None)
+    log = tmp_path / "slow_tt" / "spec" / "timingstudy" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    names = study.figures("slow")
+    log.write_text("".join(f"{name} = {index + 1}.5\n" for index, name in enumerate(names)))
+    found = study.run("slow", "tt", tmp_path)
+    print(f"timing_line_study: {len(found)} figures read")
+    assert found[names[0]] == 1.5 and found[names[-1]] == len(names) + 0.5

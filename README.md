@@ -93,8 +93,8 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 | Folder | Contents |
 |---|---|
 | capsa/ | The library. Rule values in tech.py and the ngspice runner in spice.py. One module per primitive in primitives/, and one per cell in cells/ with the sizing table beside the bit cell. The hand sizing in sizing/, and the sizing study with its benches in study/. Cells and primitives import nothing from sizing/ or study/. |
-| benches/ | ngspice decks that signoff runs, one per bench |
-| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the tile and slice read decks' generator, the tile and slice timing, the guard-ring continuity check, the decap capacitance run, the layout pictures, the precharge hand estimate, the periphery result tables, the offset estimate, the offset histogram, the offset bound, the decoder deck's generator and the time-step study |
+| benches/ | ngspice decks that signoff runs, one per bench, and in benches/studies the decks of studies run outside CI |
+| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the tile and slice read decks' generator, the tile and slice timing, the timing-line study, the guard-ring continuity check, the decap capacitance run, the layout pictures, the precharge hand estimate, the periphery result tables, the offset estimate, the offset histogram, the offset bound, the decoder deck's generator and the time-step study |
 | signoff/ | sram.toml, the locked sram.limits.toml, the pending list and the records of the leakage row's three attempts |
 | views/ | Generated SPICE and LEF views of the signed-off cells, committed with their generator |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for fault patches |
@@ -121,3 +121,4 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 | Design review | doc/design_review.rst |
 | Sign-off | doc/signoff.rst |
 | The sram16 tile (planned) | doc/tile_plan.rst |
+| Dummy column (planned) | doc/dummy_column.rst |
