@@ -22,6 +22,8 @@ GENERATOR = "capsa.build"
 CELLS = (
     "bitcell_sym",
     "bitcell_asym",
+    "bitcell_asym_zero",
+    "bitcell_asym_one",
     "array16",
     "sample_mos_array",
     "sample_tap_strap",
@@ -84,6 +86,10 @@ def make_cell(name: str):
         return RowDecoder(frame, array)
     if name == "sample_column_pair":
         return ColumnPair("sample_column_pair", BitcellCore(table["bitcell_asym"]))
+
+    # Dummy cells of the asymmetric core, wired to hold a zero or a one
+    if name in ("bitcell_asym_zero", "bitcell_asym_one"):
+        return Bitcell(table["bitcell_asym"], wired=name.rsplit("_", 1)[1])
     return Bitcell(table[name])
 
 

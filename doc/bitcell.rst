@@ -139,6 +139,40 @@ final sizes that the study chose.
      - 0.15 / 0.13
      - 0.15 / 0.35
 
+Wired cores
+===========
+
+The dummy column needs cores that hold a fixed value from power-up and are
+never written (Dummy column). ``BitcellCore`` with ``wired`` set to ``zero``
+or ``one`` adds one Via1 from the PMOS strip's contact of QB or of Q up to
+the VDD line on Metal2. The core then holds QB or Q at VDD, its pull-down on
+the other side stays on, and it reads its value through the same access
+device and pull-down as a data cell. A zero reads through PGL and PDL onto
+BL, a one through PGR and PDR onto BLB. Tying the low node to VSS instead
+would leave the pull-down out of the read path and make the dummy cell read
+faster than the data cells that it stands for.
+
+.. list-table:: Wired cells, each the core with its tap strap
+   :header-rows: 1
+
+   * - Cell
+     - Holds
+     - Node tied to VDD
+     - Reads through
+   * - bitcell_asym_zero
+     - zero
+     - QB
+     - PGL and PDL, onto BL
+   * - bitcell_asym_one
+     - one
+     - Q
+     - PGR and PDR, onto BLB
+
+Both cells keep the pitch and the ports of ``bitcell_asym`` and pass DRC,
+LVS, extraction and LEF in ``signoff run signoff/sram.toml``. The tied node
+disappears from the SPICE view, so PUR, or PUL, has VDD on its drain and
+source and stands as a capacitor on the gate node.
+
 Sign-off results
 ================
 

@@ -13,7 +13,10 @@ Design
 
 The column holds cores of the same asymmetric cell as the data columns,
 wired to a fixed value and never written, with the data columns'
-precharge-equaliser on each of its lines.
+precharge-equaliser on each of its lines. The wired cores are built and
+signed off as bitcell_asym_zero and bitcell_asym_one (Bit cells, section
+Wired cores). Each ties its high node to VDD, so that it reads through the
+access device and the pull-down of a data cell.
 
 .. list-table:: Lines of the dummy column
    :header-rows: 1
@@ -204,7 +207,8 @@ the timing bench are still to come.
 What is left
 ============
 
-* The dummy column cell with the wired reference and timing cores, their
+* The dummy column cell with the wired reference and timing cores placed in
+  columns on the word lines, their
   precharge-equalisers, the threshold inverter and the D, DB and timing
   lines, drawn to its slot, signed off in DRC, LVS, extraction and LEF.
 * The array or the floor plan changed so that the reference column and the

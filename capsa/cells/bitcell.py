@@ -15,6 +15,9 @@ GENERATOR = "capsa.cells.bitcell"
 # Port order of every bit cell: bit lines, word line, supplies
 PORTS = ["BL", "BLB", "WL", "VDD", "VSS"]
 
+# Node that a wired core ties to VDD, by the value it holds
+WIRED = {"": "", "zero": "QB", "one": "Q"}
+
 # Quarter turn that stands a MosArray upright: its channel then runs along y
 TURN = 1
 
@@ -73,10 +76,20 @@ class CorePlan:
 
 @dataclass(frozen=True)
 class BitcellCore:
-    """The 6T core of a bit cell, at the pitch that an array steps."""
+    """The 6T core of a bit cell, at the pitch that an array steps.
+
+    With wired set to zero or one, a via ties QB or Q to the VDD line, so
+    that the core holds that value from power-up as a dummy cell and reads
+    it through the same access and pull-down devices as a data cell.
+    """
 
     sizing: CellSizing
     kit: str = "ihp-sg13g2"
+    wired: str = ""
+
+    def __post_init__(self):
+        if self.wired not in WIRED:
+            raise RuleError(f"wired = {self.wired!r}: a core is wired to one of {', '.join(repr(value) for value in WIRED)}")
 
     @property
     def tech(self):
@@ -84,7 +97,12 @@ class BitcellCore:
 
     @property
     def name(self) -> str:
-        return f"{self.sizing.cell}_core"
+        return f"{self.sizing.cell}_core" + (f"_{self.wired}" if self.wired else "")
+
+    @property
+    def tied(self) -> str:
+        """The node that the wiring ties to VDD, or none."""
+        return WIRED[self.wired]
 
     def devices(self) -> dict:
         """One MosArray per device, from the sizing table."""
@@ -414,6 +432,14 @@ class BitcellCore:
         drawing.box("Metal1", right_strip - half, plan.vss_right - side, right_edge + cap, plan.vss_right + side)
         self.via1(drawing, right_edge, plan.vss_right)
 
+        # Tie Q or QB up to the VDD line on Metal2 over its PMOS contact
+        # The via's pad joins the node's own Metal1, which holds the node's M1.d area.
+        if self.tied:
+            node = plan.q_centre if self.tied == "Q" else plan.qb_centre
+            reach = rule("V1.a") // 2 + rule("V1.c1")
+            drawing.box("Metal1", plan.centre - side, node - reach, plan.centre + side, node + reach)
+            self.via1(drawing, plan.centre, node)
+
         # Bit-line contacts over to the bit-line vias, via endcaps above and below
         left = min(plan.left_strip - half, plan.bitline - side)
         right = plan.bitline + side
@@ -478,7 +504,11 @@ class BitcellCore:
 
     def spice_devices(self) -> list[str]:
         devices = self.devices()
-        return [devices[name].spice_device(f"X{name}", *CONNECTIONS[name]) for name in ("PUL", "PUR", "PDL", "PDR", "PGL", "PGR")]
+        lines = []
+        for name in ("PUL", "PUR", "PDL", "PDR", "PGL", "PGR"):
+            nodes = ["VDD" if node == self.tied else node for node in CONNECTIONS[name]]
+            lines.append(devices[name].spice_device(f"X{name}", *nodes))
+        return lines
 
 
 @dataclass(frozen=True)
@@ -594,14 +624,15 @@ class Bitcell:
 
     sizing: CellSizing
     kit: str = "ihp-sg13g2"
+    wired: str = ""
 
     @property
     def name(self) -> str:
-        return self.sizing.cell
+        return self.sizing.cell + (f"_{self.wired}" if self.wired else "")
 
     @property
     def core(self) -> BitcellCore:
-        return BitcellCore(self.sizing, self.kit)
+        return BitcellCore(self.sizing, self.kit, self.wired)
 
     @property
     def strap(self) -> BitcellStrap:

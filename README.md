@@ -5,6 +5,7 @@ Capsa is a Python library of typed layout primitives for the IHP SG13G2 kit and 
 The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read from a dummy bit line. Built so far are the five primitives, the hand sizing, the sizing study, the benches in the table below, and these cells, each of which passes DRC, LVS and extraction in `signoff run signoff/sram.toml`:
 
 - the bit cells bitcell_sym and bitcell_asym at their final sizes
+- the dummy cells bitcell_asym_zero and bitcell_asym_one, the asymmetric core wired to hold one value
 - one sample of each primitive: sample_mos_array, sample_tap_strap, sample_guard_ring, sample_matched_pair and sample_decap_array
 - the tile's bit-cell array array16
 - the flip-flop flip_flop, the tile's register
@@ -26,6 +27,7 @@ The run as a whole ends in SIGNOFF OPEN, because the tile and the rows in signof
 | guard-ring continuity | own check | The ring's Activ and Metal1 each form one closed loop, run on sample_guard_ring and on the sense amplifier's ring. The fault guard_ring_broken cuts a gap in a copy and the check catches it. |
 | bitcell_sym | cell | Passes DRC, LVS, extraction and LEF in signoff. The frozen reference, the smallest symmetric cell that meets the stability rows. |
 | bitcell_asym | cell | Passes DRC, LVS, extraction and LEF in signoff, at the final sizes of the sizing study |
+| bitcell_asym_zero, bitcell_asym_one | cell | The asymmetric core wired by one via to hold a zero or a one, the dummy column's reference and timing cells. Each passes DRC, LVS, extraction and LEF in signoff. |
 | BitcellArray | array generator | Tiles a core into rows and mirrored columns with tap straps and a VDD bus |
 | array16 | cell | The tile's 16 by 17 array of the asymmetric core. Passes DRC, LVS and extraction in signoff. |
 | flip_flop | cell | The static master-slave register of the tile, one column wide. Passes DRC, LVS, extraction and LEF in signoff. |
