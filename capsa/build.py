@@ -25,6 +25,7 @@ CELLS = (
     "bitcell_asym_zero",
     "bitcell_asym_one",
     "array16",
+    "array_dummy",
     "sample_mos_array",
     "sample_tap_strap",
     "sample_guard_ring",
@@ -57,6 +58,10 @@ def make_cell(name: str):
     array = BitcellArray("array16", BitcellCore(table["bitcell_asym"]), rows=16, columns=17)
     if name == "array16":
         return array
+
+    # Cores of the dummy column: the reference column wired to a zero, the timing column to a one
+    if name == "array_dummy":
+        return BitcellArray("array_dummy", BitcellCore(table["bitcell_asym"]), rows=16, columns=2, wired=("zero", "one"))
 
     # Samples of the primitives, sized as the tile uses them
     if name == "sample_mos_array":

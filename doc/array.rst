@@ -87,9 +87,25 @@ Parameters
    * - ``bus_width``
      - float, default 0.6 um
      - Width of the VDD bus, at least M3.a
+   * - ``wired``
+     - tuple of str, one per column, default none
+     - ``zero`` or ``one`` draws that column's cores wired to hold the value
+       (Bit cells, section Wired cores), and an empty entry draws data cores
 
 A count that is not a whole number of at least 1 stops the generator with an
-error that names it.
+error that names it, and so does a ``wired`` whose length is not the column
+count.
+
+The dummy column's cores
+------------------------
+
+``array_dummy`` is the array of the dummy column's cores, 16 rows of two
+columns. Column 0 holds reference cores wired to a zero, whose BL is the
+reference line DB and whose BLB is D. Column 1 holds timing cores wired to a
+one, whose BLB is the timing line (Dummy column). It has the array's ports,
+pitch and straps, so it abuts array16 on the word lines, and it passes DRC,
+LVS and C-only extraction in ``signoff run signoff/sram.toml``. The tile
+does not place it yet.
 
 Ports
 =====

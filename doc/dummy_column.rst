@@ -16,7 +16,10 @@ wired to a fixed value and never written, with the data columns'
 precharge-equaliser on each of its lines. The wired cores are built and
 signed off as bitcell_asym_zero and bitcell_asym_one (Bit cells, section
 Wired cores). Each ties its high node to VDD, so that it reads through the
-access device and the pull-down of a data cell.
+access device and the pull-down of a data cell. ``array_dummy`` stacks them
+into the column's 16 rows, a reference column and a timing column at the
+array's pitch, and is signed off too (Bit-cell array, section The dummy
+column's cores).
 
 .. list-table:: Lines of the dummy column
    :header-rows: 1
@@ -207,8 +210,7 @@ the timing bench are still to come.
 What is left
 ============
 
-* The dummy column cell with the wired reference and timing cores placed in
-  columns on the word lines, their
+* The dummy column cell with ``array_dummy`` placed on the word lines, its
   precharge-equalisers, the threshold inverter and the D, DB and timing
   lines, drawn to its slot, signed off in DRC, LVS, extraction and LEF.
 * The array or the floor plan changed so that the reference column and the

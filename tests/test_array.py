@@ -197,3 +197,37 @@ def test_strap_spacing_just_within_lu_b_passes():
 def test_bus_under_m3_a_raises():
     with pytest.raises(RuleError, match="bus_width"):
         array(2, 2, bus_width=0.19)
+
+
+# Wired columns of the dummy column
+
+def dummy() -> BitcellArray:
+    return make_cell("array_dummy")
+
+
+def test_dummy_array_wires_its_reference_and_timing_columns():
+    text = dummy().spice()
+    instances = [line.split() for line in text.splitlines() if line.startswith("Xrow")]
+    cores = {(int(parts[0].split("_column")[1]), parts[-1]) for parts in instances}
+    print(f"array_dummy: {len(instances)} cores, columns {sorted(cores)}")
+    assert cores == {(0, "bitcell_asym_core_zero"), (1, "bitcell_asym_core_one")}
+    assert len(instances) == 32
+    assert ".subckt bitcell_asym_core_zero" in text and ".subckt bitcell_asym_core_one" in text
+
+
+def test_wired_entries_must_match_the_columns():
+    core = BitcellCore(load_table()["bitcell_asym"])
+    with pytest.raises(RuleError, match="wired has 1 entries for 2 columns"):
+        BitcellArray("bad", core, rows=2, columns=2, wired=("zero",))
+
+
+def test_unwired_array_draws_one_core():
+    core = BitcellCore(load_table()["bitcell_asym"])
+    array = BitcellArray("plain", core, rows=2, columns=3)
+    assert [part.name for part in array.cores] == ["bitcell_asym_core"]
+
+
+def test_wired_array_keeps_the_plain_array_box():
+    core = BitcellCore(load_table()["bitcell_asym"])
+    plain = BitcellArray("plain", core, rows=16, columns=2).draw().bbox()
+    assert dummy().draw().bbox() == plain

@@ -30,7 +30,9 @@ class BitcellArray:
     Odd columns are mirrored, so that neighbours share their edge pads and
     each word line meets the next column's at the same height. A strap lies
     below the first row and above every group of rows_per_strap rows, and the
-    VDD bus runs above the top strap.
+    VDD bus runs above the top strap. wired, one entry per column, draws
+    that column's cores wired to hold a zero or a one, or as data cores
+    where the entry is empty.
     """
 
     name: str
@@ -40,12 +42,15 @@ class BitcellArray:
     rows_per_strap: int = 2
     bus_width: float = 0.6
     label: bool = True
+    wired: tuple[str, ...] = ()
 
     def __post_init__(self):
         for field_name in ("rows", "columns", "rows_per_strap"):
             value = getattr(self, field_name)
             if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                 raise RuleError(f"{self.name}: {field_name} = {value!r}: an array needs a whole number of at least 1")
+        if self.wired and len(self.wired) != self.columns:
+            raise RuleError(f"{self.name}: wired has {len(self.wired)} entries for {self.columns} columns")
         tech = self.core.tech
         least = tech.value("M3.a")
         if nm(self.bus_width) < least or nm(self.bus_width) % (2 * tech.grid):
@@ -75,6 +80,16 @@ class BitcellArray:
 
     def rule(self, name: str) -> int:
         return self.tech.value(name)
+
+    def column_core(self, column: int) -> BitcellCore:
+        """The core of a column, wired where the column asks."""
+        wired = self.wired[column] if self.wired else ""
+        return BitcellCore(self.core.sizing, self.core.kit, wired)
+
+    @property
+    def cores(self) -> list[BitcellCore]:
+        """Each distinct core of the columns, in column order."""
+        return list({self.column_core(column).name: self.column_core(column) for column in range(self.columns)}.values())
 
     # Placement
 
@@ -121,7 +136,7 @@ class BitcellArray:
     def parts(self) -> list:
         """Every cell drawn for this one, leaves first, each once."""
         parts = {}
-        for part in [*self.core.devices().values(), *self.strap.ties().values(), self.core, self.strap]:
+        for part in [*self.core.devices().values(), *self.strap.ties().values(), *self.cores, self.strap]:
             parts.setdefault(part.name, part)
         return list(parts.values())
 
@@ -134,10 +149,10 @@ class BitcellArray:
         return drawing
 
     def place_cores(self, drawing: Drawing) -> None:
-        core = self.core.draw()
+        drawn = {core.name: core.draw() for core in self.cores}
         for row in range(self.rows):
             for column in range(self.columns):
-                drawing.place(core, self.column_transform(column, self.row_bottom(row)))
+                drawing.place(drawn[self.column_core(column).name], self.column_transform(column, self.row_bottom(row)))
 
     def place_straps(self, drawing: Drawing) -> None:
         strap = self.strap.draw()
@@ -188,11 +203,11 @@ class BitcellArray:
     # Schematic
 
     def spice(self) -> str:
-        """The core's subcircuit, then the array of its instances."""
-        core = spice_subckt(self.core.name, ["BL", "BLB", "WL", "VDD", "VSS"], self.core.spice_devices(), GENERATOR)
+        """The cores' subcircuits, then the array of their instances."""
+        blocks = [spice_subckt(core.name, ["BL", "BLB", "WL", "VDD", "VSS"], core.spice_devices(), GENERATOR) for core in self.cores]
         instances = []
         for row in range(self.rows):
             for column in range(self.columns):
-                instances.append(f"Xrow{row}_column{column} BL[{column}] BLB[{column}] WL[{row}] VDD VSS {self.core.name}")
-        array = spice_subckt(self.name, self.ports, instances, GENERATOR)
-        return core + array.split("\n", 1)[1]
+                instances.append(f"Xrow{row}_column{column} BL[{column}] BLB[{column}] WL[{row}] VDD VSS {self.column_core(column).name}")
+        blocks.append(spice_subckt(self.name, self.ports, instances, GENERATOR))
+        return blocks[0] + "".join(block.split("\n", 1)[1] for block in blocks[1:])

@@ -8,6 +8,7 @@ The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read 
 - the dummy cells bitcell_asym_zero and bitcell_asym_one, the asymmetric core wired to hold one value
 - one sample of each primitive: sample_mos_array, sample_tap_strap, sample_guard_ring, sample_matched_pair and sample_decap_array
 - the tile's bit-cell array array16
+- the dummy column's cores array_dummy
 - the flip-flop flip_flop, the tile's register
 - the precharge-equaliser precharge and the write driver write_driver under each column, and the two-column sample sample_column_pair
 - the two-stage latch sense amplifier sense_amp in its guard ring
@@ -30,6 +31,7 @@ The run as a whole ends in SIGNOFF OPEN, because the tile and the rows in signof
 | bitcell_asym_zero, bitcell_asym_one | cell | The asymmetric core wired by one via to hold a zero or a one, the dummy column's reference and timing cells. Each passes DRC, LVS, extraction and LEF in signoff. |
 | BitcellArray | array generator | Tiles a core into rows and mirrored columns with tap straps and a VDD bus |
 | array16 | cell | The tile's 16 by 17 array of the asymmetric core. Passes DRC, LVS and extraction in signoff. |
+| array_dummy | cell | The dummy column's cores, a reference column wired to a zero and a timing column wired to a one, 16 rows at the array's pitch. Passes DRC, LVS and extraction in signoff. The tile does not place it yet. |
 | flip_flop | cell | The static master-slave register of the tile, one column wide. Passes DRC, LVS, extraction and LEF in signoff. |
 | precharge | cell | Two PMOS pull-ups and an equaliser under each column. Passes DRC, LVS, extraction and LEF in signoff. |
 | write_driver | cell | The DIN register and the two NMOS stacks that pull BL or BLB low while WEN is high. Passes DRC, LVS, extraction and LEF in signoff. |
