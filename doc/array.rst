@@ -4,8 +4,11 @@ Bit-cell array
 
 The array generator ``BitcellArray`` in ``capsa/cells/array.py`` tiles one
 bit-cell core into rows and columns with tap straps and a VDD bus. The tile
-will place it. ``array16`` is the array of the tile, 16 rows by 17 columns of
-the asymmetric core: 16 data columns and the dummy column.
+will place it. ``array16``, 16 rows by 17 columns of the asymmetric core,
+is the array of the read bench below: 16 data columns and one column of data
+cores where the dummy column stands. The tile's floor plan draws 18 columns,
+the last two wired as the dummy column's cores (section The dummy column's
+cores).
 
 Design
 ======
@@ -103,9 +106,10 @@ The dummy column's cores
 columns. Column 0 holds reference cores wired to a zero, whose BL is the
 reference line DB and whose BLB is D. Column 1 holds timing cores wired to a
 one, whose BLB is the timing line (Dummy column). It has the array's ports,
-pitch and straps, so it abuts array16 on the word lines, and it passes DRC,
-LVS and C-only extraction in ``signoff run signoff/sram.toml``. The tile
-does not place it yet.
+pitch and straps, and it passes DRC, LVS and C-only extraction in
+``signoff run signoff/sram.toml``. The tile's floor plan draws its array
+with the same two wired columns after the 16 data columns (The sram16
+tile, section Floor plan), so the word lines run on into them.
 
 Ports
 =====

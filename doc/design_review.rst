@@ -588,12 +588,14 @@ Review of the read path and budgets
      - Timing bench with the current ratio at each corner, and the
        sense-margin check at the corners and crossings.
      - 9, 10
-     - Studied, not built yet. On the trial tile a timing line through PGR
-       and PDR fired 30 ps to 69 ps later than one through PGL at a 70%
-       threshold, and the ratio of the one read's fall between the two
-       moved by 14% over the corners (Dummy column, section Study on the
-       trial tile). The cell, its bench and the sense-margin check are not
-       built yet.
+     - Partly built. The wired dummy cores and their array are signed off,
+       and the trial tile ends its array in the reference and timing
+       columns. There a timing line through PGR and PDR held the one's fall
+       at a 70% threshold to 195.9 mV to 198.0 mV over the corners at
+       1.2 V, against 145.3 mV to 153.9 mV through PGL, and the ratio of
+       the two moved by 13% over the corners (Dummy column, section Study
+       on the trial tile). The dummy column's cell, its bench and the
+       sense-margin check are not built yet.
    * - 27
      - Six sigmas taken from a 40-sample sigma are not six sigmas. The upper
        97.5% bound of an 18.4 mV sample sigma is about 23.6 mV, so 110 mV is

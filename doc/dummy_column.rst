@@ -76,17 +76,22 @@ Study on the trial tile
 =======================
 
 ``scripts/timing_line_study.py`` derives two decks from the tile read bench
-into ``benches/studies``, on the trial tile ``sram16_trial``, whose dummy
-column is the array's last column with a bench precharge and no other load.
-In ``timing_line_slow.sp`` the column's cells of rows 0 and 15 store a one,
-so its BLB falls through PGR and PDR as the planned timing line would. In
-``timing_line_fast.sp`` they store a zero, so its BL falls through the
-minimum-length PGL, as a timing cell on the faster side would. Each deck
-reads rows 0 and 15 in turn and prints the time from the word line at 50%
-to the line's fall to 70% and to 50% of the supply, and the fall of the
-first and last data columns of each value at that time. The study ran each
-deck at every corner through ``signoff sim`` on the C-only extraction, on
-the tree of commit b1d0fb3 with the script as then uncommitted.
+into ``benches/studies``, on the trial tile ``sram16_trial``, whose array
+ends in the dummy column's two wired columns, each line with a bench
+precharge and no other load. ``timing_line_slow.sp`` times BLB[17], which
+the timing cores pull down through PGR and PDR as the planned timing line.
+``timing_line_fast.sp`` times BL[16], which the reference cores pull down
+through the minimum-length PGL, as a timing column on the faster side would.
+Each deck reads rows 0 and 15 in turn and prints the time from the word line
+at 50% to the line's fall to 70% and to 50% of the supply, and the fall of
+the first and last data columns of each value at that time. The study ran
+each deck at every corner through ``signoff sim`` on the C-only extraction,
+on the tree that wired the two columns into the trial, on top of commit
+375fd63. An earlier run of the same study, on commit b1d0fb3 before the
+columns were wired, set one unwired column 16 to either value by initial
+condition. It fired the PGR side 8 ps to 27 ps sooner, with 9 mV to 23 mV
+less of the one's fall, since that line lay one column nearer the decoder
+and in a column of data cores. Its PGL side agreed within 4 ps and 3 mV.
 
 .. list-table:: Timing line at 70% of the supply, slowest read of the two rows
    :header-rows: 1
@@ -97,40 +102,40 @@ the tree of commit b1d0fb3 with the script as then uncommitted.
      - PGL side, time from WL, ps
      - PGL side, least one and zero fall, mV
    * - tt
-     - 219.9
-     - 188.0 and 262.2
-     - 179.4
-     - 150.7 and 203.9
+     - 230.9
+     - 197.2 and 275.5
+     - 181.3
+     - 151.6 and 205.2
    * - ff
-     - 175.6
-     - 186.9 and 257.2
-     - 145.1
-     - 152.3 and 203.7
+     - 184.1
+     - 195.9 and 269.9
+     - 146.5
+     - 153.2 and 204.9
    * - ss
-     - 287.9
-     - 178.3 and 252.6
-     - 231.7
-     - 147.8 and 203.9
+     - 302.0
+     - 198.0 and 274.0
+     - 234.3
+     - 146.9 and 205.1
    * - fs
-     - 199.6
-     - 188.6 and 258.5
-     - 164.9
-     - 152.9 and 203.7
+     - 209.4
+     - 197.8 and 271.5
+     - 166.9
+     - 153.9 and 205.0
    * - sf
-     - 247.9
-     - 187.1 and 263.5
-     - 200.9
-     - 149.6 and 204.1
+     - 260.1
+     - 196.2 and 276.7
+     - 202.7
+     - 150.4 and 205.1
    * - tt_hot
-     - 241.4
-     - 188.9 and 274.9
-     - 188.2
-     - 144.4 and 203.9
+     - 253.0
+     - 197.7 and 288.2
+     - 190.2
+     - 145.3 and 205.2
    * - ss_slow
-     - 372.0
-     - 210.6 and 267.6
-     - 303.5
-     - 152.8 and 199.3
+     - 392.3
+     - 224.8 and 284.7
+     - 306.8
+     - 155.4 and 202.1
 
 .. list-table:: Timing line at 50% of the supply, slowest read of the two rows
    :header-rows: 1
@@ -141,68 +146,70 @@ the tree of commit b1d0fb3 with the script as then uncommitted.
      - PGL side, time from WL, ps
      - PGL side, least one and zero fall, mV
    * - tt
-     - 333.7
-     - 284.8 and 397.4
-     - 271.0
-     - 234.4 and 321.9
+     - 348.3
+     - 308.1 and 425.4
+     - 273.0
+     - 235.4 and 323.1
    * - ff
-     - 268.6
-     - 289.7 and 403.9
-     - 220.9
-     - 237.8 and 321.9
+     - 280.3
+     - 301.6 and 421.1
+     - 222.3
+     - 238.7 and 323.1
    * - ss
-     - 436.5
-     - 343.3 and 451.3
-     - 348.8
-     - 245.5 and 330.6
+     - 455.0
+     - 359.9 and 473.1
+     - 351.2
+     - 247.8 and 333.1
    * - fs
-     - 302.4
-     - 282.3 and 392.8
-     - 248.6
-     - 238.7 and 321.8
+     - 315.7
+     - 295.1 and 408.3
+     - 250.6
+     - 239.7 and 323.2
    * - sf
-     - 377.2
-     - 301.7 and 416.5
-     - 305.0
-     - 224.7 and 316.0
+     - 393.3
+     - 320.2 and 439.6
+     - 306.9
+     - 224.5 and 315.6
    * - tt_hot
-     - 368.9
-     - 307.1 and 437.2
-     - 285.8
-     - 221.3 and 320.7
+     - 384.5
+     - 325.4 and 460.9
+     - 287.9
+     - 220.9 and 320.1
    * - ss_slow
-     - 566.5
-     - 338.3 and 434.6
-     - 457.7
-     - 264.6 and 334.0
+     - 593.1
+     - 354.9 and 457.9
+     - 461.2
+     - 266.6 and 336.2
 
-At 70% the one's data line has fallen 188 mV at tt against the estimate's
-170 mV, and at 50% 285 mV against 290 mV. The estimate holds to about 10%.
+At 70% the one's data line has fallen 197 mV at tt against the estimate's
+170 mV, and at 50% 308 mV against 290 mV. The estimate holds to about 16%,
+short on the side of less fall, since the timing cell's current falls as
+its line falls further than the data line.
 
-The PGR side fires 30 ps to 69 ps later than the PGL side and leaves the one
-read 1.21 to 1.38 times the fall, the ratio of the two sides moving by 14%
+The PGR side fires 38 ps to 86 ps later than the PGL side and leaves the one
+read 1.28 to 1.45 times the fall, the ratio of the two sides moving by 13%
 over the corners, as the plan review's finding 26 expected of the current
-ratio. The one's least fall at 70% on the PGR side spans 178 mV to 211 mV,
-and on the PGL side 144 mV to 153 mV, so in this study the PGL side holds
-the one's fall the tighter. The study does not show why. One candidate,
-not checked, is that the timing line falls about twice as far as the data
-line, so that at ss_slow the timing cell's current drops more on the way and
-the line fires later. On the PGR side the spread lies towards more
-differential and a later sense enable, above the tt figure at every corner
-but ss, where it is 5% below.
+ratio. At a 70% trip the PGR side holds the one's least fall to 195.9 mV to
+198.0 mV at the six corners of 1.2 V, where the PGL side spans 145.3 mV to
+153.9 mV. At ss_slow the PGR side gives 224.8 mV, 14% above tt, and the PGL
+side 155.4 mV. The PGR side's error at ss_slow lies towards more
+differential and a later sense enable. Its cause is not checked. One
+candidate is that the timing line falls about twice as far as the data
+line, so that at the lower supply the timing cell's current drops more on
+the way.
 
-Both sides give at least 144 mV of the one's fall at 70%, against 86.9 mV,
+Both sides give at least 145 mV of the one's fall at 70%, against 86.9 mV,
 six times the upper bound of the larger offset sigma (Sense amplifier,
 section Upper bound of the offset), and both fire inside the timing line's
 share, which ends 0.8 ns after the word line (Budget, section Access
 budget). A threshold inverter tripping near 70% of the supply on the PGR
-side therefore meets the margin with about twice the differential it needs
-at every corner, and the share with more than 0.4 ns to spare.
+side therefore meets the margin with more than twice the differential it
+needs at every corner, and the share with about 0.4 ns to spare.
 
-The study's dummy column carries a bench precharge of three 0.8 um PMOS and
-no inverter. The clock's rising edge kicks the column's lines above the
-supply through the precharge gates, to 1.277 V at tt, since the column has
-less capacitance than a data column. The drawn column's precharge-equaliser
+Each of the study's dummy lines carries a bench precharge of three 0.8 um
+PMOS and no inverter. The clock's rising edge kicks the column's lines above the
+supply through the precharge gates, to 1.28 V at tt,
+since the column has less capacitance than a data column. The drawn column's precharge-equaliser
 will kick its lines the same way. The study ran on the trial tile at the
 corners' supplies only. The crossings, the drawn column, its inverter and
 the timing bench are still to come.
@@ -213,7 +220,5 @@ What is left
 * The dummy column cell with ``array_dummy`` placed on the word lines, its
   precharge-equalisers, the threshold inverter and the D, DB and timing
   lines, drawn to its slot, signed off in DRC, LVS, extraction and LEF.
-* The array or the floor plan changed so that the reference column and the
-  timing column both sit on the word lines.
 * ``benches/timing.sp`` with its rows at every corner, the run at the
   crossings, and the copy with the timing cells on the PGL side.

@@ -135,8 +135,11 @@ from the array down, the precharge-equaliser, the sense stack of its column
 pair and the write driver. Bit lines run on Metal2 from the array through
 the precharge-equaliser and the sense stack into the write driver. DOUT
 leaves each sense stack on Metal4 and runs past the write drivers to the
-bottom edge, beside DIN. The dummy column's cells are the array's last
-column, column 16.
+bottom edge, beside DIN. The dummy column's cores are the array's last two
+columns, wired to their values (Bit cells, section Wired cores): column 16
+holds the reference cores, which hold a zero and pull BL[16] down in every
+read, and column 17 the timing cores, which hold a one and pull BLB[17]
+down through PGR and PDR (Dummy column).
 
 .. list-table:: Blocks of the floor plan, origin at the decoder's bottom left
    :header-rows: 1
@@ -147,9 +150,9 @@ column, column 16.
    * - Row decoder
      - x 0, y 49.10 um
      - 27.695 um by 96.15 um
-   * - Array, 16 rows by 17 columns
+   * - Array, 16 rows by 18 columns
      - x 27.695 um, y 99.50 um
-     - 53.21 um by 45.75 um
+     - 56.34 um by 45.75 um
    * - Write drivers, one per data column
      - y 0
      - 3.13 um by 17.36 um each
@@ -166,8 +169,8 @@ column, column 16.
      - x 77.775 um, y 0
      - 9.39 um by 99.50 um
    * - Decap area
-     - x 80.905 um, y 99.50 um
-     - 6.26 um by 45.75 um
+     - x 84.035 um, y 99.50 um
+     - 3.13 um by 45.75 um
 
 The floor plan is 87.165 um wide and 145.25 um tall, 12,661 um2, or
 49.5 um2 for each of its 256 bits. The kit's own single-port SRAM macros
@@ -223,12 +226,12 @@ that it must meet. ``Tile.slots()`` gives both.
        and its CLK on Metal3, which it drives or carries up from the tile's
        bottom edge. At its right edge, the write drivers' CLK on Metal3 at
        y 0.105 um to 0.405 um and WEN on Metal3 at y 15.06 um to 15.36 um.
-   * - Dummy column, 9.39 um by 99.50 um under column 16 and one column
-       pair beyond it
-     - The reference cells for D and DB, the timing line's precharge and
-       the sense-enable threshold inverter
-     - At its top edge, BL[16] and BLB[16] on Metal2 at the column's
-       bit-line positions. At its left edge, PCHB on Metal1 at y 99.18 um,
+   * - Dummy column, 9.39 um by 99.50 um under columns 16 and 17 and one
+       column beyond them
+     - The precharge-equalisers of the reference and timing columns, the
+       D, DB and timing lines and the sense-enable threshold inverter
+     - At its top edge, BL[16], BLB[16], BL[17] and BLB[17] on Metal2 at
+       the columns' bit-line positions. At its left edge, PCHB on Metal1 at y 99.18 um,
        and SE, D and DB on Metal3, one of each at the upper amplifiers'
        heights and one at the lower amplifiers'.
 
@@ -275,19 +278,21 @@ signoff/trial.toml --only drc,lvs,pex``, a configuration that
      - C only, as the tile will be signed off
    * - sram16_slice_trial
      - The same floor plan with one column pair of periphery. The array
-       keeps all 17 columns, so that each word line carries the tile's
+       keeps all 18 columns, so that each word line carries the tile's
        load, and the other columns' bit lines are left open.
      - RC, as the slice's Monte Carlo will run
 
 The slice keeps one column pair, not one column, because a sense stack
 serves two columns. Both trials pass DRC, LVS and extraction in the run of
-``make trial`` on the tree of commit c29cf1a, which drew the two-stage sense
-amplifier. The
-tile's extraction holds 3,206 devices and 12,315 capacitors, and the slice's
-2,072 devices, 22,838 resistors and 27,553 capacitors. With the single-latch
-amplifier that the cell had before, on commit 7bae904, they held 3,046
-devices and 11,493 capacitors, and 2,052 devices, 23,361 resistors and
-27,346 capacitors.
+``make trial`` on the tree that wired the dummy column's two columns into
+the array, on top of commit 375fd63. The tile's extraction holds 3,302
+devices and 12,313 capacitors, and the slice's 2,168 devices, 24,959
+resistors and 27,590 capacitors. With one unwired dummy column and the
+two-stage sense amplifier, on the tree of commit c29cf1a, they held 3,206
+devices and 12,315 capacitors, and 2,072 devices, 22,838 resistors and
+27,553 capacitors. With the single-latch amplifier, on commit 7bae904,
+they held 3,046 devices and 11,493 capacitors, and 2,052 devices, 23,361
+resistors and 27,346 capacitors.
 
 Specification rows of the tile
 ==============================

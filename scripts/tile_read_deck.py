@@ -37,8 +37,10 @@ TILE = Trial("tile", "sram16_trial", 16, REPO / "benches" / "tile_read.sp", "til
 SLICE = Trial("slice", "sram16_slice_trial", 2, REPO / "benches" / "slice_read.sp", "sliceread")
 TRIALS = (TILE, SLICE)
 
-# Dummy column, the array's last in both trials, and the rows read in turn
+# Dummy column's reference and timing columns, the array's last two in both
+# trials, and the rows read in turn
 DUMMY_COLUMN = 16
+TIMING_COLUMN = 17
 READ_ROWS = (0, 15)
 
 # Times in ns: first rising clock edge, clock low between the reads, edges,
@@ -75,24 +77,23 @@ STEP = 10
 
 
 def stored_zero(row: int, column: int) -> bool:
-    """A checkerboard over the array's other columns, and a zero in every cell of the dummy column.
+    """A checkerboard over the data columns.
 
     Row 0 stores a zero in the even columns and row 15 in the odd ones, so
     every DOUT turns over in each read.
     """
-    if column == DUMMY_COLUMN:
-        return True
     return (row + column) % 2 == 0
 
 
 def set_columns(trial: Trial) -> list[int]:
-    """Columns whose cells the deck sets, the data columns and the dummy column.
+    """Columns whose cells the deck sets, the data columns.
 
-    In the slice, LVS cannot tell the columns without periphery apart, so the
-    extraction leaves their cells' nodes unnamed and they start from the
-    operating point.
+    The dummy column's cores are wired to their values. In the slice, LVS
+    cannot tell the columns without periphery apart, so the extraction
+    leaves their cells' nodes unnamed and they start from the operating
+    point.
     """
-    return [*range(trial.data_columns), DUMMY_COLUMN]
+    return [*range(trial.data_columns)]
 
 
 def high_time() -> float:
@@ -203,8 +204,9 @@ def deck(trial: Trial, ports: list[str], rows: int = 16) -> str:
         f"* Word lines {READ_ROWS[0]} and {READ_ROWS[1]} are raised in turn through the decoder from precharged bit lines.",
         "* The data columns store a checkerboard, a zero where row and column add to an",
         f"* even number, so row {READ_ROWS[0]} reads a zero in even columns and row {READ_ROWS[1]} in odd ones. The",
-        "* dummy column stores a zero in every row. Each DOUT starts at the value it is",
-        "* not about to read, so every DOUT turns over in both reads.",
+        "* dummy column's reference cores are wired to a zero and its timing cores to a",
+        "* one. Each DOUT starts at the value it is not about to read, so every DOUT",
+        "* turns over in both reads.",
         "* Bench sources stand in for the control cell and the dummy column's periphery.",
         "* One clock drives DECODER_CLK, WLEN and the write drivers' CLK. WEN and every",
         "* DIN stay low, so the drivers never pull. PCHB is released before each rising",
@@ -237,7 +239,8 @@ def deck(trial: Trial, ports: list[str], rows: int = 16) -> str:
     nets.update({"DECODER_CLK": "clock", "WLEN": "clock", "CLK": "clock", "WEN": "wen", "VDD": "vdd", "VSS": "vss"})
     nets.update({f"DIN[{column}]": "din" for column in range(trial.data_columns)})
     nets.update({f"DOUT[{column}]": f"dout{column}" for column in range(trial.data_columns)})
-    nets.update({f"BL[{DUMMY_COLUMN}]": f"bl{DUMMY_COLUMN}", f"BLB[{DUMMY_COLUMN}]": f"blb{DUMMY_COLUMN}"})
+    for column in (DUMMY_COLUMN, TIMING_COLUMN):
+        nets.update({f"BL[{column}]": f"bl{column}", f"BLB[{column}]": f"blb{column}"})
     nets.update({"D": "d", "DB": "db", "SE": "se", "PCHB": "pchb"})
     lines.append(f"xtile {' '.join(nets[port] for port in ports)} {trial.cell}")
 
@@ -267,14 +270,14 @@ def deck(trial: Trial, ports: list[str], rows: int = 16) -> str:
     ]
 
     # Dummy column's precharge
-    dummy_bl, dummy_blb = f"bl{DUMMY_COLUMN}", f"blb{DUMMY_COLUMN}"
-    lines += [
-        "",
-        "* Dummy column's bit lines, precharged through kit PMOS as a data column's",
-        f"xpdummy {dummy_bl} pchb vdd vdd sg13_lv_pmos w={DUMMY_PRECHARGE_WIDTH} l=0.13u ng=1",
-        f"xequaliser {dummy_bl} pchb {dummy_blb} vdd sg13_lv_pmos w={DUMMY_PRECHARGE_WIDTH} l=0.13u ng=1",
-        f"xpdummyb {dummy_blb} pchb vdd vdd sg13_lv_pmos w={DUMMY_PRECHARGE_WIDTH} l=0.13u ng=1",
-    ]
+    lines += ["", "* Dummy column's bit lines, precharged through kit PMOS as a data column's"]
+    for column in (DUMMY_COLUMN, TIMING_COLUMN):
+        bl, blb = f"bl{column}", f"blb{column}"
+        lines += [
+            f"xpdummy{column} {bl} pchb vdd vdd sg13_lv_pmos w={DUMMY_PRECHARGE_WIDTH} l=0.13u ng=1",
+            f"xequaliser{column} {bl} pchb {blb} vdd sg13_lv_pmos w={DUMMY_PRECHARGE_WIDTH} l=0.13u ng=1",
+            f"xpdummyb{column} {blb} pchb vdd vdd sg13_lv_pmos w={DUMMY_PRECHARGE_WIDTH} l=0.13u ng=1",
+        ]
 
     # Stored data of every cell, and DOUT opposite the first read
     lines += ["", "* Stored data"]

@@ -35,9 +35,16 @@ def test_odd_or_missing_data_columns_fail(core, columns):
         Tile("bad", core, data_columns=columns)
 
 
-def test_array_without_the_dummy_column_fails(core):
-    with pytest.raises(RuleError, match="dummy column"):
-        Tile("bad", core, data_columns=16, array_columns=16)
+@pytest.mark.parametrize("columns", [16, 17])
+def test_array_without_the_dummy_columns_fails(core, columns):
+    with pytest.raises(RuleError, match="dummy column's two"):
+        Tile("bad", core, data_columns=16, array_columns=columns)
+
+
+def test_dummy_columns_are_wired_to_a_zero_and_a_one(tile):
+    print(f"tile: reference column {tile.dummy_column}, timing column {tile.timing_column}")
+    assert tile.array.wired[tile.dummy_column] == "zero" and tile.array.wired[tile.timing_column] == "one"
+    assert set(tile.array.wired[:tile.dummy_column]) == {""}
 
 
 # Floor plan
@@ -74,10 +81,10 @@ def test_control_slot_holds_the_decoder_and_column_inputs(tile):
     assert {f"decoder ADDR[{bit}]" for bit in range(4)} <= pins
 
 
-def test_dummy_slot_takes_the_last_column_and_the_shared_lines(tile):
+def test_dummy_slot_takes_the_last_columns_and_the_shared_lines(tile):
     slot = next(slot for slot in tile.slots() if slot.name == "dummy_column")
     names = [pin.name for pin in slot.pins]
-    assert "BL[16]" in names and "BLB[16]" in names and "PCHB" in names
+    assert {"BL[16]", "BLB[16]", "BL[17]", "BLB[17]", "PCHB"} <= set(names)
     for name in ("SE", "D", "DB"):
         assert names.count(name) == 2, name
     assert slot.box.left == tile.column_x(tile.dummy_column)
@@ -106,7 +113,7 @@ def test_schematic_instances(tile):
 
 def test_slice_keeps_the_word_line_load(slice_drawing):
     slice_tile, drawing = slice_drawing
-    assert slice_tile.array.columns == 17
+    assert slice_tile.array.columns == 18
     assert len([port for port in drawing.ports if port.name.startswith("DOUT")]) == 2
 
 

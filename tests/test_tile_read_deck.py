@@ -78,22 +78,28 @@ def test_deck_names_its_largest_step(text):
 def test_every_cell_stores_one_value(text):
     print("test_tile_read_deck: reading the stored data")
     entries = re.findall(r"v\(xtile\.xarray\.xrow(\d+)_column(\d+)\.(q|qb)\)=(\S+)", text)
-    assert generator.set_columns(generator.TILE) == list(range(DATA_COLUMNS + 1))
-    assert len(entries) == 2 * ROWS * (DATA_COLUMNS + 1)
+    assert generator.set_columns(generator.TILE) == list(range(DATA_COLUMNS))
+    assert len(entries) == 2 * ROWS * DATA_COLUMNS
     levels = {(int(row), int(column), node): level for row, column, node, level in entries}
     for row in range(ROWS):
-        for column in range(DATA_COLUMNS + 1):
+        for column in range(DATA_COLUMNS):
             zero = generator.stored_zero(row, column)
             assert levels[(row, column, "q")] == ("0" if zero else "{vdd}")
             assert levels[(row, column, "qb")] == ("{vdd}" if zero else "0")
 
 
-def test_rows_read_opposite_values_and_the_dummy_column_stores_zero():
+def test_rows_read_opposite_values():
     print("test_tile_read_deck: checking the checkerboard")
     for column in range(DATA_COLUMNS):
         assert generator.stored_zero(0, column) == (column % 2 == 0)
         assert generator.stored_zero(15, column) != generator.stored_zero(0, column)
-    assert all(generator.stored_zero(row, DATA_COLUMNS) for row in range(ROWS))
+
+
+def test_wired_dummy_columns_take_no_initial_condition_and_their_own_precharge(text):
+    print("test_tile_read_deck: checking the dummy column's lines")
+    assert "_column16." not in text and "_column17." not in text
+    for line in ("bl16", "blb16", "bl17", "blb17"):
+        assert re.search(rf"^xpdummyb?\d+ {line} pchb vdd vdd sg13_lv_pmos", text, re.MULTILINE), line
 
 
 def test_each_dout_starts_opposite_its_first_read(text):
@@ -159,11 +165,11 @@ def test_slice_deck_instantiates_the_slice_with_two_data_columns(slice_text):
     assert [line for line in slice_text.splitlines() if line.startswith("cdout")] == ["cdout0 dout0 vss 5f", "cdout1 dout1 vss 5f"]
 
 
-def test_slice_sets_its_data_and_dummy_columns_only(slice_text):
+def test_slice_sets_its_data_columns_only(slice_text):
     print("test_tile_read_deck: reading the slice's stored data")
     entries = re.findall(r"v\(xtile\.xarray\.xrow(\d+)_column(\d+)\.(q|qb)\)=(\S+)", slice_text)
-    assert {int(column) for _, column, _, _ in entries} == {0, 1, 16}
-    assert len(entries) == 2 * ROWS * 3
+    assert {int(column) for _, column, _, _ in entries} == {0, 1}
+    assert len(entries) == 2 * ROWS * 2
     for row, column, node, level in entries:
         zero = generator.stored_zero(int(row), int(column))
         assert level == ("0" if zero == (node == "q") else "{vdd}")

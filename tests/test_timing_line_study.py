@@ -7,16 +7,8 @@ from conftest import load_script
 study = load_script("timing_line_study")
 
 
-@pytest.mark.parametrize("deck, q, qb", [("slow", "{vdd}", "0"), ("fast", "0", "{vdd}")])
-def test_each_deck_stores_its_value_in_both_read_rows(deck, q, qb):
-    text = study.derive(deck)
-    for row in study.READS:
-        print(f"timing_line_study: {deck} row {row} stores q={q}")
-        assert f"v(xtile.xarray.xrow{row}_column16.q)={q} v(xtile.xarray.xrow{row}_column16.qb)={qb}" in text
-
-
-def test_slow_deck_times_blb_and_fast_deck_bl():
-    assert "when v(blb16)=level50_row0" in study.derive("slow")
+def test_slow_deck_times_the_timing_column_and_fast_deck_the_reference_column():
+    assert "when v(blb17)=level50_row0" in study.derive("slow")
     assert "when v(bl16)=level50_row0" in study.derive("fast")
 
 
@@ -25,9 +17,14 @@ def test_measures_sit_inside_the_control_block():
     assert text.index("print timing70_row15_ps") < text.index(".endc")
 
 
-def test_deck_without_a_dummy_row_fails():
-    with pytest.raises(study.StudyError, match="row 0"):
-        study.store("title\n.ic v(xtile.xarray.xrow1_column16.q)=0 v(xtile.xarray.xrow1_column16.qb)={vdd}\n", "slow")
+def test_deck_without_the_line_fails():
+    with pytest.raises(study.StudyError, match="no line blb17"):
+        study.derive("slow", "title\nxtile bl16 vdd sram16_trial\n.control\n.endc\n")
+
+
+def test_deck_without_a_control_block_fails():
+    with pytest.raises(study.StudyError, match=".endc"):
+        study.derive("slow", "title\nxtile blb17 vdd sram16_trial\n")
 
 
 def test_run_without_its_log_fails(tmp_path, monkeypatch):

@@ -56,8 +56,9 @@ class Tile:
     The row decoder stands left of the array with its row origin on the
     array's bottom edge. Under each data column lie, from the array down, the
     precharge-equaliser, the column pair's sense stack and the write driver.
-    The dummy column's cells are the array's last column, and its periphery
-    slot spans that column and one column pair beyond it. The control slot
+    The dummy column's cores are the array's last two columns, a reference
+    column wired to a zero and a timing column wired to a one, and its
+    periphery slot spans them and one column beyond. The control slot
     lies under the decoder. A slice keeps every array column, so that its word
     lines carry the tile's load, and periphery under its data columns only.
     """
@@ -66,18 +67,33 @@ class Tile:
     core: BitcellCore
     rows: int = 16
     data_columns: int = 16
-    array_columns: int = 17
+    array_columns: int = 18
 
     def __post_init__(self):
         if self.data_columns < 2 or self.data_columns % 2:
             raise RuleError(f"{self.name}: data_columns = {self.data_columns}: sense stacks serve columns in pairs")
-        if self.array_columns < self.data_columns + 1:
-            raise RuleError(f"{self.name}: array_columns = {self.array_columns}: the array needs the data columns and the dummy column")
+        if self.array_columns < self.data_columns + 2:
+            raise RuleError(f"{self.name}: array_columns = {self.array_columns}: the array needs the data columns and the dummy column's two")
 
     @property
     def dummy_column(self) -> int:
-        """The dummy column is the array's last, where the word lines end."""
+        """The dummy column's reference column, the first of its two, near where the word lines end."""
+        return self.array_columns - 2
+
+    @property
+    def timing_column(self) -> int:
+        """The dummy column's timing column, the array's last."""
         return self.array_columns - 1
+
+    @property
+    def dummy_lines(self) -> list[str]:
+        """Bit lines of the reference and timing columns, which the dummy column's slot takes."""
+        return [f"{line}[{column}]" for column in (self.dummy_column, self.timing_column) for line in ("BL", "BLB")]
+
+    @property
+    def wired(self) -> tuple[str, ...]:
+        """Data cores in every column but the dummy column's reference and timing columns."""
+        return ("",) * (self.array_columns - 2) + ("zero", "one")
 
     @property
     def tech(self):
@@ -91,8 +107,8 @@ class Tile:
 
     @cached_property
     def array(self) -> BitcellArray:
-        """The data columns and the dummy column, unlabelled under the tile's name."""
-        return BitcellArray(f"{self.name}_array", self.core, self.rows, self.array_columns, label=False)
+        """The data columns and the dummy column's two, unlabelled under the tile's name."""
+        return BitcellArray(f"{self.name}_array", self.core, self.rows, self.array_columns, label=False, wired=self.wired)
 
     @cached_property
     def decoder(self) -> RowDecoder:
@@ -143,7 +159,7 @@ class Tile:
 
     @property
     def width(self) -> int:
-        return self.column_x(self.array_columns) + 2 * self.frame.width
+        return self.column_x(self.array_columns) + self.frame.width
 
     @property
     def height(self) -> int:
@@ -176,9 +192,12 @@ class Tile:
                 control_pins.append(Pin(f"column {port.name}", port.layer, kdb.Box(self.array_x - half3, port.box.bottom, self.array_x, port.box.top)))
         control = Slot("control", kdb.Box(0, 0, self.array_x, self.decoder_y), "CLK buffer, WE register, precharge and word-line enable, write enable and sense-enable gate", tuple(control_pins))
 
-        # Dummy column's periphery under the last column and one pair beyond it
-        names = (f"BL[{self.dummy_column}]", f"BLB[{self.dummy_column}]")
-        dummy_pins = [Pin(name, "Metal2", kdb.Box(left + x - half2, self.array_y - half2, left + x + half2, self.array_y)) for name, x in zip(names, (self.frame.bitline, self.frame.bitline_bar))]
+        # Dummy column's periphery under its two columns and one beyond
+        dummy_pins = []
+        for port in self.drawn["array"].ports:
+            if port.name in self.dummy_lines:
+                box = port.box.moved(self.array_x, self.array_y)
+                dummy_pins.append(Pin(port.name, "Metal2", kdb.Box(box.left, self.array_y - half2, box.right, self.array_y)))
         for port in self.drawn["sense_stack"].ports:
             if port.name in ("SE", "D", "DB") and port.layer == "Metal3":
                 box = port.box.moved(0, stack_y)
@@ -187,7 +206,7 @@ class Tile:
             if port.name == "PCHB":
                 box = port.box.moved(0, precharge_y)
                 dummy_pins.append(Pin("PCHB", port.layer, kdb.Box(left, box.bottom, left + half3, box.top)))
-        dummy = Slot("dummy_column", kdb.Box(left, 0, self.width, self.array_y), "reference cells for D and DB, the timing line's precharge and the sense-enable threshold inverter", tuple(dummy_pins))
+        dummy = Slot("dummy_column", kdb.Box(left, 0, self.width, self.array_y), "the precharge-equalisers of the reference and timing columns, the D, DB and timing lines and the sense-enable threshold inverter", tuple(dummy_pins))
         return [control, dummy]
 
     def decap_areas(self) -> list[kdb.Box]:
@@ -535,7 +554,7 @@ class Tile:
 
         # Dummy column's bit lines, which its slot will take
         for port in self.drawn["array"].ports:
-            if port.name in (f"BL[{self.dummy_column}]", f"BLB[{self.dummy_column}]"):
+            if port.name in self.dummy_lines:
                 drawing.port(port.name, port.layer, port.box.moved(self.array_x, self.array_y))
 
     # Schematic
@@ -544,7 +563,7 @@ class Tile:
     def ports(self) -> list[str]:
         addresses = [f"ADDR[{bit}]" for bit in range(4)]
         data = [f"DIN[{column}]" for column in range(self.data_columns)] + [f"DOUT[{column}]" for column in range(self.data_columns)]
-        dummy = [f"BL[{self.dummy_column}]", f"BLB[{self.dummy_column}]", "D", "DB", "SE", "PCHB"]
+        dummy = [*self.dummy_lines, "D", "DB", "SE", "PCHB"]
         return addresses + ["DECODER_CLK", "WLEN", "CLK", "WEN"] + data + dummy + ["VDD", "VSS"]
 
     def spice(self) -> str:

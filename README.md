@@ -30,8 +30,8 @@ The run as a whole ends in SIGNOFF OPEN, because the tile and the rows in signof
 | bitcell_asym | cell | Passes DRC, LVS, extraction and LEF in signoff, at the final sizes of the sizing study |
 | bitcell_asym_zero, bitcell_asym_one | cell | The asymmetric core wired by one via to hold a zero or a one, the dummy column's reference and timing cells. Each passes DRC, LVS, extraction and LEF in signoff. |
 | BitcellArray | array generator | Tiles a core into rows and mirrored columns with tap straps and a VDD bus |
-| array16 | cell | The tile's 16 by 17 array of the asymmetric core. Passes DRC, LVS and extraction in signoff. |
-| array_dummy | cell | The dummy column's cores, a reference column wired to a zero and a timing column wired to a one, 16 rows at the array's pitch. Passes DRC, LVS and extraction in signoff. The tile does not place it yet. |
+| array16 | cell | The 16 by 17 array of the asymmetric core that the array read bench times, 16 data columns and one column of data cores where the dummy column stands. Passes DRC, LVS and extraction in signoff. |
+| array_dummy | cell | The dummy column's cores, a reference column wired to a zero and a timing column wired to a one, 16 rows at the array's pitch. Passes DRC, LVS and extraction in signoff. The tile's floor plan wires the same two columns after its 16 data columns. |
 | flip_flop | cell | The static master-slave register of the tile, one column wide. Passes DRC, LVS, extraction and LEF in signoff. |
 | precharge | cell | Two PMOS pull-ups and an equaliser under each column. Passes DRC, LVS, extraction and LEF in signoff. |
 | write_driver | cell | The DIN register and the two NMOS stacks that pull BL or BLB low while WEN is high. Passes DRC, LVS, extraction and LEF in signoff. |
