@@ -22,7 +22,7 @@ endif
 CELLS := bitcell_sym bitcell_asym
 DUMMY_CELLS := bitcell_asym_zero bitcell_asym_one
 SAMPLES := sample_mos_array sample_tap_strap sample_guard_ring sample_matched_pair sample_decap_array
-PERIPHERY := flip_flop precharge write_driver sample_column_pair sense_amp row_decoder
+PERIPHERY := flip_flop precharge write_driver sample_column_pair sense_amp row_decoder dummy_column
 ARRAYS := array16 array_dummy
 SOURCES := $(shell find capsa -name '*.py' -o -name '*.toml')
 

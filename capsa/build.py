@@ -8,6 +8,7 @@ from capsa.cells.array import BitcellArray
 from capsa.cells.bitcell import Bitcell, BitcellCore, BitcellStrap
 from capsa.cells.column import ColumnFrame
 from capsa.cells.column_pair import ColumnPair
+from capsa.cells.dummy_column import DummyColumn
 from capsa.cells.flip_flop import FlipFlop
 from capsa.cells.precharge import Precharge
 from capsa.cells.row_decoder import RowDecoder
@@ -37,6 +38,7 @@ CELLS = (
     "sample_column_pair",
     "sense_amp",
     "row_decoder",
+    "dummy_column",
 )
 
 # Floor-plan trials, which are built and checked outside CI and not signed off
@@ -92,10 +94,21 @@ def make_cell(name: str):
     if name == "sample_column_pair":
         return ColumnPair("sample_column_pair", BitcellCore(table["bitcell_asym"]))
 
+    # Dummy column's periphery, drawn to its slot of the tile
+    if name == "dummy_column":
+        return dummy_column(Tile("sram16", BitcellCore(table["bitcell_asym"])))
+
     # Dummy cells of the asymmetric core, wired to hold a zero or a one
     if name in ("bitcell_asym_zero", "bitcell_asym_one"):
         return Bitcell(table["bitcell_asym"], wired=name.rsplit("_", 1)[1])
     return Bitcell(table[name])
+
+
+def dummy_column(tile: Tile) -> DummyColumn:
+    """The dummy column's periphery at its slot's height, its D and DB lines at the slot's pins."""
+    slot = next(slot for slot in tile.slots() if slot.name == "dummy_column")
+    heights = {name: tuple(pin.box.center().y for pin in slot.pins if pin.name == name) for name in ("D", "DB")}
+    return DummyColumn(tile.frame, slot.box.height(), heights["D"], heights["DB"])
 
 
 def build(name: str, out: Path) -> None:

@@ -1,12 +1,15 @@
-=======================
-Dummy column (planned)
-=======================
+==============
+Dummy column
+==============
 
 The dummy column times the read and gives the sense amplifiers their
-reference. It is not drawn yet. This guide sets out the design that the
-cell will draw and the study on the trial tile that chose it, so that you
-can check the choices before the cell lands. The cell, its timing bench and
-its rows stand in signoff/pending under capsa:cell:dummy_column.
+reference. Its cores and its periphery are drawn and signed off: the wired
+cores in the tile's array and in ``array_dummy``, and the periphery under
+them in ``dummy_column``. Its timing bench, the run at the crossings and the
+copy with the timing cells on the faster side are not written yet, so the
+cell stands in signoff/pending under capsa:cell:dummy_column. This guide
+sets out the design, the hand estimates and the study on the trial tile
+that chose it.
 
 Design
 ======
@@ -49,6 +52,70 @@ column's cores).
 A timing cell on each row meets the word line where the data cells of that
 row meet it, and the dummy column is the last on the word line, so the
 timing cells see the word line no earlier than any data cell.
+
+Periphery cell
+==============
+
+``DummyColumn`` in ``capsa/cells/dummy_column.py`` draws the periphery in
+the dummy column's slot of the tile, three columns wide and as tall as the
+column periphery, 9.39 um by 99.5 um. From the top edge down it holds the
+precharge-equalisers of the reference column and of the mirrored timing
+column, the data columns' own cell, and at the foot of the timing column the
+threshold inverter, its PMOS under the precharge row's VDD rail and its NMOS
+over a VSS rail of its own. The timing line drops on Metal2 to the
+inverter's gate and has no other load. DB and D run down on Metal2 at the
+reference column's bit-line positions and leave at the left edge on Metal3
+at the heights of the sense stacks' reference lines, where the tile's slot
+asks for them. The inverter's output, TRIGGER, runs down on Metal3 to the
+bottom edge for the control cell.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Use
+   * - DB, D
+     - Metal2 at the top edge, and Metal3 at the left edge at each
+       amplifier row
+     - The reference column's BL and BLB, the reference lines
+   * - TIMING_BL, TIMING
+     - Metal2 at the top edge
+     - The timing column's BL, which only its precharge holds, and BLB,
+       the timing line
+   * - PCHB
+     - Metal1 across the full width
+     - Precharge, low while CLK is low
+   * - TRIGGER
+     - Metal3 at the bottom edge
+     - The threshold inverter's output, rising when the timing line falls
+       past its threshold
+   * - VDD, VSS
+     - Metal1 rails
+     - Supplies
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+   * - Two precharge-equalisers
+     - three PMOS of 0.8 / 0.13 each, as in every data column
+   * - XTHRESHOLDP, XTHRESHOLDN
+     - 1.0 / 0.13 and 0.5 / 0.13, an inverter whose threshold is not
+       measured yet
+
+.. figure:: dummy_column.png
+
+   The dummy column's periphery, 9.39 um by 99.5 um, drawn by ``make
+   pictures``
+
+The cell passes DRC, LVS, extraction and LEF in ``signoff run
+signoff/sram.toml``. Its generator takes the slot's height and the heights
+of D and DB from the tile's floor plan, and refuses a reference line above
+the foot of the precharge-equalisers. The threshold inverter's sizes are
+set by hand and not yet timed. The study below puts its threshold in the
+right range, and the timing bench will time it.
 
 Hand estimates
 ==============
@@ -217,8 +284,7 @@ the timing bench are still to come.
 What is left
 ============
 
-* The dummy column cell with ``array_dummy`` placed on the word lines, its
-  precharge-equalisers, the threshold inverter and the D, DB and timing
-  lines, drawn to its slot, signed off in DRC, LVS, extraction and LEF.
+* The tile's placing of the periphery cell in its slot, and the routes of
+  TRIGGER to the control slot and of SE back from it.
 * ``benches/timing.sp`` with its rows at every corner, the run at the
   crossings, and the copy with the timing cells on the PGL side.

@@ -9,6 +9,7 @@ The first block is a 16x16 SRAM tile of asymmetric cells with a self-timed read 
 - one sample of each primitive: sample_mos_array, sample_tap_strap, sample_guard_ring, sample_matched_pair and sample_decap_array
 - the tile's bit-cell array array16
 - the dummy column's cores array_dummy
+- the dummy column's periphery dummy_column, whose timing bench is not written yet
 - the flip-flop flip_flop, the tile's register
 - the precharge-equaliser precharge and the write driver write_driver under each column, and the two-column sample sample_column_pair
 - the two-stage latch sense amplifier sense_amp in its guard ring
@@ -32,6 +33,7 @@ The run as a whole ends in SIGNOFF OPEN, because the tile and the rows in signof
 | BitcellArray | array generator | Tiles a core into rows and mirrored columns with tap straps and a VDD bus |
 | array16 | cell | The 16 by 17 array of the asymmetric core that the array read bench times, 16 data columns and one column of data cores where the dummy column stands. Passes DRC, LVS and extraction in signoff. |
 | array_dummy | cell | The dummy column's cores, a reference column wired to a zero and a timing column wired to a one, 16 rows at the array's pitch. Passes DRC, LVS and extraction in signoff. The tile's floor plan wires the same two columns after its 16 data columns. |
+| dummy_column | cell | The dummy column's periphery in its slot of the tile: the precharge-equalisers of the reference and timing columns, D and DB out to the sense stacks' rows, and the threshold inverter on the timing line. Passes DRC, LVS, extraction and LEF in signoff. Its timing bench is not written yet. |
 | flip_flop | cell | The static master-slave register of the tile, one column wide. Passes DRC, LVS, extraction and LEF in signoff. |
 | precharge | cell | Two PMOS pull-ups and an equaliser under each column. Passes DRC, LVS, extraction and LEF in signoff. |
 | write_driver | cell | The DIN register and the two NMOS stacks that pull BL or BLB low while WEN is high. Passes DRC, LVS, extraction and LEF in signoff. |
@@ -125,4 +127,4 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 | Design review | doc/design_review.rst |
 | Sign-off | doc/signoff.rst |
 | The sram16 tile (planned) | doc/tile_plan.rst |
-| Dummy column (planned) | doc/dummy_column.rst |
+| Dummy column | doc/dummy_column.rst |
