@@ -281,10 +281,82 @@ will kick its lines the same way. The study ran on the trial tile at the
 corners' supplies only. The crossings, the drawn column, its inverter and
 the timing bench are still to come.
 
+First timing bench
+==================
+
+``benches/studies/dummy_timing.sp`` is a first timing bench on the drawn
+cells, run outside CI through ``signoff/dummy_timing.toml``, which adds it
+to the signed-off library's configuration. It holds two data columns of 16
+extracted ``bitcell_asym`` cells, each with its precharge-equaliser, write
+driver and sense amplifier, one storing a one and the other a zero in rows 0
+and 15, beside ``array_dummy`` and ``dummy_column`` on the same word lines.
+Word lines 0 and 15 rise in turn from bench sources. It prints the time from
+the word line at 50% to TRIGGER at 50%, the nets of both values at that
+moment, and the one's data line's fall rate over the timing line's for their
+first 50 mV. The cells read through the same devices, so that ratio equals
+the ratio of their read currents but for the fixed ratio of the two lines'
+capacitances. The data columns carry no tile wiring and DB only one
+amplifier's reference half, so the data lines fall faster than in the tile.
+The runs were made on commit 9613be2 with the bench then uncommitted.
+
+.. list-table:: First timing bench, the drawn dummy column
+   :header-rows: 1
+
+   * - Corner
+     - WL to TRIGGER, ns
+     - Least net of a zero and a one, mV
+     - Fall-rate ratio
+   * - tt
+     - 0.506
+     - 719.2 and 753.5
+     - 0.823
+   * - ff
+     - 0.399
+     - 686.1 and 729.9
+     - 0.823
+   * - ss
+     - 0.677
+     - 752.5 and 778.2
+     - 0.822
+   * - fs
+     - 0.486
+     - 750.0 and 796.9
+     - 0.824
+   * - sf
+     - 0.538
+     - 681.3 and 708.9
+     - 0.823
+   * - tt_hot
+     - 0.541
+     - 724.5 and 733.8
+     - 0.818
+   * - ss_slow
+     - 0.884
+     - 672.1 and 703.8
+     - 0.812
+
+The fall-rate ratio holds to 1.5% over the corners, as a timing cell that
+reads through PGR and PDR should. But TRIGGER comes 0.884 ns after the word
+line at ss_slow, past the 0.8 ns at which the timing line's share ends, and
+the nets are nearly eight times the 86.9 mV that the margin asks. The timing line
+falls too slowly through the inverter's threshold: in a run with the PMOS
+widened to 4 um it reached 70% of the supply 0.43 ns after the word line and
+50% after 0.70 ns at ss_slow, and TRIGGER, which drives 95 um of Metal3 down
+the cell, rose through half the supply 0.13 ns after that. Widening the
+inverter's PMOS to 2 um or 4 um, over an NMOS of 0.3 um, moved TRIGGER at
+ss_slow only to 0.822 ns and 0.828 ns, in runs of those sizes that were not
+committed. The column therefore needs more current on the timing line, such
+as a second timing column in the spare column of its slot, or an earlier
+threshold with a buffer on TRIGGER, before its bench can hold the share.
+The bench stays a study until then, and its rows are not in
+``signoff/sram.toml``.
+
 What is left
 ============
 
 * The tile's placing of the periphery cell in its slot, and the routes of
   TRIGGER to the control slot and of SE back from it.
-* ``benches/timing.sp`` with its rows at every corner, the run at the
+* A timing line that reaches the threshold within the share at ss_slow, as
+  the first timing bench shows it does not yet.
+* ``benches/timing.sp`` in CI with its rows at every corner, the run at the
   crossings, and the copy with the timing cells on the PGL side.
