@@ -345,11 +345,43 @@ widened to 4 um it reached 70% of the supply 0.43 ns after the word line and
 the cell, rose through half the supply 0.13 ns after that. Widening the
 inverter's PMOS to 2 um or 4 um, over an NMOS of 0.3 um, moved TRIGGER at
 ss_slow only to 0.822 ns and 0.828 ns, in runs of those sizes that were not
-committed. The column therefore needs more current on the timing line, such
-as a second timing column in the spare column of its slot, or an earlier
-threshold with a buffer on TRIGGER, before its bench can hold the share.
-The bench stays a study until then, and its rows are not in
-``signoff/sram.toml``.
+committed. At ss_slow and 1.08 V no CMOS inverter trips much above the supply less the
+PMOS threshold, so an earlier threshold alone cannot help much. Scratch
+runs of the bench at ss_slow, whose decks were edited by hand and not kept,
+tried the other ways, with the drawn inverter.
+
+.. list-table:: Scratch variants of the first bench at ss_slow
+   :header-rows: 1
+
+   * - Variant
+     - WL to TRIGGER, ns
+     - Least net, mV
+   * - Drawn, one timing cell on the row's word line
+     - 0.884
+     - 672.1
+   * - A second timing column of 16 cores on the same line, one more cell
+       firing
+     - 0.806
+     - 619.9
+   * - One and two more timing cells on word line 0, k = 2 and 3, without
+       a second column's load
+     - 0.529 and 0.404
+     - 421.1 and 325.6
+   * - Three more, k = 4
+     - 0.339
+     - 274.1
+   * - A three-stage detector of kit devices off the timing line, its first
+       stage 2.0 / 0.3 um
+     - 0.990
+     - 778.8, the one's only
+
+A second column doubles the line's load with its current and gains little.
+Cells that fire together on one line without a column's load each, which is
+what a replica word line raised in every read gives, bring TRIGGER well
+inside the share with several times the needed net. The next step is
+therefore k timing cells on a replica word line in the spare column of the
+slot, with k and the line's load chosen in the tile's loads, and the bench
+stays a study until then. Its rows are not in ``signoff/sram.toml``.
 
 What is left
 ============
