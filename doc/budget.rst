@@ -363,7 +363,7 @@ allotments must not pass (Capsa architecture, section Corners and budgets).
 A bench is written to its allotment, and its timed run is recorded beside
 it.
 
-What is built is measured. ``.ci/run`` of commit 29e0067, pinned to two
+What is built is measured. ``.ci/run`` of commit 996bdc3, pinned to two
 cores, took 628 s of wall time, so it holds 1,256 core seconds of the budget
 (Sign-off, section Time of make test on two cores). That run holds both
 offset rows on the two-stage sense amplifier. The earlier run of commit

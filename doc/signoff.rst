@@ -333,7 +333,7 @@ Time of make test on two cores
 
 ``.ci/run``, which runs ``make test`` after checking the tools, was timed on a
 clean clone with an empty HOME, pinned to two cores with ``taskset -c 0,1``.
-The runs of commits 334d48e, f9c77c1 and 29e0067 had the eight-core machine
+The runs of commits 334d48e, f9c77c1 and 996bdc3 had the eight-core machine
 to themselves. What else ran beside the run of commit c71a771 is not recorded. The first row is the run before
 the repairs and the time-step study, and the second the run after them
 (Budget guide, section Time steps of the benches). The benches of commit
@@ -378,7 +378,7 @@ took as its reference.
      - 472 s
      - 148 s
      - SIGNOFF OPEN
-   * - 29e0067
+   * - 996bdc3
      - 10 min 28 s
      - 1,035 s
      - 90 s
@@ -393,5 +393,5 @@ the sense stack, the tile's floor plan and its trials, which CI builds only
 in pytest, and 69 tests. Commit c29cf1a draws the two-stage sense amplifier,
 whose offset bench costs about twice the single latch's, and runs the second
 offset row. Its run shared the machine with a 1,000-sample offset run on the
-other six cores. Commit 29e0067 moves the offset bench to a 10 ps step, and
+other six cores. Commit 996bdc3 moves the offset bench to a 10 ps step, and
 its run had the machine to itself. 
