@@ -336,7 +336,12 @@ The runs were made on commit 9613be2 with the bench then uncommitted.
      - 0.812
 
 The fall-rate ratio holds to 1.5% over the corners, as a timing cell that
-reads through PGR and PDR should. But TRIGGER comes 0.884 ns after the word
+reads through PGR and PDR should. D, which no cell pulls down, fell too,
+from the supply to 1.083 V at tt and to 0.969 V at ss_slow by TRIGGER,
+while DB fell to 0.410 V and 0.341 V. The bench does not show the path.
+One candidate, not checked, is the sense amplifiers' common source T,
+which floats while SE is low and couples DB's fall into D through the
+reference pair's gates. The nets above count D as it stood. But TRIGGER comes 0.884 ns after the word
 line at ss_slow, past the 0.8 ns at which the timing line's share ends, and
 the nets are nearly eight times the 86.9 mV that the margin asks. The timing line
 falls too slowly through the inverter's threshold: in a run with the PMOS
