@@ -27,31 +27,33 @@ def test_deck_without_a_control_block_fails():
         study.derive("slow", "title\nxtile blb17 vdd sram16_trial\n")
 
 
-def test_run_without_its_log_fails(tmp_path, monkeypatch):
+def stand_in_run(tmp_path, monkeypatch, names: list[str] | None) -> None:
+    """Point the study at tmp_path and leave a run log that prints names, or none."""
     monkeypatch.setattr(study, "REPO", tmp_path)
     monkeypatch.setattr(study.subprocess, "run", lambda *args, **kwargs: None)
+    if names is None:
+        return
+    log = tmp_path / "slow_tt" / "spec" / "timingstudy" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("".join(f"{name} = {index + 1}.5\n" for index, name in enumerate(names)))
+
+
+def test_run_without_its_log_fails(tmp_path, monkeypatch):
+    stand_in_run(tmp_path, monkeypatch, None)
     with pytest.raises(study.StudyError, match="missing"):
         study.run("slow", "tt", tmp_path)
 
 
 def test_run_with_a_figure_left_out_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "REPO", tmp_path)
-    monkeypatch.setattr(study.subprocess, "run", lambda *args, **kwargs: None)
-    log = tmp_path / "slow_tt" / "spec" / "timingstudy" / "tt" / "run.log"
-    log.parent.mkdir(parents=True)
     names = study.figures("slow")
-    log.write_text("".join(f"{name} = 1.0\n" for name in names[1:]))
+    stand_in_run(tmp_path, monkeypatch, names[1:])
     with pytest.raises(study.StudyError, match=names[0]):
         study.run("slow", "tt", tmp_path)
 
 
 def test_run_reads_every_figure(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "REPO", tmp_path)
-    monkeypatch.setattr(study.subprocess, "run", lambda *args, **kwargs: None)
-    log = tmp_path / "slow_tt" / "spec" / "timingstudy" / "tt" / "run.log"
-    log.parent.mkdir(parents=True)
     names = study.figures("slow")
-    log.write_text("".join(f"{name} = {index + 1}.5\n" for index, name in enumerate(names)))
+    stand_in_run(tmp_path, monkeypatch, names)
     found = study.run("slow", "tt", tmp_path)
     print(f"timing_line_study: {len(found)} figures read")
     assert found[names[0]] == 1.5 and found[names[-1]] == len(names) + 0.5

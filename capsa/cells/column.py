@@ -84,18 +84,18 @@ class ColumnFrame:
         inset = max(self.margin, self.rule("NW.e")) if kind == "well" else self.margin
         return TapStrap(kind, (columns * self.width - 2 * inset) / 1000, kit=self.core.kit)
 
-    def supply_rail(self, drawing: Drawing, kind: str, bottom: int, columns: int = 1) -> kdb.Box:
-        """A Metal1 rail across the full width of some columns with its tie strap inside; return the rail.
+    def supply_rail(self, drawing: Drawing, kind: str, bottom: int, columns: int = 1, start: int = 0) -> kdb.Box:
+        """A Metal1 rail across the full width of some columns from start with its tie strap inside; return the rail.
 
         A well rail is N+ in an NWell band across the width, a substrate rail P+
         in a pSD band across the width, so both join the neighbours' bands.
         """
         tie = self.tie(kind, columns)
         width = columns * self.width
-        left = (width - tie.length_nm) // 2
+        left = start + (width - tie.length_nm) // 2
         height = self.rail(kind)
         middle = bottom + height // 2
         drawing.place(tie.draw(), kdb.Trans(left, middle))
         band = tie.draw().region("NWell" if kind == "well" else "pSD").bbox().moved(left, middle)
-        drawing.box("NWell" if kind == "well" else "pSD", 0, band.bottom, width, band.top)
-        return drawing.box("Metal1", 0, bottom, width, bottom + height)
+        drawing.box("NWell" if kind == "well" else "pSD", start, band.bottom, start + width, band.top)
+        return drawing.box("Metal1", start, bottom, start + width, bottom + height)

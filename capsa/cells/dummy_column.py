@@ -133,22 +133,11 @@ class DummyColumn:
         drawing.place(cell, kdb.Trans(0, plan["precharge"]))
         drawing.place(cell, kdb.Trans(kdb.Vector(2 * self.frame.width, plan["precharge"])) * MIRROR)
 
-    def rail(self, drawing: Drawing, kind: str, left: int, bottom: int) -> kdb.Box:
-        """A one-column supply rail with its tie, as the column cells draw theirs, from left; return its Metal1."""
-        frame = self.frame
-        tie = frame.tie(kind, 1)
-        height = frame.rail(kind)
-        middle = bottom + height // 2
-        drawing.place(tie.draw(), kdb.Trans(left + (frame.width - tie.length_nm) // 2, middle))
-        band = tie.draw().region("NWell" if kind == "well" else "pSD").bbox().moved(left + (frame.width - tie.length_nm) // 2, middle)
-        drawing.box("NWell" if kind == "well" else "pSD", left, band.bottom, left + frame.width, band.top)
-        return drawing.box("Metal1", left, bottom, left + frame.width, bottom + height)
-
     def route_supplies(self, drawing: Drawing, plan: dict) -> kdb.Box:
         """Carry the VDD rail across the spare column and draw the inverter's VSS rail; return the VSS rail."""
         left = 2 * self.frame.width
-        self.rail(drawing, "well", left, plan["precharge"])
-        vss = self.rail(drawing, "substrate", left, plan["rail_vss"] - self.frame.rail("substrate") // 2)
+        self.frame.supply_rail(drawing, "well", plan["precharge"], start=left)
+        vss = self.frame.supply_rail(drawing, "substrate", plan["rail_vss"] - self.frame.rail("substrate") // 2, start=left)
         well_bottom = plan["pmos"] - self.inverter("sg13_lv_pmos").half_height - self.rule("NW.c")
         drawing.box("NWell", left, well_bottom, left + self.frame.width, plan["precharge"] + self.frame.rail("well"))
         return vss

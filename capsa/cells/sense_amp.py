@@ -75,7 +75,8 @@ COLUMNS = 2
 # Space between the ends of stacked device rows and pairs
 ROW_GAP = 300
 
-# Clear space between the bit-line pair's top end and the ring
+# Clear space between the ring and the nearest Activ inside it, the bit-line
+# pair's top end or the inverters' NMOS row
 RING_CLEARANCE = 400
 
 # Offset of the DB line below the D line, which share the reference pair's pad height
@@ -180,12 +181,9 @@ class SenseAmp:
 
     def array(self, device: Device) -> MosArray:
         """The MosArray that draws one diffusion of the second stage."""
-        arrays = {
-            id(LATCH_PMOS): self.latch_pmos, id(LATCH_NMOS): self.latch_nmos,
-            id(RELEASE_Q): self.release_row, id(RELEASE_P): self.release_row, id(SWITCH): self.switch,
-        }
-        if id(device) in arrays:
-            return arrays[id(device)]
+        arrays = {LATCH_PMOS: self.latch_pmos, LATCH_NMOS: self.latch_nmos, RELEASE_Q: self.release_row, RELEASE_P: self.release_row, SWITCH: self.switch}
+        if device in arrays:
+            return arrays[device]
         kind = "sg13_lv_pmos" if device.row.startswith("pmos") else "sg13_lv_nmos"
         return self.small(kind, len(device.gates))
 
