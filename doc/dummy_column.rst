@@ -352,8 +352,8 @@ inverter's PMOS to 2 um or 4 um, over an NMOS of 0.3 um, moved TRIGGER at
 ss_slow only to 0.822 ns and 0.828 ns, in runs of those sizes that were not
 committed. At ss_slow and 1.08 V no CMOS inverter trips much above the supply less the
 PMOS threshold, so an earlier threshold alone cannot help much. Scratch
-runs of the bench at ss_slow, whose decks were edited by hand and not kept,
-tried the other ways, with the drawn inverter.
+runs of the bench at ss_slow on commit 013d399, whose decks were edited by
+hand and not kept, tried the other ways, with the drawn inverter.
 
 .. list-table:: Scratch variants of the first bench at ss_slow
    :header-rows: 1

@@ -191,8 +191,9 @@ offset_sigma, whose stretch bound is 10 mV.
 
 .. figure:: offset_histogram.png
 
-   Offsets of the 40 samples, from the offset runs of ``signoff run
-   signoff/sram.toml`` in ``make test``, drawn by ``make tables``
+   Offsets of the 40 samples at tt, from the offset runs of ``signoff run
+   signoff/sram.toml`` in ``make test`` of commit c29cf1a, drawn by ``make
+   tables``
 
 .. list-table:: Offset over the 40 samples, extracted two-stage cell, signoff run of make test of commit c29cf1a
    :header-rows: 1
@@ -562,7 +563,7 @@ condition.
 
 ff at 1.08 V and 85 C is the largest, 1.20 times tt without droop and 1.17
 with it. Over 40 samples the same crossing gave 11.28 mV without droop and
-11.00 mV with it, so droop no longer raises the drawn cell's offset by more
+11.00 mV with it, in ``signoff sim`` runs on the tree of commit c29cf1a, so droop no longer raises the drawn cell's offset by more
 than the spread of the runs, and the second row runs at the crossing without
 droop. The single latch that the cell had before was 1.23 times tt at this
 crossing with droop and 1.15 without, since its latch NMOS decided straight
