@@ -74,6 +74,7 @@ signoff: all | $(ENVIRONMENT)
 	$(PYTHON) scripts/bitline_hand_check.py build/signoff/sram/spec/values.csv build/signoff/sram/netlists benches/array_read.sp
 	$(PYTHON) scripts/guard_ring_check.py build/gds/sample_guard_ring.gds 'guard_ring_*'
 	$(PYTHON) scripts/guard_ring_check.py build/gds/sense_amp.gds 'guard_ring_*'
+	$(PYTHON) scripts/wide_space_check.py $(GDS)
 
 # Fit the device models from ngspice DC points, then compare every estimate with ngspice
 sizing: | $(ENVIRONMENT)

@@ -149,6 +149,7 @@ SG13G2_RULES = {
         Rule("M4.b", 210, "5.17 Min. Metal4 space or notch"),
         Rule("M4.c", 5, "5.17 Min. Metal4 enclosure of Via3"),
         Rule("M4.c1", 50, "5.17 Min. Metal4 endcap enclosure of Via3"),
+        Rule("M4.e", 240, "5.17 Min. space of Metal4 lines wider than 0.39 um with a parallel run over 1 um"),
         Rule("V3.c", 5, "5.20 Min. Metal3 enclosure of Via3"),
         Rule("V3.c1", 50, "5.20 Min. Metal3 endcap enclosure of Via3"),
         Rule("V4.a", 190, "5.20 Min. and max. Via4 width"),

@@ -109,3 +109,11 @@ The sample passes drc, lvs, pex and lef in ``signoff run`` of ``make test``.
 ``tests/test_column_pair.py`` checks that each column's BL and BLB run
 unbroken on Metal2 from the write driver's row through the
 precharge-equaliser into the array's strap.
+
+Where the write driver meets the precharge-equaliser, the driver's VSS rail,
+0.36 um wide, and the precharge-equaliser's VDD rail, 0.78 um wide, run side
+by side across the full width 0.22 um apart, the space that the kit's rule
+M1.e asks for two Metal1 lines wider than 0.3 um. The wide-line spacing check
+of ``make test`` judges that space on this sample and on every other merged
+GDS (Sign-off, section Own checks after signoff), and the planted fault
+write_driver_rail_close, which draws the rails 0.21 um apart, fails it.

@@ -58,7 +58,7 @@ Periphery cell
 
 ``DummyColumn`` in ``capsa/cells/dummy_column.py`` draws the periphery in
 the dummy column's slot of the tile, three columns wide and as tall as the
-column periphery, 9.39 um by 99.5 um. From the top edge down it holds the
+column periphery, 9.39 um by 99.51 um. From the top edge down it holds the
 precharge-equalisers of the reference column and of the mirrored timing
 column, the data columns' own cell, and at the foot of the timing column the
 threshold inverter, its PMOS under the precharge row's VDD rail and its NMOS
@@ -107,7 +107,7 @@ bottom edge for the control cell.
 
 .. figure:: dummy_column.png
 
-   The dummy column's periphery, 9.39 um by 99.5 um, drawn by ``make
+   The dummy column's periphery, 9.39 um by 99.51 um, drawn by ``make
    pictures``
 
 The cell passes DRC, LVS, extraction and LEF in ``signoff run

@@ -72,7 +72,9 @@ Configuration
        weak_pulldown_narrow, meant to fail read_snm1, and poly_spacing_cut,
        meant to fail drc on sample_matched_pair, and guard_ring_broken,
        meant to make the guard-ring continuity check on sense_amp print
-       "Activ is open", and wordlines_swapped and predecoder_miswired,
+       "Activ is open", and write_driver_rail_close, meant to make the
+       wide-line spacing check on sample_column_pair print its M1.e space
+       of 0.210 um, and wordlines_swapped and predecoder_miswired,
        each meant to fail decoder_wrong_rows. Each is a patch in
        ``tests/faults/`` that signoff applies to a copy of the project, which
        it then rebuilds with ``make`` (Sizing study, section Faults, and
@@ -157,8 +159,9 @@ capsa:bench:setup_hold.
 Own checks after signoff
 ========================
 
-``make test`` runs five checks of the project's own after
-``signoff run``. Each fails when its input is missing or can't be read.
+After ``signoff run``, ``make test`` writes the offset bound (Sense
+amplifier, section Upper bound of the offset) and runs six checks of the
+project's own. Each fails when its input is missing or can't be read.
 
 .. list-table:: Own checks
    :header-rows: 1
@@ -186,6 +189,17 @@ Own checks after signoff
      - The Activ and the Metal1 of the rings in sample_guard_ring and in
        sense_amp, each of which must form one closed loop (Primitives,
        section Continuity check, and Sense amplifier, section Layout)
+   * - ``scripts/wide_space_check.py``
+     - The space beside every Metal1 line wider than 0.3 um against the
+       kit's rule M1.e, 0.22 um, and beside every Metal2 to Metal5 line
+       wider than 0.39 um against Mn.e, 0.24 um, where the two run side by
+       side for more than 1 um, on every merged GDS that signoff judges. It
+       stands in for those rules, which the DRC run by signoff did not
+       report on sample_column_pair with its write driver's and
+       precharge-equaliser's rails 0.21 um apart. The check flattens the
+       cell and measures a wide line against its neighbours without
+       shielding, and it counts a notch inside one polygon as a space
+       (Column periphery, section The sample)
 
 Run time
 ========

@@ -148,31 +148,31 @@ down through PGR and PDR (Dummy column).
      - Place
      - Size
    * - Row decoder
-     - x 0, y 49.10 um
+     - x 0, y 49.11 um
      - 27.695 um by 96.15 um
    * - Array, 16 rows by 18 columns
-     - x 27.695 um, y 99.50 um
+     - x 27.695 um, y 99.51 um
      - 56.34 um by 45.75 um
    * - Write drivers, one per data column
      - y 0
-     - 3.13 um by 17.36 um each
+     - 3.13 um by 17.37 um each
    * - Sense stacks, one per column pair
-     - y 17.36 um
+     - y 17.37 um
      - 6.26 um by 79.93 um each
    * - Precharge-equalisers, one per data column
-     - y 97.29 um
+     - y 97.30 um
      - 3.13 um by 2.21 um each
    * - Control slot
      - x 0, y 0
-     - 27.695 um by 49.10 um
+     - 27.695 um by 49.11 um
    * - Dummy-column slot
      - x 77.775 um, y 0
-     - 9.39 um by 99.50 um
+     - 9.39 um by 99.51 um
    * - Decap area
-     - x 84.035 um, y 99.50 um
+     - x 84.035 um, y 99.51 um
      - 3.13 um by 45.75 um
 
-The floor plan is 87.165 um wide and 145.25 um tall, 12,661 um2, or
+The floor plan is 87.165 um wide and 145.26 um tall, 12,662 um2, or
 49.5 um2 for each of its 256 bits. The kit's own single-port SRAM macros
 give, from their datasheets, 8.57 um2 a bit for the smallest, 256 words of
 8 bits, and 3.59 um2 a bit for the largest, 8,192 words of 32 bits. A tile
@@ -188,7 +188,7 @@ on the decoder, where a macro of thousands of bits shares them.
      - um2 a bit
    * - sram16 floor plan
      - 256
-     - 12,661
+     - 12,662
      - 49.5
    * - RM_IHPSG13_1P_256x8_c3_bm_bist
      - 2,048
@@ -219,19 +219,19 @@ that it must meet. ``Tile.slots()`` gives both.
    * - Slot
      - Holds
      - Must meet
-   * - Control, 27.695 um by 49.10 um under the decoder
+   * - Control, 27.695 um by 49.11 um under the decoder
      - The CLK buffer, the WE register, the precharge and word-line enable,
        and the write-enable and sense-enable gate
      - At its top edge, the decoder's ADDR[0] to ADDR[3] and WLEN on Metal2
        and its CLK on Metal3, which it drives or carries up from the tile's
        bottom edge. At its right edge, the write drivers' CLK on Metal3 at
        y 0.105 um to 0.405 um and WEN on Metal3 at y 15.06 um to 15.36 um.
-   * - Dummy column, 9.39 um by 99.50 um under columns 16 and 17 and one
+   * - Dummy column, 9.39 um by 99.51 um under columns 16 and 17 and one
        column beyond them
      - The precharge-equalisers of the reference and timing columns, the
        D, DB and timing lines and the sense-enable threshold inverter
      - At its top edge, BL[16], BLB[16], BL[17] and BLB[17] on Metal2 at
-       the columns' bit-line positions. At its left edge, PCHB on Metal1 at y 99.18 um,
+       the columns' bit-line positions. At its left edge, PCHB on Metal1 at y 99.19 um,
        and SE, D and DB on Metal3, one of each at the upper amplifiers'
        heights and one at the lower amplifiers'.
 

@@ -97,8 +97,12 @@ column. The four pull-down devices are one MosArray row of four fingers on
 one diffusion: BL, WEN, BLMID, QB, VSS, Q, BLBMID, WEN, BLB, with the shared
 VSS column on the column's centre line. All four gates are contacted below the
 row on the WEN line's level. The VSS column rises to a substrate rail above
-the row, which stops NW.f short of the top edge so that the
-precharge-equaliser's well rail can abut it.
+the row. The rail, 0.36 um wide, stops 0.22 um short of the top edge, because
+the precharge-equaliser's well rail abuts that edge and is 0.78 um wide. The
+kit's rule M1.e asks 0.22 um between Metal1 lines wider than 0.3 um that run
+side by side for more than 1 um, where M1.b asks 0.18 um. The rail's tie
+stays NW.f clear of the edge, so the precharge-equaliser's NWell can abut
+it.
 
 .. image:: write_driver.png
 

@@ -23,7 +23,7 @@ SIZING_PATCHES = [patch for patch in PATCHES if patch.stem in CHANGES]
 DRAWN = {"poly_spacing_cut": "drc:sample_matched_pair"}
 
 # Faults caught by an own check, with the text that the check must print
-CHECKED = {"guard_ring_broken": "Activ is open"}
+CHECKED = {"guard_ring_broken": "Activ is open", "write_driver_rail_close": "sample_column_pair/M1.e: 0.210 um"}
 
 # Decoder faults and the bench row that each must fail
 DECODED = {"wordlines_swapped": "spec:decoder_wrong_rows", "predecoder_miswired": "spec:decoder_wrong_rows"}
@@ -119,21 +119,34 @@ def test_poly_spacing_cut_draws_one_space_under_gat_b(tmp_path):
     assert spaces == [170]
 
 
-def ring_check(folder, out) -> subprocess.CompletedProcess:
-    """Draw the sense amplifier with the copy in folder and run the continuity check on its ring."""
-    build = subprocess.run([sys.executable, "-m", "capsa.build", "sense_amp", "--out", str(out)], cwd=folder, capture_output=True, text=True)
+def drawn_check(folder, out, cell: str, script: str, *arguments: str) -> subprocess.CompletedProcess:
+    """Draw a cell with the copy in folder and run an own check on its merged GDS."""
+    build = subprocess.run([sys.executable, "-m", "capsa.build", cell, "--out", str(out)], cwd=folder, capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
-    merge = [sys.executable, str(REPO / "scripts" / "merge_gds.py"), str(out / "gds" / "sense_amp.gds"), str(out / "gds" / "sense_amp.parts")]
+    gds = out / "gds" / f"{cell}.gds"
+    merge = [sys.executable, str(REPO / "scripts" / "merge_gds.py"), str(gds), str(out / "gds" / f"{cell}.parts")]
     assert subprocess.run(merge, capture_output=True, text=True).returncode == 0
-    check = [sys.executable, str(REPO / "scripts" / "guard_ring_check.py"), str(out / "gds" / "sense_amp.gds"), "guard_ring_*"]
+    check = [sys.executable, str(REPO / "scripts" / script), str(gds), *arguments]
     return subprocess.run(check, capture_output=True, text=True)
 
 
 def test_guard_ring_broken_fails_the_continuity_check_on_the_sense_amplifier(tmp_path):
     print("faults: checking the sense amplifier's ring, clean and with guard_ring_broken.patch")
-    clean = ring_check(REPO, tmp_path / "clean")
+    clean = drawn_check(REPO, tmp_path / "clean", "sense_amp", "guard_ring_check.py", "guard_ring_*")
     assert clean.returncode == 0, clean.stdout
-    faulty = ring_check(patched_copy(tmp_path / "copy", FAULTS / "guard_ring_broken.patch"), tmp_path / "faulty")
+    copy = patched_copy(tmp_path / "copy", FAULTS / "guard_ring_broken.patch")
+    faulty = drawn_check(copy, tmp_path / "faulty", "sense_amp", "guard_ring_check.py", "guard_ring_*")
     print(faulty.stdout)
     assert faulty.returncode == 1
     assert CHECKED["guard_ring_broken"] in faulty.stdout
+
+
+def test_write_driver_rail_close_fails_the_wide_space_check_on_the_column_pair(tmp_path):
+    print("faults: checking the column pair's spaces, clean and with write_driver_rail_close.patch")
+    clean = drawn_check(REPO, tmp_path / "clean", "sample_column_pair", "wide_space_check.py")
+    assert clean.returncode == 0, clean.stdout
+    copy = patched_copy(tmp_path / "copy", FAULTS / "write_driver_rail_close.patch")
+    faulty = drawn_check(copy, tmp_path / "faulty", "sample_column_pair", "wide_space_check.py")
+    print(faulty.stdout)
+    assert faulty.returncode == 1
+    assert CHECKED["write_driver_rail_close"] in faulty.stdout

@@ -117,11 +117,15 @@ class WriteDriver:
 
     @property
     def height(self) -> int:
-        """Top edge, NW.f clear of the tie and M1.b clear of the rail, for a well rail above."""
+        """Top edge, NW.f clear of the tie and M1.e clear of the rail, for a well rail above.
+
+        The rail and the well rail of the cell above are both wider than 0.3 um
+        and run the full width, so their space is M1.e, not M1.b.
+        """
         tie = self.frame.tie("substrate")
         top = max(
             self.tie_y + tie.pad // 2 + self.rule("NW.f"),
-            self.tie_y + self.frame.rail("substrate") // 2 + self.rule("M1.b"),
+            self.tie_y + self.frame.rail("substrate") // 2 + self.rule("M1.e"),
         )
         return up(top, 2 * self.tech.grid)
 

@@ -27,6 +27,7 @@ The run as a whole ends in SIGNOFF OPEN, because the tile and the rows in signof
 | DecapArray | primitive | Signed off in sample_decap_array, the tile's PMOS decap unit. Its capacitance per area is written to the Primitives guide from an ngspice run and checked against the gate oxide capacitance. |
 | MatchedPair | primitive | Signed off in sample_matched_pair, the sense amplifier's bit-line input pair with dummies |
 | guard-ring continuity | own check | The ring's Activ and Metal1 each form one closed loop, run on sample_guard_ring and on the sense amplifier's ring. The fault guard_ring_broken cuts a gap in a copy and the check catches it. |
+| wide-line spacing | own check | The space beside every Metal1 line wider than 0.3 um against the kit's M1.e, and beside every Metal2 to Metal5 line wider than 0.39 um against Mn.e, over runs longer than 1 um, on every merged GDS that signoff judges. It stands in for those rules, which the DRC run by signoff did not report on sample_column_pair. The fault write_driver_rail_close draws the column pair's rails 0.21 um apart in a copy and the check catches it. |
 | bitcell_sym | cell | Passes DRC, LVS, extraction and LEF in signoff. The frozen reference, the smallest symmetric cell that meets the stability rows. |
 | bitcell_asym | cell | Passes DRC, LVS, extraction and LEF in signoff, at the final sizes of the sizing study |
 | bitcell_asym_zero, bitcell_asym_one | cell | The asymmetric core wired by one via to hold a zero or a one, the dummy column's reference and timing cells. Each passes DRC, LVS, extraction and LEF in signoff. |
@@ -65,7 +66,7 @@ The tile rows of the specification are still open, because the tile and its benc
 | Command | What it does |
 |---|---|
 | `make` | Builds every GDS, SPICE and LEF view into build/ |
-| `make test` | Runs pytest, then `signoff run signoff/sram.toml`, the area hand check, the leakage proof, the offset bound, the SNM proof, the bit-line hand check and the guard-ring continuity check, then prints signoff/pending |
+| `make test` | Runs pytest, then `signoff run signoff/sram.toml`, the area hand check, the leakage proof, the offset bound, the SNM proof, the bit-line hand check, the guard-ring continuity check and the wide-line spacing check, then prints signoff/pending |
 | `make sizing` | Refits the hand-sizing device models from ngspice and rewrites their tables in doc/ |
 | `make study` | Sizes the reference and then the asymmetric cell on the benches, and rewrites the sizing table, its records and its tables. Not run in CI. |
 | `make crossings` | Runs the butterfly and write-trip benches at three crossings of the datasheet range and rewrites their table in doc/. Not run in CI. |
@@ -100,7 +101,7 @@ After a change of sizes, run `make views` to copy the fresh SPICE and LEF views 
 |---|---|
 | capsa/ | The library. Rule values in tech.py and the ngspice runner in spice.py. One module per primitive in primitives/, and one per cell in cells/ with the sizing table beside the bit cell. The hand sizing in sizing/, and the sizing study with its benches in study/. Cells and primitives import nothing from sizing/ or study/. |
 | benches/ | ngspice decks that signoff runs, one per bench, and in benches/studies the decks of studies run outside CI |
-| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the tile and slice read decks' generator, the tile and slice timing, the timing-line study, the guard-ring continuity check, the decap capacitance run, the layout pictures, the precharge hand estimate, the periphery result tables, the offset estimate, the offset histogram, the offset bound, the decoder deck's generator and the time-step study |
+| scripts/ | The GDS merge, the area hand check, the leakage and SNM proofs, the bit-line hand check, the sizing study, the crossings run, the stability plots, the array read deck's generator, the array timing, the tile and slice read decks' generator, the tile and slice timing, the timing-line study, the guard-ring continuity check, the wide-line spacing check, the decap capacitance run, the layout pictures, the precharge hand estimate, the periphery result tables, the offset estimate, the offset histogram, the offset bound, the decoder deck's generator and the time-step study |
 | signoff/ | sram.toml, the locked sram.limits.toml, the pending list and the records of the leakage row's three attempts |
 | views/ | Generated SPICE and LEF views of the signed-off cells, committed with their generator |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for fault patches |
