@@ -193,7 +193,8 @@ project's own. Each fails when its input is missing or can't be read.
      - The space beside every Metal1 line wider than 0.3 um against the
        kit's rule M1.e, 0.22 um, and beside every Metal2 to Metal5 line
        wider than 0.39 um against Mn.e, 0.24 um, where the two run side by
-       side for more than 1 um, on every merged GDS that signoff judges. It
+       side for more than 1 um, in the cell that each merged GDS that
+       signoff judges is named after. It
        stands in for those rules, which the DRC run by signoff did not
        report on sample_column_pair with its write driver's and
        precharge-equaliser's rails 0.21 um apart. The check flattens the

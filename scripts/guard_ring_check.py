@@ -1,6 +1,5 @@
 """Guard ring continuity."""
 
-import fnmatch
 import math
 import sys
 from dataclasses import dataclass
@@ -10,6 +9,7 @@ import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from capsa.layout_file import LayoutError, read_cell  # noqa: E402
 from capsa.tech import load_kit  # noqa: E402
 
 KIT = "ihp-sg13g2"
@@ -80,40 +80,13 @@ def inner_box(values: tuple[float, float, float, float]) -> kdb.DBox:
     return kdb.DBox(left, bottom, right, top)
 
 
-def read_cell(path: Path, name: str) -> tuple[kdb.Layout, kdb.Cell]:
-    """Read a GDS file and return its layout and the named cell, with every child defined."""
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-
-    # Read the file
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path} can't be read: {error}") from error
-
-    # Find the cell by name, or the one cell that a pattern matches
-    names = [cell.name for cell in layout.each_cell()]
-    matches = fnmatch.filter(names, name) if "*" in name else [name] if name in names else []
-    if len(matches) > 1:
-        raise CheckError(f"{name} matches {len(matches)} cells in {path}, {', '.join(sorted(matches))}, where one ring was expected")
-    if not matches:
-        tops = ", ".join(top.name for top in layout.top_cells()) or "none"
-        raise CheckError(f"no cell {name} in {path}, top cells {tops}")
-    cell = layout.cell(matches[0])
-    name = cell.name
-
-    # Refuse children without a definition, as a file of one cell written alone has them
-    ghosts = sorted(layout.cell(index).name for index in cell.called_cells() if layout.cell(index).is_ghost_cell())
-    if ghosts:
-        raise CheckError(f"{name} places cells that {path} does not define, {', '.join(ghosts)}")
-    return layout, cell
-
-
 def check(path: Path, name: str, inner: tuple[float, float, float, float] | None = None) -> dict[str, Loops]:
     """Judge the ring of one cell, print what each layer holds, and raise CheckError on a fault."""
     box = inner_box(inner) if inner is not None else None
-    layout, cell = read_cell(path, name)
+    try:
+        layout, cell = read_cell(path, name)
+    except LayoutError as error:
+        raise CheckError(str(error)) from error
     name = cell.name
     kit = load_kit(KIT)
 

@@ -8,6 +8,7 @@ import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from capsa.layout_file import LayoutError, read_cell  # noqa: E402
 from capsa.tech import load_kit  # noqa: E402
 
 KIT = "ihp-sg13g2"
@@ -35,31 +36,6 @@ RULES = (
     WideRule("M4.e", "Metal4", 390, 1000),
     WideRule("M5.e", "Metal5", 390, 1000),
 )
-
-
-def read_top(path: Path) -> tuple[kdb.Layout, kdb.Cell]:
-    """Read a GDS file and return its layout and its one top cell, with every child defined."""
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-
-    # Read the file
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path} can't be read: {error}") from error
-
-    # Take the one top cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path} holds {len(tops)} top cells, where one was expected")
-    cell = tops[0]
-
-    # Refuse children without a definition, as a file of one cell written alone has them
-    ghosts = sorted(layout.cell(index).name for index in cell.called_cells() if layout.cell(index).is_ghost_cell())
-    if ghosts:
-        raise CheckError(f"{cell.name} places cells that {path} does not define, {', '.join(ghosts)}")
-    return layout, cell
 
 
 def violations(region: kdb.Region, rule: WideRule, space: int) -> list[kdb.EdgePair]:
@@ -96,8 +72,11 @@ def describe(pair: kdb.EdgePair, dbu: float) -> str:
 
 
 def check(path: Path) -> dict[str, int]:
-    """Judge every wide-line rule on one file, print each rule's count, and raise CheckError on a space below a rule."""
-    layout, cell = read_top(path)
+    """Judge every wide-line rule on the cell that a merged file is named after, print each rule's count, and raise CheckError on a space below a rule."""
+    try:
+        layout, cell = read_cell(path, path.stem)
+    except LayoutError as error:
+        raise CheckError(str(error)) from error
     kit = load_kit(KIT)
     counts, problems = {}, []
 

@@ -159,14 +159,14 @@ def test_undefined_child_fails(tmp_path):
     assert "does not define, missing_child" in failure(path)
 
 
-def test_two_top_cells_fail(tmp_path):
-    print("wide space test: a file with two top cells")
+def test_file_without_the_cell_it_is_named_after_fails(tmp_path):
+    print("wide space test: a file two.gds with the top cells first and second")
     layout = kdb.Layout()
     layout.create_cell("first")
     layout.create_cell("second")
     path = tmp_path / "two.gds"
     layout.write(str(path))
-    assert "2 top cells" in failure(path)
+    assert "no cell two" in failure(path)
 
 
 def test_no_arguments_fail(capsys):
